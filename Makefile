@@ -1,0 +1,43 @@
+# Jamgm build: leaf netlists from xschem, sequencer synthesis, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
+CELLS := jamgm_gm jamgm_ptcbvg jamgm_cmfb jamgm_ref jamgm_buf jamgm_hold
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist test characterise clean
+
+all: netlist synth
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch
+	mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist $< > build/netlist/$*.log 2>&1
+	test -s $@
+
+build/netlist/jamgm_ptcbvg.spice: xschem/jamgm_ptcbvg.sch xschem/jamgm_ptcbvg.sym tools/sym_params.py
+	mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist $< > build/netlist/jamgm_ptcbvg.log 2>&1
+	test -s $@
+	$(PYTHON) tools/sym_params.py xschem/jamgm_ptcbvg.sym $@
+
+include synth/seq.mk
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/jamgm.toml
+
+characterise: all
+	for bench in ac thd noise supply powerdown enable startup cmfb function offset; do \
+		signoff sim signoff/jamgm.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,57 @@
+* Jamgm cmfb: return ratio of both CM loops by Tian's double injection at the sense inputs
+.include $ROOT/spice/jamgm_afe.spice
+.include $ROOT/benches/harness_static.inc
+
+Vsp sp cmsrc 0
+Vsn sn cmsrc 0
+Xdut avdd 0 en hold inp inn vcm outp outn n1p n1n n2p n2n s1p s1n s2p s2n jamgm_core
+
+* Each loop is cut in both sense wires at once, so the probe sees the CM half-circuit: equal voltage
+* injections in series, and the unit current injection split between the two wires. One loop is
+* measured at a time; the other stays closed through its probe sources at zero.
+Vprobe1p n1p s1p dc 0 ac 0
+Vprobe1n n1n s1n dc 0 ac 0
+Iprobe1p 0 n1p dc 0 ac 0
+Iprobe1n 0 n1n dc 0 ac 0
+Vprobe2p n2p s2p dc 0 ac 0
+Vprobe2n n2n s2n dc 0 ac 0
+Iprobe2p 0 n2p dc 0 ac 0
+Iprobe2n 0 n2n dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* loop 1, voltage then current injection
+alter Vprobe1p acmag = 1
+alter Vprobe1n acmag = 1
+ac dec 40 1e4 3e9
+alter Vprobe1p acmag = 0
+alter Vprobe1n acmag = 0
+alter Iprobe1p acmag = 0.5
+alter Iprobe1n acmag = 0.5
+ac dec 40 1e4 3e9
+alter Iprobe1p acmag = 0
+alter Iprobe1n acmag = 0
+let v1 = (ac1.v(n1p) + ac1.v(n1n)) / 2
+let i1 = ac1.i(Vprobe1p) + ac1.i(Vprobe1n)
+let v2 = (v(n1p) + v(n1n)) / 2
+let i2 = i(Vprobe1p) + i(Vprobe1n)
+wrdata cmfb1.txt v1 i1 v2 i2
+
+* loop 2
+alter Vprobe2p acmag = 1
+alter Vprobe2n acmag = 1
+ac dec 40 1e4 3e9
+alter Vprobe2p acmag = 0
+alter Vprobe2n acmag = 0
+alter Iprobe2p acmag = 0.5
+alter Iprobe2n acmag = 0.5
+ac dec 40 1e4 3e9
+let v1 = (ac3.v(n2p) + ac3.v(n2n)) / 2
+let i1 = ac3.i(Vprobe2p) + ac3.i(Vprobe2n)
+let v2 = (v(n2p) + v(n2n)) / 2
+let i2 = i(Vprobe2p) + i(Vprobe2n)
+wrdata cmfb2.txt v1 i1 v2 i2
+.endc
+.end

@@ -1,0 +1,19 @@
+* Jamgm enable: 100 mV DC differential input, en rising 300 ps after a clock edge
+.include $ROOT/spice/jamgm.spice
+.include $ROOT/build/synth/jamgm_seq.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param ten=12.3n
+.include $ROOT/benches/harness_tran.inc
+
+Vsp sp cmsrc 50m
+Vsn sn cmsrc -50m
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn en
+tran 100p 420n 0 100p
+let en = v(en)
+wrdata enable.txt outp outn en
+.endc
+.end

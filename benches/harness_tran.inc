@@ -1,0 +1,21 @@
+* Transient harness: supplies, 100 MHz clock and en through 500 ohm with 100 ps edges,
+* 200 ohm differential source whose CM follows vcm, 250 fF ADC input per side.
+* The bench defines ten (en edge), tstop, and the two source voltages vsp and vsn about the CM.
+
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Vclk clks 0 PULSE(0 {dvdd} 2n 100p 100p 4.9n 10n)
+Rclk clks clk 500
+Ven ens 0 PWL(0 0 {ten} 0 {ten+100p} {dvdd})
+Ren ens en 500
+
+* TIA output stage: its CM is taken from vcm
+Ecm cmsrc 0 vcm 0 1
+Rsp sp inp 100
+Rsn sn inn 100
+
+Cloadp outp 0 250f
+Cloadn outn 0 250f
+
+Xdut avdd dvdd 0 en clk inp inn vcm outp outn ready jamgm
+.option method=gear reltol=1e-4

@@ -1,0 +1,21 @@
+* Jamgm startup: vt2 and vt3 from en rising, start-up branches acting
+.include $ROOT/spice/jamgm.spice
+.include $ROOT/build/synth/jamgm_seq.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param ten=12.3n
+.include $ROOT/benches/harness_tran.inc
+
+Vsp sp cmsrc 0
+Vsn sn cmsrc 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save xdut.xafe.xcore.vt2 xdut.xafe.xcore.vt3 en
+tran 100p 250n 0 100p
+let vt2 = v(xdut.xafe.xcore.vt2)
+let vt3 = v(xdut.xafe.xcore.vt3)
+let en = v(en)
+wrdata startup.txt vt2 vt3 en
+.endc
+.end

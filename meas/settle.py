@@ -1,0 +1,124 @@
+"""Settling after enable, from transient records with uneven time steps."""
+
+import numpy as np
+
+from .wrdata import MeasureError
+
+
+def _check_record(time, *signals):
+    time = np.asarray(time, dtype=float)
+    signals = [np.asarray(signal, dtype=float) for signal in signals]
+    if time.size < 3:
+        raise MeasureError(f"{time.size} samples, at least 3 needed")
+    if any(signal.shape != time.shape for signal in signals):
+        raise MeasureError("signal and time differ in length")
+    if any(not np.all(np.isfinite(signal)) for signal in (time, *signals)):
+        raise MeasureError("NaN or infinite sample")
+    return time, signals
+
+
+def window_start(time, final):
+    since = time[-1] - final
+    if not final > 0:
+        raise MeasureError(f"final window {final:g} s is not positive")
+    if since <= time[0]:
+        raise MeasureError(f"final window of {final:.4g} s is longer than the record")
+    if np.count_nonzero(time >= since) < 2:
+        raise MeasureError("fewer than 2 samples in the final window")
+    return since
+
+
+def window_mean(time, values, since):
+    """Time-weighted mean from since to the end of the record."""
+    inside = time > since
+    t = np.concatenate(([since], time[inside]))
+    x = np.concatenate(([np.interp(since, time, values)], values[inside]))
+    return float(np.sum(np.diff(t) * (x[1:] + x[:-1]) / 2) / (t[-1] - t[0]))
+
+
+def enable_time(time, en, since):
+    """Time of the single rise of en through half its final value."""
+    level = window_mean(time, en, since) / 2
+    if not level > 0:
+        raise MeasureError("en does not end high")
+    above = en > level
+    if above[0]:
+        raise MeasureError("en is already above half its final value at the start")
+    edges = np.nonzero(np.diff(above.astype(int)))[0]
+    if edges.size != 1:
+        raise MeasureError(f"en crosses half its final value {edges.size} times, expected one rise")
+    index = edges[0]
+    t0 = float(np.interp(level, en[index:index + 2], time[index:index + 2]))
+    if t0 >= since:
+        raise MeasureError("en rises inside the final window")
+    return t0
+
+
+def exit_time(time, values, final, tolerance, since, name):
+    """Last time values leave final +- tolerance, interpolated to the band edge."""
+    if not tolerance > 0:
+        raise MeasureError(f"{name}: settling band is empty (final value {final:.4g})")
+    deviation = values - final
+    outside = np.nonzero(np.abs(deviation) > tolerance)[0]
+    if outside.size == 0:
+        raise MeasureError(f"{name} never leaves {final:.4g} +- {tolerance:.3g}: the record shows no settling")
+    last = outside[-1]
+    if last == time.size - 1:
+        raise MeasureError(f"{name} is outside {final:.4g} +- {tolerance:.3g} at the end of the record")
+
+    edge = np.copysign(tolerance, deviation[last])
+    first, second = deviation[last], deviation[last + 1]
+    fraction = (edge - first) / (second - first)
+    crossing = float(time[last] + fraction * (time[last + 1] - time[last]))
+    if crossing >= since:
+        raise MeasureError(f"{name} does not settle before the final window ({crossing:.4g} s)")
+    return crossing
+
+
+def _after_enable(crossing, t0, name):
+    # A band entered before en rises means the record misses the response we are timing
+    if crossing <= t0:
+        raise MeasureError(f"{name} is inside its band before en rises")
+    return (crossing - t0) * 1e9
+
+
+def enable_figures(time, outp, outn, en, final=20e-9, cm_band=0.01, dm_share=0.01):
+    time, (outp, outn, en) = _check_record(time, outp, outn, en)
+    since = window_start(time, final)
+    t0 = enable_time(time, en, since)
+
+    common = (outp + outn) / 2
+    differential = outp - outn
+    common_final = window_mean(time, common, since)
+    differential_final = window_mean(time, differential, since)
+
+    cm_ns = _after_enable(exit_time(time, common, common_final, cm_band, since, "CM"), t0, "CM")
+    dm_ns = _after_enable(
+        exit_time(time, differential, differential_final, dm_share * abs(differential_final), since, "DM"),
+        t0, "DM")
+
+    return {
+        "settle_ns": max(cm_ns, dm_ns),
+        "cm_settle_ns": cm_ns,
+        "dm_settle_ns": dm_ns,
+        "ocm_v": common_final,
+        "odm_mv": differential_final * 1e3,
+    }
+
+
+def startup_figures(time, vt2, vt3, en, final=20e-9, share=0.01):
+    time, (vt2, vt3, en) = _check_record(time, vt2, vt3, en)
+    since = window_start(time, final)
+    t0 = enable_time(time, en, since)
+
+    figures = {}
+    for name, values in (("vt2", vt2), ("vt3", vt3)):
+        settled = window_mean(time, values, since)
+        crossing = exit_time(time, values, settled, share * abs(settled), since, name)
+        figures[f"{name}_settle_ns"] = _after_enable(crossing, t0, name)
+        figures[f"{name}_v"] = settled
+
+    return {
+        "settle_ns": max(figures["vt2_settle_ns"], figures["vt3_settle_ns"]),
+        **figures,
+    }

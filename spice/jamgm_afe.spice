@@ -1,0 +1,55 @@
+* Jamgm analog front end: four transconductors, two integrating node pairs, CMFB, bias and output buffer
+
+* jamgm_core holds the whole analog circuit with the CMFB sense inputs brought out, so that a bench can
+* open the CM loops; jamgm_afe closes them.
+.subckt jamgm_core avdd vss en hold inp inn vcm outp outn n1p n1n n2p n2n s1p s1n s2p s2n
+
+* enable buffer, bias lines, vcm
+Xref avdd vss en en_a enb_a vt2 vcm nbias pbias jamgm_ref
+
+* compensated bias generators; both source their core copy into nbias
+Xgen2 avdd vss en_a vt2 nbias jamgm_ptcbvg
+Xgen3 avdd vss en_a vt3 nbias jamgm_ptcbvg lcore=0.6u
+
+* integrator loop: C1 s v1 = Gm1 vin - Gm2 v2, C2 s v2 = Gm3 v1 - Gm4 v2
+Xgm1 avdd vss inp inn n1p n1n vt2 vt3 jamgm_gm
+Xgm2 avdd vss n2p n2n n1n n1p vt2 vt3 jamgm_gm
+Xgm3 avdd vss n1p n1n n2p n2n vt2 vt3 jamgm_gm
+Xgm4 avdd vss n2p n2n n2n n2p vt2 vt3 jamgm_gm
+
+* integrating capacitors, each with a series rppd whose zero cancels the cells' excess phase
+XC1P t1p vss cap_cmim w=19.8u l=19.8u m=1
+XC1N t1n vss cap_cmim w=19.8u l=19.8u m=1
+XR1P n1p t1p vss rppd w=2e-6 l=0.62e-6 m=1 b=0
+XR1N n1n t1n vss rppd w=2e-6 l=0.62e-6 m=1 b=0
+XC2P t2p vss cap_cmim w=13.8u l=13.8u m=1
+XC2N t2n vss cap_cmim w=13.8u l=13.8u m=1
+XR2P n2p t2p vss rppd w=2e-6 l=1.5e-6 m=1 b=0
+XR2N n2n t2n vss rppd w=2e-6 l=1.5e-6 m=1 b=0
+
+* common mode
+Xcmfb1 avdd vss s1p s1n n1p n1n vcm nbias pbias enb_a jamgm_cmfb
+Xcmfb2 avdd vss s2p s2n n2p n2n vcm nbias pbias enb_a jamgm_cmfb
+
+* state reset while the bias settles
+Xhold1 avdd vss hold n1p n1n jamgm_hold
+Xhold2 avdd vss hold n2p n2n jamgm_hold
+
+* output buffer
+Xbuf avdd vss n2p n2n outp outn nbias jamgm_buf
+
+* wire loads between the cells
+XW1 n1p vss cparasitic C=12f
+XW2 n1n vss cparasitic C=12f
+XW3 n2p vss cparasitic C=15f
+XW4 n2n vss cparasitic C=15f
+XW5 vt2 vss cparasitic C=20f
+XW6 vt3 vss cparasitic C=20f
+XW7 nbias vss cparasitic C=20f
+XW8 pbias vss cparasitic C=8f
+XW9 vcm vss cparasitic C=15f
+.ends jamgm_core
+
+.subckt jamgm_afe avdd vss en hold inp inn vcm outp outn
+Xcore avdd vss en hold inp inn vcm outp outn n1p n1n n2p n2n n1p n1n n2p n2n jamgm_core
+.ends jamgm_afe

@@ -1,0 +1,168 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas.wrdata import write_wrdata
+from test_meas_loop import FREQUENCIES, analytic_margin, cmfb_loop, tian_runs
+from test_meas_settle import enable_case, startup_case
+from test_meas_tone import AMPLITUDES, PHASES, distorted, expected_db, two_tone, uneven_grid
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def post(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run(
+        [sys.executable, "-m", "meas.post", *arguments],
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    return result
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    values = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        values[name] = float(value)
+    return values
+
+
+def assert_fails(result, reason):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert reason in lines[0]
+
+
+def butterworth(frequency, cutoff=150e6):
+    s = 1j * frequency / cutoff
+    return 1 / (1 + np.sqrt(2) * s + s * s)
+
+
+def test_ac(tmp_path):
+    frequency = np.logspace(6, 10, 801)
+    write_wrdata(tmp_path / "ac.txt", "frequency", frequency, {"h": butterworth(frequency), "v(a)": frequency * 0 + 1.0})
+    values = figures(post(tmp_path, "ac"))
+    assert set(values) == {"f3db_mhz", "peak_db", "gain_dc_db"}
+    assert values["f3db_mhz"] == pytest.approx(150 * (10 ** 0.3 - 1) ** 0.25, rel=2e-4)
+
+
+def test_file_option(tmp_path):
+    frequency = np.logspace(6, 10, 801)
+    write_wrdata(tmp_path / "other.txt", "frequency", frequency, {"h": butterworth(frequency, 100e6)})
+    values = figures(post(tmp_path / "nowhere", "ac", "--file", str(tmp_path / "other.txt")))
+    assert values["f3db_mhz"] == pytest.approx(100 * (10 ** 0.3 - 1) ** 0.25, rel=2e-4)
+
+
+def test_noise(tmp_path):
+    frequency = np.logspace(3, 9, 61)
+    write_wrdata(tmp_path / "noise.txt", "frequency", frequency, {"inoise": 50e-9 * (frequency / 1e7) ** -0.2})
+    assert figures(post(tmp_path, "noise"))["vn_nv"] == pytest.approx(50, rel=1e-5)
+    assert figures(post(tmp_path, "noise", "--at", "1e6"))["vn_nv"] == pytest.approx(50 * 10 ** 0.2, rel=1e-5)
+
+
+def test_cmfb(tmp_path):
+    write_wrdata(tmp_path / "cmfb.txt", "frequency", FREQUENCIES, tian_runs(cmfb_loop(), FREQUENCIES, "e", "g"))
+    values = figures(post(tmp_path, "cmfb"))
+    margin, unity = analytic_margin()
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.05)
+    assert values["ugf_mhz"] == pytest.approx(unity / 1e6, rel=2e-3)
+    assert values["t_dc_db"] == pytest.approx(40, abs=1e-3)
+
+
+def test_thd(tmp_path):
+    time = uneven_grid(1e-6, 20e-12, 400e-12, seed=1)
+    write_wrdata(tmp_path / "thd.txt", "time", time, {"vod": distorted(time, AMPLITUDES, PHASES)})
+    values = figures(post(tmp_path, "thd", "--f0", "10e6", "--start", "300e-9"))
+    assert values["thd_db"] == pytest.approx(expected_db(AMPLITUDES), abs=0.02)
+
+
+def test_function(tmp_path):
+    time = uneven_grid(500e-9, 10e-12, 100e-12, seed=8)
+    source = two_tone(time, (0.1, 0.0), (0.1, 0.0))
+    output = two_tone(time, (0.1 * 10 ** (-0.5 / 20), -0.2), (0.1 * 10 ** (-19 / 20), 1.0))
+    write_wrdata(tmp_path / "function.txt", "time", time, {"vod": output, "vid": source})
+    values = figures(post(tmp_path, "function", "--f1", "10e6", "--f2", "450e6", "--start", "100e-9"))
+    assert values["gain_db"] == pytest.approx(-0.5, abs=0.01)
+    assert values["atten_f2_db"] == pytest.approx(-19, abs=0.01)
+
+
+def test_enable(tmp_path):
+    time, outp, outn, en = enable_case(8e-9, 15e-9)
+    write_wrdata(tmp_path / "enable.txt", "time", time, {"outp": outp, "outn": outn, "en": en})
+    values = figures(post(tmp_path, "enable", "--final", "20e-9"))
+    assert values["settle_ns"] == pytest.approx(15 * np.log(100), abs=0.01)
+    assert values["ocm_v"] == pytest.approx(0.33, abs=1e-5)
+    assert values["odm_mv"] == pytest.approx(100, abs=1e-2)
+
+
+def test_startup(tmp_path):
+    time, vt2, vt3, en = startup_case(12e-9, 6e-9)
+    write_wrdata(tmp_path / "startup.txt", "time", time, {"vt2": vt2, "vt3": vt3, "en": en})
+    values = figures(post(tmp_path, "startup"))
+    assert values["settle_ns"] == pytest.approx(12 * np.log(100), abs=0.01)
+    assert values["vt2_v"] == pytest.approx(0.55, abs=1e-5)
+
+
+def test_missing_file_fails(tmp_path):
+    assert_fails(post(tmp_path, "ac"), "cannot read")
+
+
+def test_missing_signoff_dir_fails(tmp_path):
+    environment = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "-m", "meas.post", "noise"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert_fails(result, "SIGNOFF_DIR")
+
+
+def test_missing_column_fails(tmp_path):
+    time, outp, outn, en = enable_case(8e-9, 15e-9)
+    write_wrdata(tmp_path / "enable.txt", "time", time, {"outp": outp, "en": en})
+    assert_fails(post(tmp_path, "enable"), "no column outn")
+
+
+def test_garbled_row_fails(tmp_path):
+    frequency = np.logspace(6, 10, 81)
+    write_wrdata(tmp_path / "ac.txt", "frequency", frequency, {"h": butterworth(frequency)})
+    lines = (tmp_path / "ac.txt").read_text().splitlines()
+    lines[40] = lines[40][:30] + "x" + lines[40][31:]
+    (tmp_path / "ac.txt").write_text("\n".join(lines) + "\n")
+    assert_fails(post(tmp_path, "ac"), "not a number")
+
+
+def test_short_row_fails(tmp_path):
+    frequency = np.logspace(6, 10, 81)
+    write_wrdata(tmp_path / "ac.txt", "frequency", frequency, {"h": butterworth(frequency)})
+    with open(tmp_path / "ac.txt", "a") as handle:
+        handle.write(" 2.0e+10  1.0e-03\n")
+    assert_fails(post(tmp_path, "ac"), "short row")
+
+
+def test_no_crossing_fails(tmp_path):
+    frequency = np.logspace(6, 8, 41)
+    write_wrdata(tmp_path / "ac.txt", "frequency", frequency, {"h": butterworth(frequency, 1e9)})
+    assert_fails(post(tmp_path, "ac"), "never falls")
+
+
+def test_loop_never_crossing_fails(tmp_path):
+    frequency = np.logspace(3, 6, 31)
+    runs = tian_runs(cmfb_loop(), frequency, "e", "g")
+    write_wrdata(tmp_path / "cmfb.txt", "frequency", frequency, runs)
+    assert_fails(post(tmp_path, "cmfb"), "never crosses 1")
+
+
+def test_thd_needs_start(tmp_path):
+    time = uneven_grid(1e-6, 20e-12, 400e-12, seed=1)
+    write_wrdata(tmp_path / "thd.txt", "time", time, {"vod": distorted(time, AMPLITUDES, PHASES)})
+    assert_fails(post(tmp_path, "thd"), "--start is required")
+
+
+def test_unknown_bench_fails(tmp_path):
+    assert_fails(post(tmp_path, "psrr"), "invalid choice")

@@ -1,0 +1,116 @@
+import numpy as np
+import pytest
+
+from meas.settle import enable_figures, startup_figures
+from meas.wrdata import MeasureError
+
+EDGE = 20e-9          # en starts to rise
+RISE = 0.2e-9         # en edge, so t0 = 20.1 ns
+T0 = EDGE + RISE / 2
+STOP = 400e-9
+
+
+def grid(stop=STOP, seed=0, knots=()):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(5e-12, 150e-12, int(stop / 50e-12))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = np.concatenate((time[time < stop], [stop], knots))
+    return np.unique(time)
+
+
+def enable_ramp(time, edge=EDGE, level=1.2):
+    return level * np.clip((time - edge) / RISE, 0, 1)
+
+
+def approach(time, start, final, tau, t0=T0):
+    """start before t0, then an exponential approach to final."""
+    elapsed = np.maximum(time - t0, 0)
+    return final + (start - final) * np.exp(-elapsed / tau)
+
+
+def enable_case(cm_tau, dm_tau, dm_final=0.1, seed=0, stop=STOP):
+    time = grid(stop, seed, knots=[EDGE, EDGE + RISE, T0])
+    common = approach(time, 0.0, 0.33, cm_tau)
+    differential = approach(time, 0.0, dm_final, dm_tau)
+    return time, common + differential / 2, common - differential / 2, enable_ramp(time)
+
+
+@pytest.mark.parametrize("cm_tau, dm_tau", [(15e-9, 8e-9), (8e-9, 15e-9)])
+@pytest.mark.parametrize("dm_final", [0.1, -0.1])
+def test_enable_latest_of_cm_and_dm(cm_tau, dm_tau, dm_final):
+    figures = enable_figures(*enable_case(cm_tau, dm_tau, dm_final))
+
+    # CM leaves +-10 mV once 0.33 e^(-t/tau) = 10 mV, DM +-1 % once e^(-t/tau) = 0.01
+    cm_ns = cm_tau * np.log(0.33 / 0.01) * 1e9
+    dm_ns = dm_tau * np.log(100) * 1e9
+    assert figures["cm_settle_ns"] == pytest.approx(cm_ns, abs=0.01)
+    assert figures["dm_settle_ns"] == pytest.approx(dm_ns, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(max(cm_ns, dm_ns), abs=0.01)
+    assert figures["ocm_v"] == pytest.approx(0.33, abs=1e-6)
+    assert figures["odm_mv"] == pytest.approx(dm_final * 1e3, abs=1e-3)
+
+
+def test_enable_takes_last_exit_not_first_entry():
+    knots = np.array([EDGE, EDGE + RISE, T0, 40e-9, 50e-9, 60e-9])
+    time = grid(seed=1, knots=knots)
+    # DM ramps into the band at 39.8 ns, bumps out to 105 mV and falls back in at 58 ns
+    differential = np.interp(time, [0, T0, 40e-9, 50e-9, 60e-9, STOP], [0, 0, 0.1, 0.105, 0.1, 0.1])
+    common = approach(time, 0.0, 0.33, 2e-9)
+    figures = enable_figures(time, common + differential / 2, common - differential / 2, enable_ramp(time))
+    assert figures["dm_settle_ns"] == pytest.approx((58e-9 - T0) * 1e9, abs=1e-6)
+    assert figures["settle_ns"] == figures["dm_settle_ns"]
+
+
+def test_enable_never_settles_fails():
+    with pytest.raises(MeasureError, match="does not settle|end of the record"):
+        enable_figures(*enable_case(8e-9, 150e-9, stop=250e-9))
+
+
+def test_enable_without_edge_fails():
+    time, outp, outn, _ = enable_case(8e-9, 8e-9)
+    with pytest.raises(MeasureError, match="does not end high"):
+        enable_figures(time, outp, outn, np.zeros_like(time))
+    with pytest.raises(MeasureError, match="already above"):
+        enable_figures(time, outp, outn, np.full_like(time, 1.2))
+
+
+def test_enable_rising_twice_fails():
+    time, outp, outn, en = enable_case(8e-9, 8e-9)
+    en = en - enable_ramp(time, edge=30e-9) + enable_ramp(time, edge=35e-9)
+    with pytest.raises(MeasureError, match="crosses half its final value 3 times"):
+        enable_figures(time, outp, outn, en)
+
+
+def test_enable_settled_before_en_fails():
+    time, outp, outn, _ = enable_case(8e-9, 8e-9)
+    with pytest.raises(MeasureError, match="before en rises"):
+        enable_figures(time, outp, outn, enable_ramp(time, edge=300e-9))
+
+
+def test_enable_final_window_too_long_fails():
+    with pytest.raises(MeasureError, match="longer than the record"):
+        enable_figures(*enable_case(8e-9, 8e-9), final=1e-6)
+
+
+def startup_case(tau_vt2, tau_vt3, seed=2):
+    time = grid(seed=seed, knots=[EDGE, EDGE + RISE, T0])
+    # vt3 starts part way up, so its band must come from its own final value
+    return time, approach(time, 0.0, 0.55, tau_vt2), approach(time, 0.2, 0.48, tau_vt3), enable_ramp(time)
+
+
+@pytest.mark.parametrize("tau_vt2, tau_vt3", [(12e-9, 6e-9), (6e-9, 12e-9)])
+def test_startup_latest_of_vt2_and_vt3(tau_vt2, tau_vt3):
+    figures = startup_figures(*startup_case(tau_vt2, tau_vt3))
+    vt2_ns = tau_vt2 * np.log(0.55 / 0.0055) * 1e9
+    vt3_ns = tau_vt3 * np.log(0.28 / 0.0048) * 1e9
+    assert figures["vt2_settle_ns"] == pytest.approx(vt2_ns, abs=0.01)
+    assert figures["vt3_settle_ns"] == pytest.approx(vt3_ns, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(max(vt2_ns, vt3_ns), abs=0.01)
+    assert figures["vt2_v"] == pytest.approx(0.55, abs=1e-6)
+    assert figures["vt3_v"] == pytest.approx(0.48, abs=1e-6)
+
+
+def test_startup_stuck_generator_fails():
+    time, vt2, _, en = startup_case(6e-9, 6e-9)
+    with pytest.raises(MeasureError, match="vt3"):
+        startup_figures(time, vt2, np.zeros_like(time), en)

@@ -1,0 +1,47 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {jamgm_buf: NMOS source followers into the ADC input, 120 uA per side} -400 -400 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 -340 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -310 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -280 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -400 -250 0 0 {name=p4 lab=inn}
+C {devices/opin.sym} -400 -220 0 0 {name=p5 lab=outp}
+C {devices/opin.sym} -400 -190 0 0 {name=p6 lab=outn}
+C {devices/ipin.sym} -400 -160 0 0 {name=p7 lab=nbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MFP l=0.5u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=7.42p ad=5.32p ps=44.12u pd=29.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=inp}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=outp}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MFN l=0.5u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=7.42p ad=5.32p ps=44.12u pd=29.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 320 -130 0 1 {name=l5 lab=vdd}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=l6 lab=inn}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l7 lab=outn}
+C {devices/lab_pin.sym} 320 -100 0 1 {name=l8 lab=vss}
+T {gm near 1.3 mS at 120 uA puts the 250 fF pole above 700 MHz; L = 0.5u keeps the gate load on node 2 small} -100 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MSP l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=6.36p ad=4.56p ps=38.12u pd=25.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 120 0 1 {name=l9 lab=outp}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l10 lab=nbias}
+C {devices/lab_pin.sym} 20 180 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 20 150 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MSN l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=6.36p ad=4.56p ps=38.12u pd=25.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 320 120 0 1 {name=l13 lab=outn}
+C {devices/lab_pin.sym} 280 150 0 0 {name=l14 lab=nbias}
+C {devices/lab_pin.sym} 320 180 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 320 150 0 1 {name=l16 lab=vss}
+T {24x the reference diode; L = 1u for output resistance at 0.2 V headroom} -100 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 -100 0 0 {name=CP1 model=cparasitic C=8f spiceprefix=X}
+C {devices/lab_pin.sym} 600 -130 0 1 {name=l17 lab=outp}
+C {devices/lab_pin.sym} 600 -70 0 1 {name=l18 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 -100 0 0 {name=CP2 model=cparasitic C=8f spiceprefix=X}
+C {devices/lab_pin.sym} 700 -130 0 1 {name=l19 lab=outn}
+C {devices/lab_pin.sym} 700 -70 0 1 {name=l20 lab=vss}
+T {route to the macro pins} 600 -40 0 0 0.2 0.2 {}
