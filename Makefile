@@ -1,18 +1,21 @@
 # Jamgm build: leaf netlists from xschem, sequencer synthesis, tests and sign-off
 
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
+PYTHON := $(CURDIR)/.venv/bin/python
 export PDK_ROOT
+# the posts that signoff runs call python3, which must be the one with numpy and scipy
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
 CELLS := jamgm_gm jamgm_ptcbvg jamgm_cmfb jamgm_ref jamgm_buf jamgm_hold
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test characterise clean
+.PHONY: all netlist venv test characterise clean
 
-all: netlist synth
+all: venv netlist synth
 
 netlist: $(NETLISTS)
 
@@ -30,9 +33,16 @@ build/netlist/jamgm_ptcbvg.spice: xschem/jamgm_ptcbvg.sch xschem/jamgm_ptcbvg.sy
 
 include synth/seq.mk
 
-test: all
-	$(PYTHON) -m pytest -q tests
-	signoff run signoff/jamgm.toml
+venv: .venv/bin/python
+
+.venv/bin/python: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: all seq-sim
+	$(PYTHON) -m pytest -q
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 characterise: all
 	for bench in ac thd noise supply powerdown enable startup cmfb function offset; do \

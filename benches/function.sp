@@ -15,12 +15,12 @@ Vtn tonen cmsrc SIN(0 -25m 450e6)
 set wr_singlescale
 set wr_vecnames
 save outp outn sp sn ready
-tran 20p 400n 0 20p
+tran 50p 400n 0 50p
 let vod = v(outp) - v(outn)
 let vid = v(sp) - v(sn)
 wrdata function.txt vod vid
-meas tran ready_ns when v(ready)=0.6 rise=1
-let ready_ns = ready_ns * 1e9
+meas tran tready when v(ready)=0.6 rise=1
+let ready_ns = tready * 1e9
 echo "ready_ns = $&ready_ns"
 .endc
 .end

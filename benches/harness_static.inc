@@ -7,8 +7,10 @@ Ren ens en 500
 Vholds holds 0 0
 Rhold holds hold 500
 
-* TIA output stage: its CM is taken from vcm
-Ecm cmsrc 0 vcm 0 1
+* TIA output stage: its CM is taken from vcm, plus cmoff for the CM-range runs
+.param cmoff=0
+Ecm cmvcm 0 vcm 0 1
+Vcmoff cmsrc cmvcm {cmoff}
 Rsp sp inp 100 noisy=0
 Rsn sn inn 100 noisy=0
 

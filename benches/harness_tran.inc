@@ -9,8 +9,10 @@ Rclk clks clk 500
 Ven ens 0 PWL(0 0 {ten} 0 {ten+100p} {dvdd})
 Ren ens en 500
 
-* TIA output stage: its CM is taken from vcm
-Ecm cmsrc 0 vcm 0 1
+* TIA output stage: its CM is taken from vcm, plus cmoff for the CM-range runs
+.param cmoff=0
+Ecm cmvcm 0 vcm 0 1
+Vcmoff cmsrc cmvcm {cmoff}
 Rsp sp inp 100
 Rsn sn inn 100
 

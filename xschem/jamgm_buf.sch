@@ -17,14 +17,15 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=outp}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=vss}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MFN l=0.5u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=7.42p ad=5.32p ps=44.12u pd=29.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l7 lab=outn}
-C {devices/lab_pin.sym} 320 -100 0 1 {name=l8 lab=vss}
+C {devices/lab_pin.sym} 320 -100 0 1 {name=l8 lab=outn}
 T {gm near 1.3 mS at 120 uA puts the 250 fF pole above 700 MHz; L = 0.5u keeps the gate load on node 2 small} -100 -50 0 0 0.2 0.2 {}
+T {body on the source in an isolated p-well: no body effect, so the gain is near 0.95 instead of 0.83} -100 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MSP l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=6.36p ad=4.56p ps=38.12u pd=25.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l9 lab=outp}
@@ -45,3 +46,12 @@ C {sg13g2_pr/cap_cpara.sym} 700 -100 0 0 {name=CP2 model=cparasitic C=8f spicepr
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l19 lab=outn}
 C {devices/lab_pin.sym} 700 -70 0 1 {name=l20 lab=vss}
 T {route to the macro pins} 600 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 900 -100 0 0 {name=DISOP model=isolbox l=10u w=10u spiceprefix=X}
+C {devices/lab_pin.sym} 900 -160 0 0 {name=l101 lab=outp}
+C {devices/lab_pin.sym} 900 -100 0 1 {name=l102 lab=vdd}
+C {devices/lab_pin.sym} 900 -40 0 1 {name=l103 lab=vss}
+C {sg13g2_pr/isolbox.sym} 1100 -100 0 0 {name=DISON model=isolbox l=10u w=10u spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -160 0 0 {name=l104 lab=outn}
+C {devices/lab_pin.sym} 1100 -100 0 1 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 1100 -40 0 1 {name=l106 lab=vss}
+T {isolation boxes of the followers, n-ring on avdd} 900 -230 0 0 0.2 0.2 {}

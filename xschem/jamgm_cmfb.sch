@@ -31,19 +31,19 @@ C {devices/lab_pin.sym} 600 -330 0 1 {name=l7 lab=sn}
 C {devices/lab_pin.sym} 600 -270 0 1 {name=l8 lab=s}
 T {6 fF across each resistor, so the sense node adds no pole in the loop} 400 -240 0 0 0.2 0.2 {}
 T {error amplifier} -100 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=ME1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=ME1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=x1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=s}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=ME2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=ME2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l13 lab=x2}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l14 lab=vcm}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l16 lab=vss}
-T {5 uA each; gm near 70 uS puts the loop crossing near 20 MHz on node 2} -100 50 0 0 0.2 0.2 {}
+T {5 uA each; wide for a low VGS, so the tail keeps its VDS at ss_hot with vcm low} -100 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MET l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 120 170 0 1 {name=l17 lab=tail}

@@ -1,0 +1,37 @@
+Gm of jamgm_gm with both jamgm_ptcbvg generators from -40 to 85 C at one MOS corner
+* Written for mos_tt; python -m sizing dr3 runs copies at ss, tt and ff in build/sizing/benches.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ../build/netlist/jamgm_ptcbvg.spice
+.include ../build/netlist/jamgm_gm.spice
+
+.param avdd=1.2
+vdd vdd 0 {avdd}
+ven en 0 {avdd}
+
+xbias_a vdd 0 en vt2 iba jamgm_ptcbvg
+xbias_b vdd 0 en vt3 ibb jamgm_ptcbvg lcore=0.6u
+xla iba iba 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlb ibb ibb 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+vip inp 0 dc 0.6 ac 0.5
+vin inn 0 dc 0.6 ac -0.5
+vop outp 0 0.6
+von outn 0 0.6
+xgm vdd 0 inp inn outp outn vt2 vt3 jamgm_gm
+vcm cm 0 0.6
+xload1 vdd 0 cm cm cm cm vt2 vt3 jamgm_gm
+xload2 vdd 0 cm cm cm cm vt2 vt3 jamgm_gm
+xload3 vdd 0 cm cm cm cm vt2 vt3 jamgm_gm
+
+.control
+set num_threads=1
+foreach t -40 -10 27 55 85
+  set temp=$t
+  ac lin 1 10meg 10meg
+  let gm = 2*mag(i(vop))
+  echo "gm $t" $&gm
+end
+.endc
+.end

@@ -1,0 +1,196 @@
+"""ngspice characterisation of jamgm_gm and jamgm_ptcbvg for the sizing script."""
+
+import json
+import statistics
+
+import numpy as np
+
+from . import design, spice
+from .schematic import ROOT, to_metres
+
+FITS = ROOT / "sizing" / "fits.json"
+VT_GRID = [round(0.20 + 0.02 * index, 3) for index in range(14)]
+WR2_STRETCH = 1.25
+MISMATCH_SAMPLES = 40
+
+GM_DECK = """gm sweep of jamgm_gm with ideal tail gates at {corner}
+.lib cornerMOSlv.lib mos_{corner}
+.lib cornerCAP.lib cap_typ
+.include {netlist}/jamgm_gm.spice
+vdd vdd 0 1.2
+vip inp 0 dc 0.6 ac 0.5
+vin inn 0 dc 0.6 ac -0.5
+vop outp 0 0.6
+von outn 0 0.6
+vt2 vt2 0 0.3
+vt3 vt3 0 0.3
+x1 vdd 0 inp inn outp outn vt2 vt3 jamgm_gm
+.control
+foreach s {supplies}
+  alter vdd dc = $s
+  foreach t {temperatures}
+    set temp = $t
+    foreach v {grid}
+      alter vt2 dc = $v
+      alter vt3 dc = $v
+      op
+      let vgs = v(inp) - v(x1.sa)
+      let tail = @n.x1.xmta.nsg13_lv_nmos[vdss]
+      let pout = @n.x1.xmpa1.nsg13_lv_pmos[vdss]
+      echo "op $s $t $v" $&vgs $&tail $&pout
+      ac lin 1 10meg 10meg
+      let g = 2*mag(i(vop))
+      echo "gm $s $t $v" $&g
+    end
+  end
+end
+.endc
+.end
+"""
+
+GENERATOR_DECK = """operating point of jamgm_ptcbvg at {corner}
+.lib cornerMOSlv.lib mos_{corner}
+.lib cornerCAP.lib cap_typ
+.include {netlist}/jamgm_ptcbvg.spice
+vdd vdd 0 1.2
+ven en vdd 0
+x1 vdd 0 en vt ib jamgm_ptcbvg lcore={lcore} wr2={wr2}
+vib ib ibload 0
+xload ibload ibload 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.control
+foreach s {supplies}
+  alter vdd dc = $s
+  foreach t {temperatures}
+    set temp = $t
+    op
+    echo "gen $s $t" $&v(vt) $&v(x1.z) $&v(x1.c) $&i(vdd) $&i(vib) $&v(x1.a) $&v(x1.b) $&v(x1.rg)
+  end
+end
+.endc
+.end
+"""
+
+MISMATCH_DECK = """threshold mismatch of single sg13_lv devices, fixed seeds
+.lib cornerMOSlv.lib mos_tt_mismatch
+in 0 dn 1u
+xn dn dn 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+ip 0 sp 1u
+xp 0 0 sp sp sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.control
+let i = 1
+while i <= {samples}
+  setseed $&i
+  reset
+  op
+  echo "mm" $&i $&v(dn) $&v(sp)
+  let i = i + 1
+end
+.endc
+.end
+"""
+
+
+def words(values):
+    return " ".join(f"{value:g}" for value in values)
+
+
+def gm_sweep(corner, netlist):
+    output = spice.run(GM_DECK.format(corner=corner, netlist=netlist, supplies=words(design.SUPPLIES),
+                                      temperatures=words(design.TEMPERATURES), grid=words(VT_GRID)),
+                       f"gm_{corner}")
+    table = {}
+    for supply, celsius, vt, value in spice.tagged(output, "gm"):
+        table.setdefault(f"{supply:g}", {}).setdefault(f"{celsius:g}", {"vt": [], "gm": []})
+        entry = table[f"{supply:g}"][f"{celsius:g}"]
+        entry["vt"].append(vt)
+        entry["gm"].append(value)
+    for supply, celsius, vt, vgs, tail, pout in spice.tagged(output, "op"):
+        entry = table[f"{supply:g}"][f"{celsius:g}"]
+        entry.setdefault("vgs_input", []).append(vgs)
+        entry.setdefault("vdsat_tail", []).append(abs(tail))
+        entry.setdefault("vdsat_output", []).append(abs(pout))
+    return table
+
+
+def generator_op(corner, lcore, wr2, netlist):
+    output = spice.run(GENERATOR_DECK.format(corner=corner, netlist=netlist, lcore=lcore, wr2=wr2,
+                                             supplies=words(design.SUPPLIES),
+                                             temperatures=words(design.TEMPERATURES)),
+                       f"gen_{corner}_{lcore}_{wr2}")
+    table = {}
+    for supply, celsius, vt, z, c, current, ib, a, b, rg in spice.tagged(output, "gen"):
+        table.setdefault(f"{supply:g}", {})[f"{celsius:g}"] = {
+            "vt": vt, "z": z, "c": c, "supply_current": -current, "ib": ib, "a": a, "b": b, "rg": rg}
+    return table
+
+
+def mismatch():
+    output = spice.run(MISMATCH_DECK.format(samples=MISMATCH_SAMPLES), "mismatch")
+    rows = spice.tagged(output, "mm")
+    if len(rows) != MISMATCH_SAMPLES:
+        raise spice.SimulationError(f"{len(rows)} mismatch samples, expected {MISMATCH_SAMPLES}")
+    # W = L = 1 um, so sigma in V is A_VT in V um
+    return {"a_vt_nmos": statistics.stdev(row[1] for row in rows),
+            "a_vt_pmos": statistics.stdev(row[2] for row in rows),
+            "samples": MISMATCH_SAMPLES}
+
+
+def main():
+    netlist = spice.netlist()
+    source, generators = design.generators()
+    fits = {"generated": "by python -m sizing characterise; do not edit",
+            "generators_from": str(source.relative_to(ROOT)), "generators": generators,
+            "gm": {}, "generator": {}}
+    for corner in design.MOS_CORNERS:
+        print(f"gm sweep {corner}", flush=True)
+        fits["gm"][corner] = gm_sweep(corner, netlist)
+    for net, parameters in generators.items():
+        wr2 = to_metres(parameters["wr2"])
+        variants = {"nominal": parameters["wr2"], "stretched": f"{wr2 * WR2_STRETCH * 1e6:.4g}u"}
+        fits["generator"][net] = {}
+        for label, width in variants.items():
+            fits["generator"][net][label] = {"wr2": width, "corners": {}}
+            for corner in design.MOS_CORNERS:
+                print(f"generator {net} {label} {corner}", flush=True)
+                fits["generator"][net][label]["corners"][corner] = generator_op(
+                    corner, parameters["lcore"], width, netlist)
+    print("mismatch", flush=True)
+    fits["mismatch"] = mismatch()
+    # one line, so the generated note is on the first line
+    FITS.write_text(json.dumps(fits) + "\n")
+    print(f"wrote {FITS.relative_to(ROOT)}")
+
+
+def load():
+    if not FITS.is_file():
+        raise FileNotFoundError(f"{FITS} missing: run python -m sizing characterise")
+    fits = json.loads(FITS.read_text())
+    _source, generators = design.generators()
+    if fits["generators"] != generators:
+        raise ValueError("fits were made for other generator parameters: run python -m sizing characterise")
+    return fits
+
+
+def local_fit(entry, target=design.GM_TARGET):
+    """Slope 8 Kn and Vthn from the rising points around the target Gm.
+
+    At low supply the cell's Gm peaks and falls once the tail leaves saturation, so only the points
+    below the peak are used; the caller compares the peak with the target.
+    """
+    vt = np.array(entry["vt"])
+    gm = np.array(entry["gm"])
+    if len(vt) != len(gm) or len(vt) < 3:
+        raise ValueError("Gm sweep too short")
+    peak = int(np.argmax(gm))
+    if peak < 2:
+        raise ValueError("Gm sweep has no rising part")
+    rising = np.arange(peak + 1)
+    near = rising[np.argsort(np.abs(gm[rising] - target))[:3]]
+    slope, intercept = np.polyfit(vt[near], gm[near], 1)
+    if slope <= 0:
+        raise ValueError("Gm does not rise with VT")
+    return slope / 8.0, -intercept / slope
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,120 @@
+"""Design inputs read from the project files: generator instances, integrating capacitors, corners."""
+
+import re
+from pathlib import Path
+
+from .model import mim_capacitance
+from .schematic import PTCBVG_SYM, ROOT, to_metres
+
+AFE = ROOT / "spice" / "jamgm_afe.spice"
+BENCHES = [ROOT / "benches" / "gm_bias_check.sp", ROOT / "benches" / "dr3_gm_temp.sp"]
+
+FALLBACK_C1 = 600e-15
+FALLBACK_C2 = 300e-15
+
+CAP_DENSITY = {"typ": 1.5e-3, "wcs": 1.1 * 1.5e-3, "bcs": 0.9 * 1.5e-3}  # F/m2
+
+# name, MOS corner, avdd, temperature, MIM corner
+PROJECT_CORNERS = [
+    ("tt", "tt", 1.20, 27.0, "typ"),
+    ("ss_hot", "ss", 1.08, 85.0, "wcs"),
+    ("ss_cold", "ss", 1.08, -40.0, "wcs"),
+    ("ff_cold", "ff", 1.32, -40.0, "bcs"),
+    ("ff_hot", "ff", 1.32, 85.0, "bcs"),
+]
+CROSSINGS = [
+    ("sf", "sf", 1.20, 27.0, "typ"),
+    ("fs", "fs", 1.20, 27.0, "typ"),
+    ("ss_hot_bcs", "ss", 1.08, 85.0, "bcs"),
+    ("ss_cold_bcs", "ss", 1.08, -40.0, "bcs"),
+    ("ff_cold_wcs", "ff", 1.32, -40.0, "wcs"),
+    ("ff_hot_wcs", "ff", 1.32, 85.0, "wcs"),
+]
+
+MOS_CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+SUPPLIES = [1.08, 1.20, 1.32]
+TEMPERATURES = [-40.0, -10.0, 27.0, 55.0, 85.0]
+GM_TARGET = 400e-6
+
+
+def symbol_defaults(path=PTCBVG_SYM):
+    text = Path(path).read_text()
+    match = re.search(r'template="([^"]*)"', text)
+    if not match:
+        raise ValueError(f"{path}: no template")
+    pairs = dict(re.findall(r"(\w+)=(\S+)", match.group(1)))
+    pairs.pop("name", None)
+    if set(pairs) != {"lcore", "wr2"}:
+        raise ValueError(f"{path}: template parameters {sorted(pairs)}, expected lcore and wr2")
+    return pairs
+
+
+def instances(text, defaults):
+    """Generator parameters keyed by the output net (vt2, vt3) from SPICE text."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        cells = [field for field in fields if "=" not in field]
+        if cells[-1] != "jamgm_ptcbvg":
+            continue
+        if len(cells) != 7:
+            raise ValueError(f"jamgm_ptcbvg instance with {len(cells) - 2} ports: {line}")
+        parameters = dict(defaults)
+        for field in fields:
+            if "=" in field:
+                key, value = field.split("=", 1)
+                if key not in defaults:
+                    raise ValueError(f"unknown jamgm_ptcbvg parameter {key}: {line}")
+                parameters[key] = value
+        found[cells[4]] = parameters
+    return found
+
+
+def generators():
+    """(source, {vt2: params, vt3: params}); the front end wins, the benches must agree with it."""
+    defaults = symbol_defaults()
+    if AFE.is_file():
+        source = AFE
+        chosen = instances(AFE.read_text(), defaults)
+    else:
+        source = BENCHES[0]
+        chosen = instances(BENCHES[0].read_text(), defaults)
+    if set(chosen) != {"vt2", "vt3"}:
+        raise ValueError(f"{source.name}: generators on {sorted(chosen)}, expected vt2 and vt3")
+    for bench in BENCHES:
+        if not bench.is_file():
+            raise FileNotFoundError(bench)
+        if instances(bench.read_text(), defaults) != chosen:
+            raise ValueError(f"{bench.name}: generator parameters differ from {source.name}")
+    return source, chosen
+
+
+def integrating_caps(text=None):
+    """(capacitances, note): capacitances(mim_corner) gives C1 and C2 per side in F."""
+    if text is None:
+        if not AFE.is_file():
+            def fallback(mim_corner):
+                scale = CAP_DENSITY[mim_corner] / CAP_DENSITY["typ"]
+                return FALLBACK_C1 * scale, FALLBACK_C2 * scale
+            return fallback, "front end not found, C1 = 600 fF and C2 = 300 fF assumed"
+        text = AFE.read_text()
+    sizes = {}
+    for name in ("XC1P", "XC1N", "XC2P", "XC2N"):
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", text, re.M | re.I)
+        if not match:
+            raise ValueError(f"front end: no cap_cmim instance {name}")
+        fields = dict(re.findall(r"(\w+)=(\S+)", match.group(1)))
+        if "w" not in fields or "l" not in fields:
+            raise ValueError(f"front end: {name} without w or l")
+        if fields.get("m", "1") != "1":
+            raise ValueError(f"front end: {name} has m={fields['m']}")
+        sizes[name] = (to_metres(fields["w"]), to_metres(fields["l"]))
+    if sizes["XC1P"] != sizes["XC1N"] or sizes["XC2P"] != sizes["XC2N"]:
+        raise ValueError("front end: integrating capacitors differ between sides")
+
+    def capacitances(mim_corner):
+        density = CAP_DENSITY[mim_corner]
+        return (mim_capacitance(*sizes["XC1P"], density), mim_capacitance(*sizes["XC2P"], density))
+    return capacitances, "read from the cap_cmim instances of the front end"
