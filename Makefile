@@ -32,6 +32,7 @@ build/netlist/jamgm_ptcbvg.spice: xschem/jamgm_ptcbvg.sch xschem/jamgm_ptcbvg.sy
 	$(PYTHON) tools/sym_params.py xschem/jamgm_ptcbvg.sym $@
 
 include synth/seq.mk
+include review.mk
 
 venv: .venv/bin/python
 

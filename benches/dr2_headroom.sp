@@ -9,6 +9,14 @@ Xdut avdd 0 en hold inp inn vcm outp outn jamgm_afe
 .control
 * PSP reports vds and vdss of both device types as magnitudes
 foreach offset -50 0 50
+  if $offset < 0
+    set label = cm_low
+  else
+    set label = cm_mid
+  end
+  if $offset > 0
+    set label = cm_high
+  end
   alterparam cmoff = {$offset}e-3
   reset
   op
@@ -38,7 +46,7 @@ foreach offset -50 0 50
     end
   end
   let worst_mv = 1000 * worst
-  echo "worst_margin_mv_cm$offset = $&worst_mv"
+  echo "worst_margin_mv_{$label} = $&worst_mv"
 end
 .endc
 .end

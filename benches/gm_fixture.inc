@@ -1,0 +1,18 @@
+* One transconductor biased by both generators, its outputs held at the CM to read the short-circuit
+* current, and three more cells loading vt2 and vt3 as in the filter. The bench drives inp and inn.
+.param cm=0.6
+Vavdd avdd 0 {vdd}
+Ven en 0 {vdd}
+
+Xgen2 avdd 0 en vt2 ib jamgm_ptcbvg
+Xgen3 avdd 0 en vt3 ib jamgm_ptcbvg lcore=0.6u
+XMload ib ib 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+Vop outp 0 {cm}
+Von outn 0 {cm}
+Xgm avdd 0 inp inn outp outn vt2 vt3 jamgm_gm
+
+Vcm cmnode 0 {cm}
+Xload1 avdd 0 cmnode cmnode cmnode cmnode vt2 vt3 jamgm_gm
+Xload2 avdd 0 cmnode cmnode cmnode cmnode vt2 vt3 jamgm_gm
+Xload3 avdd 0 cmnode cmnode cmnode cmnode vt2 vt3 jamgm_gm

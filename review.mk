@@ -1,0 +1,49 @@
+# Design review runs: each is made once and recorded in the review table, and none gates CI.
+# Logs go to build/review; signoff sim keeps each bench's last runs under build/signoff. signoff sim
+# exits 1 when a row is missed, and these runs record misses too, so each command goes on after one.
+
+REVIEW := build/review
+SIM := signoff sim signoff/jamgm.toml
+FIVE := tt ss_hot ss_cold ff_cold ff_hot
+
+.PHONY: review review-dr1 review-dr2 review-dr3 review-dr4 review-dr5 review-dr6 review-crossings
+
+review: review-dr1 review-dr2 review-dr3 review-dr4 review-dr5 review-dr6 review-crossings
+
+$(REVIEW):
+	mkdir -p $@
+
+# power-down at ff_hot with the clock running, avdd and dvdd apart
+review-dr1: all | $(REVIEW)
+	$(SIM) powerdown --corner ff_hot > $(REVIEW)/dr1.log 2>&1; true
+
+# VDS - Vdsat of every transconductor and CMFB device, source CM at vcm and vcm +- 50 mV
+review-dr2: all | $(REVIEW)
+	for corner in $(FIVE); do \
+		$(SIM) dr2 --corner $$corner --samples 0; \
+		grep '^margin ' build/signoff/jamgm.sim.dr2/spec/dr2/$$corner/run.log > $(REVIEW)/dr2_$$corner.txt || exit 1; \
+	done > $(REVIEW)/dr2.log 2>&1
+
+# Gm over temperature at ss, tt and ff against the sizing script
+review-dr3: all | $(REVIEW)
+	$(PYTHON) -m sizing dr3 > $(REVIEW)/dr3.log 2>&1
+
+# Gm and its excess phase at 150 MHz, one cell, every corner
+review-dr4: all | $(REVIEW)
+	for corner in $(FIVE); do $(SIM) dr4 --corner $$corner --samples 0; true; done > $(REVIEW)/dr4.log 2>&1
+
+# Gm and the cutoff at tt with avdd at 1.08, 1.20 and 1.32 V
+review-dr5: all | $(REVIEW)
+	{ $(SIM) dr4 --corner tt --samples 0 --at vdd=1.08,1.2,1.32; \
+	  $(SIM) ac --corner tt --samples 0 --at vdd=1.08,1.2,1.32; true; } > $(REVIEW)/dr5.log 2>&1
+
+# THD at the cold corners, THD at input CM of vcm +- 50 mV, and one cell's HD3 at 100 mV peak
+review-dr6: all | $(REVIEW)
+	{ $(SIM) thd --corner ff_cold --samples 0; \
+	  $(SIM) thd --corner ss_cold --samples 0; \
+	  $(SIM) thd --corner tt --samples 0 --at cmoff=-0.05,0.05; \
+	  for corner in $(FIVE); do $(SIM) dr6 --corner $$corner --samples 0; done; true; } > $(REVIEW)/dr6.log 2>&1
+
+# cutoff with MOS and passive corners crossed, and at the skewed MOS corners
+review-crossings: all | $(REVIEW)
+	$(PYTHON) tools/crossings.py ac --post "python3 -m meas.post ac" > $(REVIEW)/crossings.log 2>&1
