@@ -4,8 +4,8 @@ Design review
 The plan was read before any design work by reviewers who had no part in it, and each fault they could
 show with a concrete case is listed here with its fix and the run that covers it. DR1 to DR11 come from
 the first review of the plan. R2.1 to R2.5 come from a second reading of the plan and the specification,
-made after the first circuits existed, and each of its cases was checked against the circuit before it was
-entered.
+made after the first circuits existed. Cases R2.1 to R2.4 were run against the circuit before they were
+entered; R2.5 was worked through the RTL and the port table, and its simulation is not built yet.
 
 Every figure below is from the schematic netlists at this revision. The review runs are the make targets
 ``review-dr1`` to ``review-dr6`` (``make review`` runs them all); they gate nothing, and their logs are
@@ -153,15 +153,42 @@ Findings
      - serious
      - en must be held low until avdd and dvdd are valid; the port table says so, and the claim that no
        power-up state can stick is limited to power-up with en low.
-     - Stated in the ports table of the README. The reset test and the forced power-up case are not
+     - Stated in Jamgm, Ports (the en row). The reset test and the forced power-up case are not
        built (pending sequencer_bench).
 
 Figures behind DR6
 ------------------
 
-The thd bench at 10 MHz, 200 mVpp differential, through the whole macro with its sequencer
-(``signoff run``): -43.1 dB at tt, -39.2 dB at ss_hot, -28.2 dB at ss_cold, -46.6 dB at ff_cold and
--49.4 dB at ff_hot. ff_cold, which the plan named as the binding corner, is met; the ss corners are not,
-because Gm and the tails are low there and the input cell's tails leave saturation (DR2). One cell's HD3
-at 100 mV peak (``review-dr6``, dr6 bench) and THD at a source CM of vcm +- 50 mV at tt are in the
-``review-dr6`` log and below.
+All from ``review-dr6`` on the schematic netlists. The thd bench is 10 MHz, 200 mVpp differential, through
+the whole macro with its sequencer; the dr6 bench drives one jamgm_gm with both generators at 100 mV peak
+differential and prints its HD3 as THD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - thd bench, source CM at vcm (dB)
+     - -43.1
+     - -39.2
+     - -28.2
+     - -46.6
+     - -49.4
+   * - dr6, one cell at 100 mV peak (dB)
+     - -35.8
+     - -36.1
+     - -26.0
+     - -35.1
+     - -41.8
+
+At tt the thd bench gives -42.6 dB with the source CM at vcm - 50 mV and -43.5 dB at vcm + 50 mV. The
+tt, ss_hot and ff_hot thd figures are from ``signoff run``; the same bench gave the same figures in
+``review-dr6`` at ff_cold and ss_cold. ff_cold, which the plan named as the binding corner, meets the thd
+row (limit -40 dB), and its cell alone is at -35.1 dB, so the filter's cancellation between Gm1 and Gm2 is
+worth about 11 dB there. The ss corners miss: Gm and the tails are low there and the input cell's tails
+leave saturation (DR2), so the cell alone is at -26.0 dB at ss_cold and no cancellation can save it
+(pending thd).

@@ -3,7 +3,9 @@
 // While en is low every flop is held in reset and the clock is stopped at one kit gate, so the block
 // draws only leakage. When en rises, we synchronise it in two flops and count HOLD_CYCLES gated clock
 // edges, then set done, which drops hold, raises ready and stops the clock again. done is the only
-// state behind the outputs, and the count is compared with at-least, so any power-up state ends in done.
+// state behind the outputs, and the count is compared with at-least, so once en is low every flop is
+// cleared and no power-up state can stick. en low is the only reset: if the supplies rise with en high,
+// done can power up set and hold drops at once, so en must be held low until avdd and dvdd are valid.
 
 module jamgm_seq #(
     parameter int HOLD_CYCLES = 12
