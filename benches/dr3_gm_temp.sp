@@ -1,5 +1,6 @@
 Gm of jamgm_gm with both jamgm_ptcbvg generators from -40 to 85 C at one MOS corner
-* Written for mos_tt; python -m sizing dr3 runs copies at ss, tt and ff in build/sizing/benches.
+* Written for mos_tt. python -m sizing check runs it as it is and compares -40, 27 and 85 C with the
+* script; python -m sizing dr3 runs copies at ss, tt and ff. Both run in build/sizing/benches.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ

@@ -5,14 +5,14 @@ import sys
 import numpy as np
 
 from . import characterise, design, report, schematic, spice
-from .schematic import ROOT
 
-CHECK_BENCH = ROOT / "benches" / "gm_bias_check.sp"
-DR3_BENCH = ROOT / "benches" / "dr3_gm_temp.sp"
+CHECK_TEMPERATURES = (-40.0, 27.0, 85.0)
 
 
-def compare(output, corner, supply, predictor):
-    rows = spice.tagged(output, "gm")
+def compare(output, corner, supply, predictor, temperatures=None):
+    rows = [row for row in spice.tagged(output, "gm") if temperatures is None or row[0] in temperatures]
+    if temperatures is not None and [row[0] for row in rows] != list(temperatures):
+        raise spice.SimulationError(f"Gm rows at {[row[0] for row in rows]} C, expected {list(temperatures)}")
     lines = [f"| MOS | T C | ngspice uS | script uS | difference % |", "|---|---|---|---|---|"]
     differences = []
     for celsius, simulated in rows:
@@ -26,8 +26,8 @@ def compare(output, corner, supply, predictor):
 def check():
     spice.netlist()
     predictor = report.Predictor(characterise.load())
-    output = spice.run_bench(CHECK_BENCH, spice.BUILD / "benches")
-    lines, differences = compare(output, "tt", 1.2, predictor)
+    output = spice.run_bench(design.GM_BENCH, spice.BUILD / "benches")
+    lines, differences = compare(output, "tt", 1.2, predictor, CHECK_TEMPERATURES)
     print("Gm of jamgm_gm biased by both generators, ngspice against the script, tt 1.2 V\n")
     print("\n".join(lines))
     print(f"\nlargest difference {max(np.abs(differences)):.2f} %")
@@ -38,7 +38,7 @@ def dr3():
     predictor = report.Predictor(characterise.load())
     print("Gm over temperature with both generators, ngspice against the script, 1.2 V\n")
     for corner in ("ss", "tt", "ff"):
-        output = spice.run_bench(DR3_BENCH, spice.BUILD / "benches", corner)
+        output = spice.run_bench(design.GM_BENCH, spice.BUILD / "benches", corner)
         lines, _ = compare(output, corner, 1.2, predictor)
         print("\n".join(lines if corner == "ss" else lines[2:]))
 

@@ -7,10 +7,7 @@ from .model import mim_capacitance
 from .schematic import PTCBVG_SYM, ROOT, to_metres
 
 AFE = ROOT / "spice" / "jamgm_afe.spice"
-BENCHES = [ROOT / "benches" / "gm_bias_check.sp", ROOT / "benches" / "dr3_gm_temp.sp"]
-
-FALLBACK_C1 = 600e-15
-FALLBACK_C2 = 300e-15
+GM_BENCH = ROOT / "benches" / "dr3_gm_temp.sp"
 
 CAP_DENSITY = {"typ": 1.5e-3, "wcs": 1.1 * 1.5e-3, "bcs": 0.9 * 1.5e-3}  # F/m2
 
@@ -73,32 +70,24 @@ def instances(text, defaults):
 
 
 def generators():
-    """(source, {vt2: params, vt3: params}); the front end wins, the benches must agree with it."""
+    """(source, {vt2: params, vt3: params}) from the front end; the Gm bench must agree with it."""
     defaults = symbol_defaults()
-    if AFE.is_file():
-        source = AFE
-        chosen = instances(AFE.read_text(), defaults)
-    else:
-        source = BENCHES[0]
-        chosen = instances(BENCHES[0].read_text(), defaults)
+    for path in (AFE, GM_BENCH):
+        if not path.is_file():
+            raise FileNotFoundError(path)
+    chosen = instances(AFE.read_text(), defaults)
     if set(chosen) != {"vt2", "vt3"}:
-        raise ValueError(f"{source.name}: generators on {sorted(chosen)}, expected vt2 and vt3")
-    for bench in BENCHES:
-        if not bench.is_file():
-            raise FileNotFoundError(bench)
-        if instances(bench.read_text(), defaults) != chosen:
-            raise ValueError(f"{bench.name}: generator parameters differ from {source.name}")
-    return source, chosen
+        raise ValueError(f"{AFE.name}: generators on {sorted(chosen)}, expected vt2 and vt3")
+    if instances(GM_BENCH.read_text(), defaults) != chosen:
+        raise ValueError(f"{GM_BENCH.name}: generator parameters differ from {AFE.name}")
+    return AFE, chosen
 
 
 def integrating_caps(text=None):
-    """(capacitances, note): capacitances(mim_corner) gives C1 and C2 per side in F."""
+    """capacitances(mim_corner), which gives C1 and C2 per side in F, from the front end's cap_cmim."""
     if text is None:
         if not AFE.is_file():
-            def fallback(mim_corner):
-                scale = CAP_DENSITY[mim_corner] / CAP_DENSITY["typ"]
-                return FALLBACK_C1 * scale, FALLBACK_C2 * scale
-            return fallback, "front end not found, C1 = 600 fF and C2 = 300 fF assumed"
+            raise FileNotFoundError(AFE)
         text = AFE.read_text()
     sizes = {}
     for name in ("XC1P", "XC1N", "XC2P", "XC2N"):
@@ -117,4 +106,4 @@ def integrating_caps(text=None):
     def capacitances(mim_corner):
         density = CAP_DENSITY[mim_corner]
         return (mim_capacitance(*sizes["XC1P"], density), mim_capacitance(*sizes["XC2P"], density))
-    return capacitances, "read from the cap_cmim instances of the front end"
+    return capacitances

@@ -218,11 +218,11 @@ def main():
     read_mos(PTCBVG_SCH)
     fits = characterise.load()
     predictor = Predictor(fits)
-    capacitances, note = design.integrating_caps()
+    capacitances = design.integrating_caps()
     c1, c2 = capacitances("typ")
     print(f"Generators from {fits['generators_from']}: " +
           ", ".join(f"{net} lcore={p['lcore']} wr2={p['wr2']}" for net, p in fits["generators"].items()))
-    print(f"Integrating capacitors {note}: C1 {c1 * 1e15:.0f} fF, C2 {c2 * 1e15:.0f} fF per side at typical.")
+    print(f"Integrating capacitors read from the cap_cmim instances of the front end: C1 {c1 * 1e15:.0f} fF, C2 {c2 * 1e15:.0f} fF per side at typical.")
     print("Gm = 4 Kn (VT2 + VT3 - 2 Vthn), Kn and Vthn the tangent of the cell's ngspice Gm(VT) at 400 uS.\n")
     for title, lines in (("Cell fit", cell_fit_table(predictor)),
                          ("Generators at 1.2 V", generator_table(predictor)),

@@ -132,7 +132,7 @@ def test_instances():
 def test_integrating_caps_from_text():
     text = ("XC1P t1p vss cap_cmim w=20u l=20u m=1\nXC1N t1n vss cap_cmim w=20u l=20u m=1\n"
             "XC2P t2p vss cap_cmim w=14u l=14u m=1\nXC2N t2n vss cap_cmim w=14u l=14u m=1\n")
-    capacitances, _ = design.integrating_caps(text)
+    capacitances = design.integrating_caps(text)
     c1, c2 = capacitances("typ")
     assert c1 == pytest.approx(600e-15 + 3.2e-15)
     assert c2 == pytest.approx(294e-15 + 2.24e-15)

@@ -1,47 +1,0 @@
-Gm of jamgm_gm biased by both jamgm_ptcbvg generators at tt, 1.2 V, -40, 27 and 85 C
-* Run from benches/ after netlisting into build/netlist (python -m sizing check runs both).
-* One cell is measured, three more load vt2 and vt3 as the filter does.
-
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.include ../build/netlist/jamgm_ptcbvg.spice
-.include ../build/netlist/jamgm_gm.spice
-
-.param avdd=1.2
-vdd vdd 0 {avdd}
-ven en 0 {avdd}
-
-* generators
-xbias_a vdd 0 en vt2 iba jamgm_ptcbvg
-xbias_b vdd 0 en vt3 ibb jamgm_ptcbvg lcore=0.6u
-
-* ib loads, a diode like the reference block input
-xla iba iba 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlb ibb ibb 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* measured cell, outputs held at 0.6 V for the short-circuit current
-vip inp 0 dc 0.6 ac 0.5
-vin inn 0 dc 0.6 ac -0.5
-vop outp 0 0.6
-von outn 0 0.6
-xgm vdd 0 inp inn outp outn vt2 vt3 jamgm_gm
-
-* the other three cells
-vcm cm 0 0.6
-xload1 vdd 0 cm cm cm cm vt2 vt3 jamgm_gm
-xload2 vdd 0 cm cm cm cm vt2 vt3 jamgm_gm
-xload3 vdd 0 cm cm cm cm vt2 vt3 jamgm_gm
-
-.control
-set num_threads=1
-foreach t -40 27 85
-  set temp=$t
-  ac lin 1 10meg 10meg
-  let gm = 2*mag(i(vop))
-  echo "gm $t" $&gm
-  op
-  echo "vt $t" $&v(vt2) $&v(vt3)
-  echo "idd $t" $&i(vdd)
-end
-.endc
-.end
