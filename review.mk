@@ -46,4 +46,4 @@ review-dr6: all | $(REVIEW)
 
 # cutoff with MOS and passive corners crossed, and at the skewed MOS corners
 review-crossings: all | $(REVIEW)
-	$(PYTHON) tools/crossings.py ac --post "python3 -m meas.post ac" > $(REVIEW)/crossings.log 2>&1
+	$(PYTHON) -m tools.crossings ac --post "python3 -m meas.post ac" > $(REVIEW)/crossings.log 2>&1

@@ -11,7 +11,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from sizing import spice
+from sizing.schematic import ROOT
+
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice"
 CELLS = ["jamgm_gm", "jamgm_ptcbvg", "jamgm_cmfb", "jamgm_ref", "jamgm_buf", "jamgm_hold"]
 
@@ -46,24 +48,14 @@ def deck_text(deck, mos, passives, vdd, temp):
     return text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def spiceinit(pdk_root):
-    osdi = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi"
-    names = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
-    return "set num_threads=1\n" + "".join(f"osdi '{osdi}/{name}.osdi'\n" for name in names)
-
-
 def run(bench, deck, post, name, out_dir):
     mos, passives, vdd, temp = CROSSINGS[name]
     folder = Path(out_dir) / bench / name
-    folder.mkdir(parents=True, exist_ok=True)
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
-    (folder / "run.sp").write_text(deck_text(deck, mos, passives, vdd, temp))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):
-        raise RuntimeError(f"{bench} at {name}: ngspice failed, see {folder / 'run.log'}")
-    figures = re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)
+    try:
+        output = spice.run(deck_text(deck, mos, passives, vdd, temp), "run", folder)
+    except spice.SimulationError as error:
+        raise RuntimeError(f"{bench} at {name}: {error}") from error
+    figures = re.findall(r"^(\w+) = (\S+)$", output, re.M)
     if post:
         environment = dict(os.environ, SIGNOFF_DIR=str(folder))
         done = subprocess.run(post, shell=True, cwd=ROOT, env=environment, capture_output=True, text=True)
