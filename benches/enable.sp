@@ -12,7 +12,7 @@ Vsn sn cmsrc -50m
 set wr_singlescale
 set wr_vecnames
 save outp outn en
-tran 100p 420n 0 100p
+tran 100p 1u 0 100p
 let en = v(en)
 wrdata enable.txt outp outn en
 .endc

@@ -12,7 +12,7 @@ Vsn sn cmsrc 0
 set wr_singlescale
 set wr_vecnames
 save xdut.xafe.xcore.vt2 xdut.xafe.xcore.vt3 en
-tran 100p 250n 0 100p
+tran 100p 1u 0 100p
 let vt2 = v(xdut.xafe.xcore.vt2)
 let vt3 = v(xdut.xafe.xcore.vt3)
 let en = v(en)

@@ -54,6 +54,20 @@ def enable_time(time, en, since):
     return t0
 
 
+def check_still(time, values, tolerance, name, span=100e-9):
+    """Fail a record whose last span still moves by more than a tenth of the settling band."""
+    start = time[-1] - span
+    if start <= time[0]:
+        raise MeasureError(f"{name}: record shorter than the {span:.3g} s stillness window")
+    inside = time >= start
+    values = np.concatenate(([np.interp(start, time, values)], values[inside]))
+    movement = float(np.max(values) - np.min(values))
+    if movement > tolerance / 10:
+        raise MeasureError(
+            f"{name} still moves {movement:.3g} over the last {span * 1e9:.0f} ns, more than a tenth of "
+            f"its band {tolerance:.3g}: the record is too short to know its final value")
+
+
 def exit_time(time, values, final, tolerance, since, name):
     """Last time values leave final +- tolerance, interpolated to the band edge."""
     if not tolerance > 0:
@@ -92,10 +106,11 @@ def enable_figures(time, outp, outn, en, final=20e-9, cm_band=0.01, dm_share=0.0
     common_final = window_mean(time, common, since)
     differential_final = window_mean(time, differential, since)
 
+    dm_band = dm_share * abs(differential_final)
+    check_still(time, common, cm_band, "CM")
+    check_still(time, differential, dm_band, "DM")
     cm_ns = _after_enable(exit_time(time, common, common_final, cm_band, since, "CM"), t0, "CM")
-    dm_ns = _after_enable(
-        exit_time(time, differential, differential_final, dm_share * abs(differential_final), since, "DM"),
-        t0, "DM")
+    dm_ns = _after_enable(exit_time(time, differential, differential_final, dm_band, since, "DM"), t0, "DM")
 
     return {
         "settle_ns": max(cm_ns, dm_ns),
@@ -114,6 +129,7 @@ def startup_figures(time, vt2, vt3, en, final=20e-9, share=0.01):
     figures = {}
     for name, values in (("vt2", vt2), ("vt3", vt3)):
         settled = window_mean(time, values, since)
+        check_still(time, values, share * abs(settled), name)
         crossing = exit_time(time, values, settled, share * abs(settled), since, name)
         figures[f"{name}_settle_ns"] = _after_enable(crossing, t0, name)
         figures[f"{name}_v"] = settled

@@ -62,8 +62,35 @@ def test_enable_takes_last_exit_not_first_entry():
 
 
 def test_enable_never_settles_fails():
-    with pytest.raises(MeasureError, match="does not settle|end of the record"):
+    with pytest.raises(MeasureError, match="still moves|does not settle|end of the record"):
         enable_figures(*enable_case(8e-9, 150e-9, stop=250e-9))
+
+
+def slow_tail_case(stop):
+    # CM steps fast to 0.33 V, then a 30 mV tail of 150 ns takes it to 0.30 V, out of its band until 150 ln 3 ns
+    time = grid(stop, seed=3, knots=[EDGE, EDGE + RISE, T0])
+    common = approach(time, 0.0, 0.30, 5e-9) + approach(time, 0.0, -0.03, 150e-9) + 0.03
+    differential = approach(time, 0.0, 0.1, 8e-9)
+    return time, common + differential / 2, common - differential / 2, enable_ramp(time)
+
+
+def test_enable_short_record_with_slow_tail_fails():
+    # At 420 ns the tail still moves about 2 mV over the last 100 ns, against a tenth of the 10 mV band
+    with pytest.raises(MeasureError, match="CM still moves"):
+        enable_figures(*slow_tail_case(420e-9))
+
+
+def test_enable_long_record_times_the_slow_tail():
+    figures = enable_figures(*slow_tail_case(1.5e-6))
+    assert figures["cm_settle_ns"] == pytest.approx(150 * np.log(3), abs=0.05)
+    assert figures["ocm_v"] == pytest.approx(0.30, abs=1e-5)
+
+
+def test_enable_ringing_at_the_end_fails():
+    time, outp, outn, en = enable_case(8e-9, 8e-9)
+    ripple = 0.4e-3 * np.sin(2 * np.pi * time / 30e-9)
+    with pytest.raises(MeasureError, match="DM still moves"):
+        enable_figures(time, outp + ripple / 2, outn - ripple / 2, en)
 
 
 def test_enable_without_edge_fails():
@@ -114,3 +141,11 @@ def test_startup_stuck_generator_fails():
     time, vt2, _, en = startup_case(6e-9, 6e-9)
     with pytest.raises(MeasureError, match="vt3"):
         startup_figures(time, vt2, np.zeros_like(time), en)
+
+
+def test_startup_slow_tail_fails():
+    time, vt2, vt3, en = startup_case(6e-9, 6e-9)
+    # 2 % of vt3 left to a 200 ns tail: 0.3 mV over the last 100 ns against a tenth of its 4.8 mV band
+    vt3 = vt3 + approach(time, 0.0, -0.0096, 200e-9) + 0.0096
+    with pytest.raises(MeasureError, match="vt3 still moves"):
+        startup_figures(time, vt2, vt3, en)

@@ -35,7 +35,8 @@ For enable and startup, t0 is where en crosses half of its final value, and ever
 time-weighted mean over the last `--final` seconds. A settling time is the last moment the signal is
 outside its band, interpolated to the band edge, minus t0. The bands are 10 mV for CM, 1 % of the final
 value for DM, vt2 and vt3. A signal still outside its band when the final window starts fails, and so does
-one that is already inside before en rises.
+one that is already inside before en rises. A record whose last 100 ns still move by more than a tenth of
+the band (peak to peak) fails too, because its final value is not final yet; the decks run to 1 us for it.
 
 ## CMFB loop probe
 
