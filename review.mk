@@ -6,9 +6,11 @@ REVIEW := build/review
 SIM := signoff sim signoff/jamgm.toml
 FIVE := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: review review-dr1 review-dr2 review-dr3 review-dr4 review-dr5 review-dr6 review-crossings
+.PHONY: review review-dr1 review-dr2 review-dr3 review-dr4 review-dr5 review-dr6 review-dr8 review-dr9 review-dr10 \
+	review-headroom review-crossings
 
-review: review-dr1 review-dr2 review-dr3 review-dr4 review-dr5 review-dr6 review-crossings
+review: review-dr1 review-dr2 review-dr3 review-dr4 review-dr5 review-dr6 review-dr8 review-dr9 review-dr10 \
+	review-headroom review-crossings
 
 $(REVIEW):
 	mkdir -p $@
@@ -44,6 +46,30 @@ review-dr6: all | $(REVIEW)
 	  $(SIM) thd --corner tt --samples 0 --at cmoff=-0.05,0.05; \
 	  for corner in $(FIVE); do $(SIM) dr6 --corner $$corner --samples 0; done; true; } > $(REVIEW)/dr6.log 2>&1
 
-# cutoff with MOS and passive corners crossed, and at the skewed MOS corners
+# avdd and dvdd ramped together from zero with en high, tt
+review-dr8: all | $(REVIEW)
+	$(SIM) dr8 --corner tt --samples 0 > $(REVIEW)/dr8.log 2>&1; true
+
+# bias start-up and cutoff at ff_hot with dvdd at 1.08 V under avdd at 1.32 V
+review-dr9: all | $(REVIEW)
+	{ $(SIM) startup --corner ff_hot --samples 0 --at dvdd=1.08; \
+	  $(SIM) ac --corner ff_hot --samples 0 --at dvdd=1.08; true; } > $(REVIEW)/dr9.log 2>&1
+
+# enable at ss_cold with the en edge stepped by 1 ns across one clock period
+review-dr10: all | $(REVIEW)
+	$(SIM) enable --corner ss_cold --samples 0 \
+		--at ten=12.3e-9,13.3e-9,14.3e-9,15.3e-9,16.3e-9,17.3e-9,18.3e-9,19.3e-9,20.3e-9,21.3e-9 \
+		> $(REVIEW)/dr10.log 2>&1; true
+
+# least VDS - Vdsat of every saturated device of the front end, every corner
+review-headroom: all | $(REVIEW)
+	for corner in $(FIVE); do $(SIM) headroom --corner $$corner --samples 0; true; done > $(REVIEW)/headroom.log 2>&1
+
+# each block's shortest bench with MOS, supply and passive corners crossed, and at the skewed MOS corners
 review-crossings: all | $(REVIEW)
-	$(PYTHON) -m tools.crossings ac --post "python3 -m meas.post ac" > $(REVIEW)/crossings.log 2>&1
+	{ $(PYTHON) -m tools.crossings ac --post "python3 -m meas.post ac"; \
+	  $(PYTHON) -m tools.crossings dr4_gm; \
+	  $(PYTHON) -m tools.crossings offset; \
+	  $(PYTHON) -m tools.crossings cmfb --post "python3 -m meas.post cmfb --file \$$SIGNOFF_DIR/cmfb1.txt && python3 -m meas.post cmfb --file \$$SIGNOFF_DIR/cmfb2.txt"; \
+	  $(PYTHON) -m tools.crossings startup --post "python3 -m meas.post startup --final 20e-9"; \
+	} > $(REVIEW)/crossings.log 2>&1

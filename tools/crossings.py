@@ -19,6 +19,8 @@ CELLS = ["jamgm_gm", "jamgm_ptcbvg", "jamgm_cmfb", "jamgm_ref", "jamgm_buf", "ja
 
 # name: (MOS, passives, supply, temperature)
 CROSSINGS = {
+    "ss_cold_1v32": ("ss", "wcs", 1.32, -40),
+    "ff_hot_1v08": ("ff", "bcs", 1.08, 85),
     "ss_bcs_cold": ("ss", "bcs", 1.08, -40),
     "ss_bcs_hot": ("ss", "bcs", 1.08, 85),
     "ff_wcs_cold": ("ff", "wcs", 1.32, -40),
