@@ -9,11 +9,11 @@ Vsp sp cmsrc SIN(0 50m 10e6)
 Vsn sn cmsrc SIN(0 -50m 10e6)
 
 * Stand-ins for compensated generators and a centred vcm, which overdrive the block outputs. Take vt for
-* each corner from gm_filter (the tail gate voltage that gives one cell 400 uS).
-.param vt=0.214 cm=0.65
+* each corner from gm_filter (the tail gate voltage that gives one cell 400 uS); skew lifts vt3 alone.
+.param vt=0.252 skew=0 cm=0.65
 Vforcecm vcm 0 dc {cm}
 Vforce2 xdut.xafe.xcore.vt2 0 dc {vt}
-Vforce3 xdut.xafe.xcore.vt3 0 dc {vt}
+Vforce3 xdut.xafe.xcore.vt3 0 dc {vt+skew}
 
 .control
 set wr_singlescale

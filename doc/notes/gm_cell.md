@@ -65,7 +65,8 @@ Schematic netlists, node and source CM 0.65 V, vt2 = vt3 at the 400 uS value of 
 The first four columns come from gm_cell and gm_hd3, the filter columns from gm_thd and gm_filter,
 each as `signoff sim signoff/jamgm.toml BENCH --corner CORNER --samples 0` (gm_thd with `--at vt=` the
 value in the table above). With the source CM 50 mV off vcm, the filter THD reads -51.9 dB (low) and
--50.5 dB (high) at ss_hot, -59.0 dB (low) at ss_cold and -59.1 dB (low) at ff_cold.
+-50.5 dB (high) at ss_hot, -59.0 dB (low) at ss_cold and -59.1 dB (low) at ff_cold. With vt3 5 mV
+above vt2 (`--at skew=0.005`), it reads -51.3 dB at ss_hot and -52.9 dB at ff_cold.
 
 Other figures at tt:
 
@@ -74,7 +75,7 @@ Other figures at tt:
 | Cell input offset, sigma | 8.8 mV | gm_cell, 20 samples |
 | Filter output offset, 3 sigma | about 55 mV (sigma 18.5 mV) | gm_filter, 20 samples |
 | Four cells, supply current | 593 uA | gm_cell, 4 x 148.3 uA |
-| Filter THD over mismatch | see the commit that adds it | gm_thd, 10 samples |
+| Filter THD over mismatch | -53.1 to -46.2 dB (sigma 2.6 dB) | gm_thd, 10 samples, `--at vt=0.25172` |
 
 The cutoff from gm_filter over mismatch is not a cell figure: the bench's own test cell sets vt, and its
 mismatch moves vt by 4.5 mV sigma, which a real generator would not do.
@@ -86,7 +87,9 @@ mismatch moves vt by 4.5 mV sigma, which a real generator would not do.
 - Supply current: 593 uA for four cells against the 480 uA budget, from the doublet (the 3.5:1 doublet
   draws 518 uA but leaves -41.8 dB at ff_cold for one cell).
 - The cutoff and THD figures above hold only once vt2, vt3 and vcm reach the stand-in values. With the
-  generators and jamgm_ref as they are, the ac bench reads 330.6 MHz at tt.
+  generators and jamgm_ref as they are, at tt, the dr4 bench reads 906 uS (vt2 0.325 V), the ac bench
+  317.1 MHz, the dr6 bench -46.7 dB and the dr2 bench -25 mV on the tails of Gm1 with the source CM
+  50 mV below vcm (about 0.50 V).
 
 ## Benches
 

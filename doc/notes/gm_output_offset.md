@@ -4,7 +4,8 @@ The untrimmed differential output offset is reported, with no limit, and we aim 
 3 sigma. With the final cell and the capacitors re-set, 20 mismatch samples at tt of the gm_filter bench
 (`signoff sim signoff/jamgm.toml gm_filter --corner tt --samples 20`, vt2 and vt3 forced to the 400 uS
 value and vcm to 0.65 V) give a sigma of 18.5 mV, so about 55 mV at 3 sigma (-30.3 to +35.7 mV). The
-first cell gave 16 mV sigma in the offset bench. One cell alone has 8.8 mV sigma of input-referred
+first cell gave 16 mV sigma in the offset bench. That bench, which still runs on the present generators
+(so at about twice the Gm), now reads 15 mV sigma, -40.2 to +49.8 mV at 3 sigma. One cell alone has 8.8 mV sigma of input-referred
 offset (gm_cell, 20 samples at tt).
 
 At DC the output follows vin + vos1 - vos2, so two cells give about 12 mV of the 18.5 mV, and the rest
