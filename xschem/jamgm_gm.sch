@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l1 lab=da}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l3 lab=sa}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
-T {each pair is 4:1 and the two pairs are skewed in opposite directions, so their built-in offsets cancel and the third-order terms of the two tanh curves largely cancel too; 4:1 gave the lowest HD3 of 3:1, 3.5:1 and 4:1 at ff_cold, where the overdrive is least} -160 250 0 0 0.2 0.2 {}
+T {4:1 doublet: M1 and M4 8u, M2 and M3 2u, skewed in opposite directions so the built-in offsets cancel and the Gm curve flattens. 4:1 gave the lowest HD3 of 3:1, 3.5:1 and 4:1 at ff_cold, where the overdrive is least} -160 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l5 lab=db}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 120 370 0 1 {name=l17 lab=sa}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l18 lab=vt2}
 C {devices/lab_pin.sym} 120 430 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 120 400 0 1 {name=l20 lab=vss}
-T {wide for a low Vdsat at ss_hot, where the tail must keep 50 mV over Vdsat with the input CM 50 mV below the node CM; no wider, so that vt stays above 0.15 V at ff_hot} -160 450 0 0 0.2 0.2 {}
+T {wide for a low Vdsat at ss_hot with the input CM 50 mV below the node CM, and no wider, so that vt stays above 0.15 V at ff_hot. One finger, see Transconductor tails lost a fifth of their current with two fingers} -160 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MTB l=0.5u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=8.16p ad=8.16p ps=48.68u pd=48.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 520 370 0 1 {name=l21 lab=sb}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l26 lab=da}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l27 lab=da}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l28 lab=vdd}
-T {wide for a low VSG, so the input drains keep 50 mV over Vdsat at ss_hot with the input CM 50 mV above the node CM; short L for speed, and the lag left at 150 MHz is cancelled by the rppd in series with each MIM} -160 -150 0 0 0.2 0.2 {}
+T {wide for a low VSG, so the input drains keep 50 mV over Vdsat at ss_hot with the input CM 50 mV above the node CM. Short L for speed, and the rppd in series with each MIM cancels the lag left at 150 MHz} -160 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPB l=0.18u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l29 lab=vdd}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 820 170 0 1 {name=l49 lab=na}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l50 lab=na}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l52 lab=vss}
-T {same L as the PMOS copies, so both halves of the output see like lag; 1.2u for matching} 700 250 0 0 0.2 0.2 {}
+T {same L as the PMOS copies, so both halves of the output see like lag, 1.2u for matching} 700 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MNB l=0.18u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l53 lab=nb}

@@ -20,7 +20,8 @@ every bench of ours uses stand-in sources for them (see Benches below).
 | MPA, MPB, copies | 8u/0.18u | low VSG for the input drains at ss_hot, short L for the mirror pole | 5.3x area, more lag |
 | MNA, MNB, MNA1, MNB1 | 1.2u/0.18u | matching | 2x area |
 
-The gate area of one cell went from about 14 um2 to 44 um2, mostly the tails. Each input side now
+The gate area of one cell went from about 14 um2 to 44 um2, mostly the tails. Every device is still a
+single finger, because fingers change the PSP current at the same bias (see Transconductor tails lost a fifth of their current with two fingers). Each input side now
 loads its node with about 27 fF of gate instead of about 11 fF. The four input devices still form one
 common-centroid array, with two sizes.
 
@@ -82,8 +83,8 @@ mismatch moves vt by 4.5 mV sigma, which a real generator would not do.
 
 ## Still missed
 
-- Gm against avdd: 3.1 to 5.9 % per 100 mV against 1 %. See the note on supply sensitivity.
-- Output offset: about 55 mV at 3 sigma against the 20 mV aim. See the note on output offset.
+- Gm against avdd: 3.1 to 5.9 % per 100 mV against 1 %. See Transconductor Gm still follows avdd.
+- Output offset: about 55 mV at 3 sigma against the 20 mV aim. See Output offset above the 20 mV aim.
 - Supply current: 593 uA for four cells against the 480 uA budget, from the doublet (the 3.5:1 doublet
   draws 518 uA but leaves -41.8 dB at ff_cold for one cell).
 - The cutoff and THD figures above hold only once vt2, vt3 and vcm reach the stand-in values. With the

@@ -14,7 +14,7 @@ window, and the VSG of the PMOS diode (the input drains) and the output PMOS set
 ## Fix
 
 The tails went to 24u/0.5u and the PMOS loads and copies to 8u/0.18u. The input pairs also changed,
-for linearity (see the note on transconductor linearity), and the doublet draws more current again.
+for linearity (see Transconductor linearity at the cold corners), and the doublet draws more current again.
 With all of that, the gm_cell bench (`signoff sim signoff/jamgm.toml gm_cell --corner CORNER --samples 0
 --at cm=0.62,0.65,0.68`) gives the least VDS - Vdsat of any device of the cell, with the input CM at cm
 and cm +- 50 mV:
