@@ -31,12 +31,20 @@ change listed and every other size as in the final cell.
 | PMOS 16u/0.36u, NMOS mirrors 2.4u/0.36u | 2.28 % | 2.87 % | 29.5 deg | lag far too large |
 | PMOS 44u/1u | 1.70 % | 21.5 % | 94.8 deg | shows what is left from the input devices |
 
-Shorter PMOS (0.13u) did the opposite: lag fell to about 10 deg at ff_cold, but Gm moved 7 to 12 % per
-100 mV. Even with very long loads, the input devices alone leave about 1.7 %, so longer loads cannot
+Shorter PMOS did the opposite. On the intermediate cell (plain 2u pairs, 32u tails, 5u PMOS), PMOS
+3.6u/0.13u cut the lag at ff_cold from 14.1 to 10.4 deg, but Gm moved 7.1 % per 100 mV at ff_cold and
+11.5 % at ss_hot. Even with very long loads, the input devices alone leave about 1.7 %, so longer loads cannot
 meet the row on their own.
 
-The row needs the input drains held at a voltage referred to vss, not to avdd, and the output copies
-then see the same VSD change as the diode. A low-voltage (flipped-follower) diode load does that, but
-it needs a bias the cell does not have, and it adds a loop at the diode node. It is not tried yet.
-Until then the supply term stays at about 4 % per 100 mV at tt, well outside the 0.5 % line of the
-cutoff budget.
+The row needs the input drains held at a voltage referred to vss, not to avdd, so that the output
+copies see the same VSD change as the diode. We tried that as a flipped-follower load, with the
+bias it needs still ideal: each PMOS diode's gate is driven from an NMOS common-gate device (2u/0.18u)
+whose source is the input drain, gate at 0.80 or 0.85 V, with 5 or 10 uA from avdd into the PMOS gate.
+It gave 3.28 and 2.84 % per 100 mV at tt, 6.1 and 6.0 % at ss_hot, with 16 to 18 degrees of lag, and
+the input devices 92 to 120 mV below Vdsat at every corner run. The input drains must sit near 0.5 V
+for the inputs, but the common-gate device needs them below about 0.4 V at 1.08 V, so this load does
+not fit the supply either.
+
+The supply term therefore stays at about 4 % per 100 mV at tt, well outside the 0.5 % line of the
+cutoff budget. Since it is the same in all four cells and the same at every node, the generators could
+take it out with a matching negative supply slope of vt2 and vt3. That is the next thing to try.
