@@ -5,7 +5,7 @@
 .subckt jamgm_core avdd vss en hold inp inn vcm outp outn n1p n1n n2p n2n s1p s1n s2p s2n
 
 * enable buffer, bias lines, vcm
-Xref avdd vss en en_a enb_a vt2 vcm nbias pbias jamgm_ref
+Xref avdd vss en en_a enb_a vcm nbias pbias jamgm_ref
 
 * compensated bias generators; both source their core copy into nbias
 Xgen2 avdd vss en_a vt2 nbias jamgm_ptcbvg
@@ -28,8 +28,8 @@ XR2P n2p t2p vss rppd w=2e-6 l=1.5e-6 m=1 b=0
 XR2N n2n t2n vss rppd w=2e-6 l=1.5e-6 m=1 b=0
 
 * common mode
-Xcmfb1 avdd vss s1p s1n n1p n1n vcm nbias pbias enb_a jamgm_cmfb
-Xcmfb2 avdd vss s2p s2n n2p n2n vcm nbias pbias enb_a jamgm_cmfb
+Xcmfb1 avdd vss s1p s1n n1p n1n vcm nbias pbias enb_a hold jamgm_cmfb
+Xcmfb2 avdd vss s2p s2n n2p n2n vcm nbias pbias enb_a hold jamgm_cmfb
 
 * state reset while the bias settles
 Xhold1 avdd vss hold n1p n1n jamgm_hold

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {jamgm_cmfb: resistive CM sense, one-stage error amplifier, current correction on the node pair} -400 -700 0 0 0.4 0.4 {}
+T {jamgm_cmfb: resistive CM sense, one-stage error amplifier with lag-lead output, current correction on the node pair} -400 -700 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -640 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -610 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -580 0 0 {name=p3 lab=sp}
@@ -15,6 +15,7 @@ C {devices/ipin.sym} -400 -460 0 0 {name=p7 lab=vcm}
 C {devices/ipin.sym} -400 -430 0 0 {name=p8 lab=nbias}
 C {devices/ipin.sym} -400 -400 0 0 {name=p9 lab=pbias}
 C {devices/ipin.sym} -400 -370 0 0 {name=p10 lab=enb}
+C {devices/ipin.sym} -400 -340 0 0 {name=p11 lab=hold}
 T {CM sense} -100 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 -300 0 0 {name=RSP w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -330 0 1 {name=l1 lab=sp}
@@ -29,7 +30,7 @@ C {devices/lab_pin.sym} 400 -270 0 1 {name=l6 lab=s}
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CSN model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -330 0 1 {name=l7 lab=sn}
 C {devices/lab_pin.sym} 600 -270 0 1 {name=l8 lab=s}
-T {6 fF across each resistor, so the sense node adds no pole in the loop} 400 -240 0 0 0.2 0.2 {}
+T {6 fF across each resistor; larger would load the integrators differentially} 400 -240 0 0 0.2 0.2 {}
 T {error amplifier} -100 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=ME1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -43,90 +44,185 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l13 lab=x2}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l14 lab=vcm}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l16 lab=vss}
-T {5 uA each; wide for a low VGS, so the tail keeps its VDS at ss_hot with vcm low} -100 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MET l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {about 2.5 uA each, near weak inversion: low VGS keeps the tail saturated at ss_hot} -100 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MET l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 120 170 0 1 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 120 230 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l20 lab=vss}
-T {2x the reference diode: 10 uA} -100 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MPD1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {1:1 with the reference diode, about 5 uA} -100 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MPD1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l22 lab=x1}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l23 lab=x1}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MPD2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MPD2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 220 -530 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 180 -500 0 0 {name=l26 lab=x2}
 C {devices/lab_pin.sym} 220 -470 0 1 {name=l27 lab=x2}
 C {devices/lab_pin.sym} 220 -500 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MPM l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+T {wide diodes: low VSG leaves the input pair its VDS at 1.08 V} 0 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MPM l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l30 lab=x1}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l31 lab=y}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l32 lab=vdd}
-T {diode loads keep the amplifier output low impedance, so the node capacitance is the only low pole} 0 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MPM2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 -530 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 580 -500 0 0 {name=l34 lab=x2}
+C {devices/lab_pin.sym} 620 -470 0 1 {name=l35 lab=z}
+C {devices/lab_pin.sym} 620 -500 0 1 {name=l36 lab=vdd}
+T {mirrors at 1:2: half the output current for the same DC gain, so RZ and CC stay small} 400 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MND l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l37 lab=z}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l38 lab=z}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNO l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l41 lab=y}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l42 lab=z}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l44 lab=vss}
+T {L = 2u on both output devices: about 1 Mohm at y, 36 dB of loop gain at the worst corner} 400 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 -300 0 0 {name=RZ w=0.5e-6 l=10.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 -330 0 1 {name=l45 lab=y}
+C {devices/lab_pin.sym} 800 -270 0 1 {name=l46 lab=yc}
+C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=CC model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -330 0 1 {name=l47 lab=yc}
+C {devices/lab_pin.sym} 1000 -270 0 1 {name=l48 lab=vss}
+T {lag-lead load: about 28 kohm sets the crossover near 10 MHz, the zero near 4 MHz cancels the node pole} 800 -240 0 0 0.2 0.2 {}
 T {correction} 800 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MND l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MCP l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l33 lab=y}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l34 lab=y}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MCP l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l49 lab=cp}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l50 lab=y}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MCN l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l37 lab=cp}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l38 lab=y}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MCN l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l53 lab=cn}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l54 lab=y}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l56 lab=vss}
+T {small gate: the pole at y stays far above the crossover} 800 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MSP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l41 lab=cn}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l42 lab=y}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l44 lab=vss}
-T {long L: little output conductance and noise on the integrator nodes} 800 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=MSP l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l57 lab=vdd}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l58 lab=pbias}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l59 lab=cp}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MSN l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1020 -530 0 1 {name=l45 lab=vdd}
-C {devices/lab_pin.sym} 980 -500 0 0 {name=l46 lab=pbias}
-C {devices/lab_pin.sym} 1020 -470 0 1 {name=l47 lab=cp}
-C {devices/lab_pin.sym} 1020 -500 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -500 0 0 {name=MSN l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l62 lab=pbias}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l63 lab=cn}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l64 lab=vdd}
+T {2:1 with the pbias diode, about 10 uA; W/L 4 keeps VSD - Vdsat above 50 mV at ss_hot} 1200 50 0 0 0.2 0.2 {}
+T {precharge of CC during hold} 800 200 0 0 0.3 0.3 {}
+T {A replica of the correction branch at 4x current sets r to the y that balances the node. While hold is high it charges CC, which the amplifier's 2.5 uA alone would take about 300 ns to slew.} 800 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MSRS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1220 -530 0 1 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 1180 -500 0 0 {name=l50 lab=pbias}
-C {devices/lab_pin.sym} 1220 -470 0 1 {name=l51 lab=cn}
-C {devices/lab_pin.sym} 1220 -500 0 1 {name=l52 lab=vdd}
-T {5 uA sources, balanced by the sinks at zero CM error} 1000 -570 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l66 lab=holdb}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l67 lab=rs}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MSR l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 820 470 0 1 {name=l69 lab=rs}
+C {devices/lab_pin.sym} 780 500 0 0 {name=l70 lab=pbias}
+C {devices/lab_pin.sym} 820 530 0 1 {name=l71 lab=r}
+C {devices/lab_pin.sym} 820 500 0 1 {name=l72 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 620 0 0 {name=MNR l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 820 590 0 1 {name=l73 lab=r}
+C {devices/lab_pin.sym} 780 620 0 0 {name=l74 lab=r}
+C {devices/lab_pin.sym} 820 650 0 1 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 820 620 0 1 {name=l76 lab=vss}
+T {4x MSP and 4x MCP} 900 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=MGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1120 470 0 1 {name=l77 lab=yc}
+C {devices/lab_pin.sym} 1080 500 0 0 {name=l78 lab=holda}
+C {devices/lab_pin.sym} 1120 530 0 1 {name=l79 lab=r}
+C {devices/lab_pin.sym} 1120 500 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 500 0 0 {name=MGP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1320 470 0 1 {name=l81 lab=r}
+C {devices/lab_pin.sym} 1280 500 0 0 {name=l82 lab=holdb}
+C {devices/lab_pin.sym} 1320 530 0 1 {name=l83 lab=yc}
+C {devices/lab_pin.sym} 1320 500 0 1 {name=l84 lab=vdd}
+T {transmission gate: r sits near 0.6 V, where one NMOS from 1.08 V barely conducts} 1100 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MI1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1520 370 0 1 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l86 lab=hold}
+C {devices/lab_pin.sym} 1520 430 0 1 {name=l87 lab=holdb}
+C {devices/lab_pin.sym} 1520 400 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=MI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1520 470 0 1 {name=l89 lab=holdb}
+C {devices/lab_pin.sym} 1480 500 0 0 {name=l90 lab=hold}
+C {devices/lab_pin.sym} 1520 530 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 1520 500 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 400 0 0 {name=MI2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1720 370 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 1680 400 0 0 {name=l94 lab=holdb}
+C {devices/lab_pin.sym} 1720 430 0 1 {name=l95 lab=holda}
+C {devices/lab_pin.sym} 1720 400 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=MI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1720 470 0 1 {name=l97 lab=holda}
+C {devices/lab_pin.sym} 1680 500 0 0 {name=l98 lab=holdb}
+C {devices/lab_pin.sym} 1720 530 0 1 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 1720 500 0 1 {name=l100 lab=vss}
+T {hold comes from the dvdd sequencer; both phases are rebuilt on avdd} 1500 560 0 0 0.2 0.2 {}
 T {wire loads} 1400 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 -300 0 0 {name=CP1 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -330 0 1 {name=l53 lab=s}
-C {devices/lab_pin.sym} 1400 -270 0 1 {name=l54 lab=vss}
+C {devices/lab_pin.sym} 1400 -330 0 1 {name=l101 lab=s}
+C {devices/lab_pin.sym} 1400 -270 0 1 {name=l102 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1500 -300 0 0 {name=CP2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -330 0 1 {name=l55 lab=y}
-C {devices/lab_pin.sym} 1500 -270 0 1 {name=l56 lab=vss}
+C {devices/lab_pin.sym} 1500 -330 0 1 {name=l103 lab=y}
+C {devices/lab_pin.sym} 1500 -270 0 1 {name=l104 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 -300 0 0 {name=CP3 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -330 0 1 {name=l57 lab=x1}
-C {devices/lab_pin.sym} 1600 -270 0 1 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 1600 -330 0 1 {name=l105 lab=x1}
+C {devices/lab_pin.sym} 1600 -270 0 1 {name=l106 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1700 -300 0 0 {name=CP4 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -330 0 1 {name=l59 lab=tail}
-C {devices/lab_pin.sym} 1700 -270 0 1 {name=l60 lab=vss}
+C {devices/lab_pin.sym} 1700 -330 0 1 {name=l107 lab=tail}
+C {devices/lab_pin.sym} 1700 -270 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 -300 0 0 {name=CP5 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -330 0 1 {name=l109 lab=x2}
+C {devices/lab_pin.sym} 1800 -270 0 1 {name=l110 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1900 -300 0 0 {name=CP6 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -330 0 1 {name=l111 lab=z}
+C {devices/lab_pin.sym} 1900 -270 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2000 -300 0 0 {name=CP7 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -330 0 1 {name=l113 lab=r}
+C {devices/lab_pin.sym} 2000 -270 0 1 {name=l114 lab=vss}
 T {power-down} 1400 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MDP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MDP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l201 lab=cp}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l202 lab=enb}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l203 lab=vss}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l201 lab=cp}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l202 lab=enb}
+C {devices/lab_pin.sym} 1420 230 0 1 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 1420 200 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l205 lab=cn}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l206 lab=enb}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l207 lab=vss}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=l208 lab=vss}
-T {pull the node pair to vss with en low: every pair it drives is then off, stack and all, so leakage falls by about 10x} 1400 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 170 0 1 {name=l205 lab=cn}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l206 lab=enb}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MDY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1820 170 0 1 {name=l209 lab=y}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l210 lab=enb}
+C {devices/lab_pin.sym} 1820 230 0 1 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 1820 200 0 1 {name=l212 lab=vss}
+T {node pair and y to vss while en is low, so no pair fed by a node keeps gate drive} 1400 250 0 0 0.2 0.2 {}

@@ -4,13 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {jamgm_ref: en buffer on avdd, bias lines, and the vcm replica} -400 -700 0 0 0.4 0.4 {}
+T {jamgm_ref: en buffer on avdd, bias lines, and vcm} -400 -700 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -640 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -610 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -580 0 0 {name=p3 lab=en}
 C {devices/opin.sym} -400 -550 0 0 {name=p4 lab=en_a}
 C {devices/opin.sym} -400 -520 0 0 {name=p5 lab=enb_a}
-C {devices/ipin.sym} -400 -460 0 0 {name=p7 lab=vt}
 C {devices/opin.sym} -400 -430 0 0 {name=p8 lab=vcm}
 C {devices/opin.sym} -400 -400 0 0 {name=p9 lab=nbias}
 C {devices/opin.sym} -400 -370 0 0 {name=p10 lab=pbias}
@@ -61,13 +60,13 @@ C {devices/lab_pin.sym} 920 -130 0 1 {name=l25 lab=pbias}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l26 lab=nbias}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MPP l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MPP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 920 -330 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l30 lab=pbias}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l31 lab=pbias}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=l32 lab=vdd}
-T {PMOS reference for the CMFB sources, 1:1} 850 -50 0 0 0.2 0.2 {}
+T {PMOS reference for the CMFB sources; W/L 2 so that MSP keeps its VDS - Vdsat at ss_hot} 850 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MPPU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1120 -330 0 1 {name=l33 lab=vdd}
@@ -75,14 +74,14 @@ C {devices/lab_pin.sym} 1080 -300 0 0 {name=l34 lab=en_a}
 C {devices/lab_pin.sym} 1120 -270 0 1 {name=l35 lab=pbias}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=l36 lab=vdd}
 T {pulls pbias high in power-down} 1050 -370 0 0 0.2 0.2 {}
-T {vcm replica} 400 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MTR l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {vcm} 400 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MTR l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l37 lab=r1}
-C {devices/lab_pin.sym} 480 300 0 0 {name=l38 lab=vt}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l38 lab=nbias}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l40 lab=vss}
-T {a quarter of a tail: same L and gate, so it follows the cells' current} 400 350 0 0 0.2 0.2 {}
+T {1:1 with the reference diode, about 5 uA at tt} 400 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=MPR1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 720 70 0 1 {name=l41 lab=vdd}
@@ -95,17 +94,17 @@ C {devices/lab_pin.sym} 920 70 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l46 lab=r1}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l47 lab=vcm}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1100 200 0 0 {name=RCM w=0.5e-6 l=105e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 200 0 0 {name=RCM w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 170 0 1 {name=l49 lab=vcm}
 C {devices/lab_pin.sym} 1100 230 0 1 {name=l50 lab=r2}
-T {about 55 kohm: 0.23 V above the replica VGS, so the buffer output sits above 0.2 V} 1050 250 0 0 0.2 0.2 {}
+T {The IR drop rises at ff and hot while the VGS term falls, so vcm holds 0.68 to 0.75 V over the corners. A tail current copy here swung 0.47 to 0.73 V.} 1050 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MIR l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1320 270 0 1 {name=l51 lab=r2}
-C {devices/lab_pin.sym} 1280 300 0 0 {name=l52 lab=r2}
+C {devices/lab_pin.sym} 1280 300 0 0 {name=l52 lab=g}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l54 lab=vss}
-T {half an input device at half its current: its VGS at the cells' current density} 1250 350 0 0 0.2 0.2 {}
+T {VGS multiplier, 1 + RM1/RM2 = 1.48: vcm must follow Vthn harder than one VGS does} 1250 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 200 0 0 {name=CVCM model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 170 0 1 {name=l55 lab=vcm}
 C {devices/lab_pin.sym} 1500 230 0 1 {name=l56 lab=vss}
@@ -123,3 +122,13 @@ C {sg13g2_pr/cap_cpara.sym} 2000 200 0 0 {name=CP4 model=cparasitic C=10f spicep
 C {devices/lab_pin.sym} 2000 170 0 1 {name=l63 lab=en_a}
 C {devices/lab_pin.sym} 2000 230 0 1 {name=l64 lab=vss}
 T {en_a runs to both generators, about 60 um} 1700 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1300 500 0 0 {name=RM1 w=0.5e-6 l=72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 470 0 1 {name=l65 lab=r2}
+C {devices/lab_pin.sym} 1300 530 0 1 {name=l66 lab=g}
+C {sg13g2_pr/rhigh.sym} 1300 650 0 0 {name=RM2 w=0.5e-6 l=150e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 620 0 1 {name=l67 lab=g}
+C {devices/lab_pin.sym} 1300 680 0 1 {name=l68 lab=vss}
+T {about 400 kohm to vss: 1 uA of the 5 uA} 1350 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 200 0 0 {name=CP5 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 2100 170 0 1 {name=l69 lab=g}
+C {devices/lab_pin.sym} 2100 230 0 1 {name=l70 lab=vss}
