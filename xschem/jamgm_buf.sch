@@ -26,19 +26,19 @@ C {devices/lab_pin.sym} 320 -70 0 1 {name=l7 lab=outn}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l8 lab=outn}
 T {gm near 1.3 mS at 120 uA puts the 250 fF pole above 700 MHz; L = 0.5u keeps the gate load on node 2 small} -100 -50 0 0 0.2 0.2 {}
 T {body on the source in an isolated p-well: no body effect, so the gain is near 0.95 instead of 0.83} -100 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MSP l=1u w=18.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.876p ad=3.496p ps=29.72u pd=19.92u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MSP l=1u w=19.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.088p ad=3.648p ps=30.92u pd=20.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l9 lab=outp}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MSN l=1u w=18.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.876p ad=3.496p ps=29.72u pd=19.92u
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MSN l=1u w=19.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.088p ad=3.648p ps=30.92u pd=20.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 320 120 0 1 {name=l13 lab=outn}
 C {devices/lab_pin.sym} 280 150 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 320 180 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 150 0 1 {name=l16 lab=vss}
-T {18.4/1 against the 1/1 reference diode, 113 uA per side at tt (four fingers carry more than the ratio); L = 1u for output resistance} -100 200 0 0 0.2 0.2 {}
+T {19.2/1 against the 1/1 reference diode: 117 uA per side at tt, about 90 uA at ss_hot where the pole is lowest. L = 1u for output resistance} -100 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 -100 0 0 {name=CP1 model=cparasitic C=8f spiceprefix=X}
 C {devices/lab_pin.sym} 600 -130 0 1 {name=l17 lab=outp}
 C {devices/lab_pin.sym} 600 -70 0 1 {name=l18 lab=vss}
