@@ -127,25 +127,25 @@ C {devices/lab_pin.sym} 1420 0 0 1 {name=l64 lab=vdd}
 T {2:1 with the pbias diode, about 10 uA; W/L 4 keeps VSD - Vdsat above 50 mV at ss_hot} 1200 50 0 0 0.2 0.2 {}
 T {precharge of CC during hold} 800 200 0 0 0.3 0.3 {}
 T {A replica of the correction branch sets r to the y that balances the node. While hold is high it charges CC, which the amplifier's 2.5 uA alone would take about 300 ns to slew.} 800 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MSRS l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MSRS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l65 lab=rs1}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l66 lab=holdb}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l67 lab=rs}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MSR l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=7.28p ad=6.08p ps=43.64u pd=35.04u
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MSR l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 820 470 0 1 {name=l69 lab=rs}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l70 lab=pr}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l71 lab=r}
 C {devices/lab_pin.sym} 820 500 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 620 0 0 {name=MNR l=2u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.87p ad=1.87p ps=11.68u pd=11.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 620 0 0 {name=MNR l=2u w=2.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.935p ad=0.935p ps=6.18u pd=6.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 820 590 0 1 {name=l73 lab=r}
 C {devices/lab_pin.sym} 780 620 0 0 {name=l74 lab=r}
 C {devices/lab_pin.sym} 820 650 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 820 620 0 1 {name=l76 lab=vss}
-T {8x the correction branch, on only while hold is high. The replica has its own PMOS diode MPRD, because its gates on pbias would slow pbias by about 100 ns. Wide devices are split into 4 um fingers: one 48 um finger carried a seventh of the current in PSP.} 900 560 0 0 0.2 0.2 {}
+T {4x the correction branch, on only while hold and en are high. The replica has its own PMOS diode MPRD, because its gates on pbias would slow pbias by about 100 ns. Wide devices are split into 4 um fingers: one 48 um finger carried a seventh of the current in PSP.} 900 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=MGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1120 470 0 1 {name=l77 lab=yc}
@@ -226,16 +226,23 @@ C {devices/lab_pin.sym} 1780 200 0 0 {name=l210 lab=enb}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l212 lab=vss}
 T {node pair and y to vss while en is low, so no pair fed by a node keeps gate drive} 1400 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPRD l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPRD l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 620 470 0 1 {name=l115 lab=rs}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l116 lab=pr}
 C {devices/lab_pin.sym} 620 530 0 1 {name=l117 lab=pr}
 C {devices/lab_pin.sym} 620 500 0 1 {name=l118 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 620 0 0 {name=MNRB l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 620 0 0 {name=MNRB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 620 590 0 1 {name=l119 lab=pr}
 C {devices/lab_pin.sym} 580 620 0 0 {name=l120 lab=nbias}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l121 lab=vss}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l122 lab=vss}
-T {8x the pbias branch of jamgm_ref} 500 680 0 0 0.2 0.2 {}
+T {4x the pbias branch of jamgm_ref} 500 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MSRE l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l124 lab=enb}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l125 lab=rs1}
+C {devices/lab_pin.sym} 820 300 0 1 {name=l126 lab=vdd}
+T {hold is high in power-down too, so en gates the replica as well. L = 0.2u: the leakage of a 0.13u switch at ff_hot counts against the 2 uA.} 850 280 0 0 0.2 0.2 {}
