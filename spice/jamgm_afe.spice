@@ -28,15 +28,15 @@ XR2P n2p t2p vss rppd w=2e-6 l=1.5e-6 m=1 b=0
 XR2N n2n t2n vss rppd w=2e-6 l=1.5e-6 m=1 b=0
 
 * common mode
-Xcmfb1 avdd vss s1p s1n n1p n1n vcm nbias pbias enb_a hold jamgm_cmfb
-Xcmfb2 avdd vss s2p s2n n2p n2n vcm nbias pbias enb_a hold jamgm_cmfb
+Xcmfb1 avdd vss s1p s1n n1p n1n vcm nbias pbias enb_a hold en_a jamgm_cmfb
+Xcmfb2 avdd vss s2p s2n n2p n2n vcm nbias pbias enb_a hold en_a jamgm_cmfb
 
 * state reset while the bias settles
 Xhold1 avdd vss hold n1p n1n jamgm_hold
 Xhold2 avdd vss hold n2p n2n jamgm_hold
 
 * output buffer
-Xbuf avdd vss n2p n2n outp outn nbias jamgm_buf
+Xbuf avdd vss n2p n2n outp outn nbias enb_a jamgm_buf
 
 * wire loads between the cells
 XW1 n1p vss cparasitic C=12f

@@ -16,6 +16,7 @@ C {devices/ipin.sym} -400 -430 0 0 {name=p8 lab=nbias}
 C {devices/ipin.sym} -400 -400 0 0 {name=p9 lab=pbias}
 C {devices/ipin.sym} -400 -370 0 0 {name=p10 lab=enb}
 C {devices/ipin.sym} -400 -340 0 0 {name=p11 lab=hold}
+C {devices/ipin.sym} -400 -310 0 0 {name=p12 lab=en}
 T {CM sense} -100 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 -300 0 0 {name=RSP w=0.5e-6 l=100e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -330 0 1 {name=l1 lab=sp}
@@ -127,15 +128,9 @@ C {devices/lab_pin.sym} 1420 0 0 1 {name=l64 lab=vdd}
 T {2:1 with the pbias diode, about 10 uA; W/L 4 keeps VSD - Vdsat above 50 mV at ss_hot} 1200 50 0 0 0.2 0.2 {}
 T {precharge of CC during hold} 800 200 0 0 0.3 0.3 {}
 T {A replica of the correction branch sets r to the y that balances the node. While hold is high it charges CC, which the amplifier's 2.5 uA alone would take about 300 ns to slew.} 800 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MSRS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l65 lab=rs1}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l66 lab=holdb}
-C {devices/lab_pin.sym} 820 430 0 1 {name=l67 lab=rs}
-C {devices/lab_pin.sym} 820 400 0 1 {name=l68 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MSR l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 820 470 0 1 {name=l69 lab=rs}
+C {devices/lab_pin.sym} 820 470 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l70 lab=pr}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l71 lab=r}
 C {devices/lab_pin.sym} 820 500 0 1 {name=l72 lab=vdd}
@@ -225,24 +220,49 @@ C {devices/lab_pin.sym} 1820 170 0 1 {name=l209 lab=y}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l210 lab=enb}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l212 lab=vss}
-T {node pair and y to vss while en is low, so no pair fed by a node keeps gate drive} 1400 250 0 0 0.2 0.2 {}
+T {node pair, y and r to vss while en is low, so no pair fed by a node keeps gate drive. r, tail and z get the same pull-down: left floating, they made the ss_cold operating point with en low fail.} 1400 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPRD l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 620 470 0 1 {name=l115 lab=rs}
+C {devices/lab_pin.sym} 620 470 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l116 lab=pr}
 C {devices/lab_pin.sym} 620 530 0 1 {name=l117 lab=pr}
 C {devices/lab_pin.sym} 620 500 0 1 {name=l118 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 620 0 0 {name=MNRB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 620 590 0 1 {name=l119 lab=pr}
+C {devices/lab_pin.sym} 620 590 0 1 {name=l119 lab=nr}
 C {devices/lab_pin.sym} 580 620 0 0 {name=l120 lab=nbias}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l121 lab=vss}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l122 lab=vss}
 T {4x the pbias branch of jamgm_ref} 500 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MSRE l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MPRU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l123 lab=vdd}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l124 lab=enb}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l125 lab=rs1}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l124 lab=en}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l125 lab=pr}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l126 lab=vdd}
-T {hold is high in power-down too, so en gates the replica as well. L = 0.2u: the leakage of a 0.13u switch at ff_hot counts against the 2 uA.} 850 280 0 0 0.2 0.2 {}
+T {hold is high in power-down too, so pr is pulled to vdd while en is low. Otherwise MSR leaked 0.3 uA per CMFB at ff_hot.} 850 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 560 0 0 {name=MNRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 420 530 0 1 {name=l127 lab=pr}
+C {devices/lab_pin.sym} 380 560 0 0 {name=l128 lab=holda}
+C {devices/lab_pin.sym} 420 590 0 1 {name=l129 lab=nr}
+C {devices/lab_pin.sym} 420 560 0 1 {name=l130 lab=vss}
+T {replica on while hold is high} 300 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MDR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2020 170 0 1 {name=l131 lab=r}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l132 lab=enb}
+C {devices/lab_pin.sym} 2020 230 0 1 {name=l133 lab=vss}
+C {devices/lab_pin.sym} 2020 200 0 1 {name=l134 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=MDT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2220 170 0 1 {name=l135 lab=tail}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=l136 lab=enb}
+C {devices/lab_pin.sym} 2220 230 0 1 {name=l137 lab=vss}
+C {devices/lab_pin.sym} 2220 200 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MDZ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2420 170 0 1 {name=l139 lab=z}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l140 lab=enb}
+C {devices/lab_pin.sym} 2420 230 0 1 {name=l141 lab=vss}
+C {devices/lab_pin.sym} 2420 200 0 1 {name=l142 lab=vss}
