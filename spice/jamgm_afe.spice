@@ -36,7 +36,7 @@ Xhold1 avdd vss hold n1p n1n jamgm_hold
 Xhold2 avdd vss hold n2p n2n jamgm_hold
 
 * output buffer
-Xbuf avdd vss n2p n2n outp outn nbias enb_a jamgm_buf
+Xbuf avdd vss n2p n2n outp outn nbias jamgm_buf
 
 * wire loads between the cells
 XW1 n1p vss cparasitic C=12f

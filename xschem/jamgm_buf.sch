@@ -12,7 +12,6 @@ C {devices/ipin.sym} -400 -250 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -400 -220 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -400 -190 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -400 -160 0 0 {name=p7 lab=nbias}
-C {devices/ipin.sym} -400 -130 0 0 {name=p8 lab=enb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MFP l=0.5u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=7.42p ad=5.32p ps=44.12u pd=29.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=vdd}
@@ -56,16 +55,3 @@ C {devices/lab_pin.sym} 1100 -160 0 0 {name=l104 lab=outn}
 C {devices/lab_pin.sym} 1100 -100 0 1 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 1100 -40 0 1 {name=l106 lab=vss}
 T {isolation boxes of the followers, n-ring on avdd} 900 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MDOP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l201 lab=outp}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l202 lab=enb}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l203 lab=vss}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MDON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 320 370 0 1 {name=l205 lab=outn}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l206 lab=enb}
-C {devices/lab_pin.sym} 320 430 0 1 {name=l207 lab=vss}
-C {devices/lab_pin.sym} 320 400 0 1 {name=l208 lab=vss}
-T {outputs to vss in power-down: a floating output left the isolated p-well diode without a DC path, and the ss_cold enable run failed its operating point} -100 460 0 0 0.2 0.2 {}

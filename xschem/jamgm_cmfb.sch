@@ -220,7 +220,7 @@ C {devices/lab_pin.sym} 1820 170 0 1 {name=l209 lab=y}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l210 lab=enb}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l212 lab=vss}
-T {node pair, y and r to vss while en is low, so no pair fed by a node keeps gate drive. r, tail and z get the same pull-down: left floating, they made the ss_cold operating point with en low fail.} 1400 250 0 0 0.2 0.2 {}
+T {node pair, y and r to vss while en is low, so no pair fed by a node keeps gate drive. r, z and tail (to vdd, which cuts the input pair off) are defined too: left floating, they made the ss_cold operating point with en low fail.} 1400 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPRD l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 620 470 0 1 {name=l115 lab=vdd}
@@ -254,12 +254,12 @@ C {devices/lab_pin.sym} 2020 170 0 1 {name=l131 lab=r}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l132 lab=enb}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l133 lab=vss}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l134 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=MDT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 200 0 0 {name=MUT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2220 170 0 1 {name=l135 lab=tail}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=l136 lab=enb}
-C {devices/lab_pin.sym} 2220 230 0 1 {name=l137 lab=vss}
-C {devices/lab_pin.sym} 2220 200 0 1 {name=l138 lab=vss}
+C {devices/lab_pin.sym} 2220 170 0 1 {name=l135 lab=vdd}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=l136 lab=en}
+C {devices/lab_pin.sym} 2220 230 0 1 {name=l137 lab=tail}
+C {devices/lab_pin.sym} 2220 200 0 1 {name=l138 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MDZ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2420 170 0 1 {name=l139 lab=z}
