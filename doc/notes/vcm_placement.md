@@ -24,11 +24,11 @@ ff and when hot with the generators' current, and the two nearly cancel:
 
 | Corner | vcm (V) | Node CM - vcm (mV) | Output CM (V) | Tail margin at vcm - 50 mV (mV) |
 |---|---|---|---|---|
-| tt | 0.709 | 3.6 | 0.371 | 96 |
-| ss_hot | 0.681 | 4.5 | 0.342 | 53 |
-| ss_cold | 0.697 | 2.2 | 0.306 | 103 |
-| ff_cold | 0.749 | 2.7 | 0.409 | 149 |
-| ff_hot | 0.688 | 5.2 | 0.409 | 68 |
+| tt | 0.709 | 3.6 | 0.368 | 96 |
+| ss_hot | 0.681 | 4.5 | 0.338 | 53 |
+| ss_cold | 0.697 | 2.2 | 0.303 | 103 |
+| ff_cold | 0.749 | 2.7 | 0.405 | 149 |
+| ff_hot | 0.688 | 5.2 | 0.405 | 68 |
 
 The first three columns come from `signoff sim signoff/jamgm.toml cm_op --corner CORNER --samples 0`,
 the tail margin from the dr2 bench at the same corners (least of the tails of every cell).
@@ -40,3 +40,9 @@ present cell (plain PMOS diode loads) they have 33 mV of VDS - Vdsat at vcm and 
 source CM at vcm + 50 mV (dr2 bench, ss_hot), while the tails have 53 mV at vcm - 50 mV. The window at
 ss_hot is therefore about 45 mV too narrow for the +-50 mV input range, and no placement of vcm can
 centre it. The low-voltage load of the transconductor is expected to open it.
+
+## Settling after enable
+
+vcm follows the nbias current, so it also follows the slow tail of the bias generators (see
+ptcbvg_loop_gain.md). In the enable bench at ff_cold, vcm is still 37 mV above its final value 200 ns
+after en and the nodes track it within 6 mV. The enable row is recorded in enable_cm_settling.md.

@@ -1,0 +1,43 @@
+# Output CM settling after enable
+
+## Failure
+
+The enable row (output CM within 10 mV and differential output within 1 % of final, at most 200 ns
+after en) is still missed at three corners on the schematic netlists:
+
+| Corner | Settling (ns) | CM part (ns) | Differential part (ns) |
+|---|---|---|---|
+| tt | 146.9 | 145.9 | 146.9 |
+| ss_hot | 279.8 | 279.8 | 219.1 |
+| ss_cold | 290.5 | 290.5 | 169.4 |
+| ff_cold | 241.2 | 241.2 | 143.9 |
+| ff_hot | 145.1 | 144.6 | 145.1 |
+
+Each figure is from `signoff sim signoff/jamgm.toml enable --corner CORNER --samples 0`.
+
+## Cause
+
+The CM loops now track vcm closely, but vcm itself is still moving. vcm is made from the nbias current,
+which carries the slow tail of the bias generators. In a copy of the enable deck run to 600 ns, vcm is
+37 mV above its final value 200 ns after en at ff_cold (nbias still 13 mV above its own) and 44 mV at
+ss_cold, while the node CM is within 6 mV of vcm at ff_cold and within 31 mV at ss_cold. The followers'
+current comes from nbias too and cancels part of the drift at the output. At ss_hot the generators only
+reach their current near 110 ns after en, so the nodes rise late as well.
+
+Note that the enable bench records 420 ns and takes its final value from the last 20 ns, while vcm at
+ss_cold still moves 10 mV between 400 and 600 ns, so the figures above are somewhat optimistic.
+
+## Attempts
+
+| Change | Figure | Run |
+|---|---|---|
+| High-gain CMFB, CC charged only by the OTA | 374.2 ns at tt | enable bench, tt |
+| CC precharged during hold from an always-on 4:1 replica on pbias | 178.8 ns at tt; at ss_hot CC held 0.29 V of 0.70 V when hold dropped | enable bench at tt, and its deck copied to ss_hot |
+| 8:1 replica on its own PMOS diode, switched by hold | 168.2 ns at tt, 234.2 ns at ss_hot | enable bench, tt and ss_hot |
+| Same with CC 24 um square | 190.7 ns at tt, 240.8 ns at ss_hot | enable bench, tt and ss_hot |
+| 4:1 replica, off while en is low (kept for power-down) | table above | enable bench, every corner |
+
+The 8:1 replica was halved because it leaked in power-down (0.47 uA per CMFB at ff_hot before it was
+gated by en), and the 2 uA limit has little room. What is left is set by vcm following the generators,
+which a CMFB change can't remove. The fix belongs in the bias generators' settling, or in a vcm that does
+not take its current from nbias, which needs another process-tracking current.
