@@ -30,7 +30,15 @@ NOT_SATURATED = {
         "xmkg": "start-up kick, off once running", "xmkr": "start-up kick, off once running",
         "xmd1": "power-down switch", "xmd2": "power-down switch", "xmd3": "power-down switch",
     },
-    "jamgm_cmfb": {"xmdp": "power-down switch", "xmdn": "power-down switch"},
+    "jamgm_cmfb": {
+        "xmdp": "power-down switch", "xmdn": "power-down switch", "xmdy": "power-down switch",
+        "xmdr": "power-down switch", "xmut": "power-down switch", "xmdz": "power-down switch",
+        "xmpru": "power-down switch",
+        "xmi1p": "hold inverter", "xmi1n": "hold inverter", "xmi2p": "hold inverter", "xmi2n": "hold inverter",
+        "xmsr": "precharge replica, on only while hold is high", "xmnr": "precharge replica",
+        "xmprd": "precharge replica", "xmnrb": "precharge replica", "xmnrs": "precharge replica switch",
+        "xmgn": "precharge switch", "xmgp": "precharge switch",
+    },
     "jamgm_ref": {
         "xmi1p": "en inverter", "xmi1n": "en inverter", "xmi2p": "en inverter", "xmi2n": "en inverter",
         "xmnbd": "power-down switch", "xmppu": "power-down switch",
