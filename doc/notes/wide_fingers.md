@@ -1,8 +1,9 @@
 # Wide single fingers do not carry the current of their width
 
 The CMFB's first replica branch used one 48 um PMOS finger and carried 10 uA where the same width in 4 um
-fingers carried 72 uA at the same bias (ss_hot, scratch operating point). A check at tt, 27 C, VGS 0.5 V
-and VDS 0.6 V (NMOS, L = 0.5 um) and VSG 0.6 V, VSD 0.6 V (PMOS, L = 0.5 um) gave, per um of width:
+fingers carried 72 uA at the same bias (ss_hot, a scratch operating point that was not kept). The finger_width
+bench (`signoff sim signoff/jamgm.toml finger_width --corner tt`) checks it at tt, 27 C, VGS 0.5 V
+and VDS 0.6 V (NMOS, L = 0.5 um) and VSG 0.6 V, VSD 0.6 V (PMOS, L = 0.5 um), and gives, per um of width:
 
 | Device | Current per um |
 |---|---|
