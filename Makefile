@@ -13,7 +13,7 @@ CELLS := jamgm_gm jamgm_ptcbvg jamgm_cmfb jamgm_ref jamgm_buf jamgm_hold
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist venv test characterise clean
+.PHONY: all netlist venv test characterise clean layout
 
 all: venv netlist synth
 
@@ -30,6 +30,17 @@ build/netlist/jamgm_ptcbvg.spice: xschem/jamgm_ptcbvg.sch xschem/jamgm_ptcbvg.sy
 	$(XSCHEM) -o build/netlist $< > build/netlist/jamgm_ptcbvg.log 2>&1
 	test -s $@
 	$(PYTHON) tools/sym_params.py xschem/jamgm_ptcbvg.sym $@
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/gds/jamgm_gm.gds doc/jamgm_gm_layout.png
+
+build/gds/jamgm_gm.gds: layout/jamgm_gm.py
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/jamgm_gm.py
+
+doc/jamgm_gm_layout.png: build/gds/jamgm_gm.gds layout/jamgm_gm_png.py
+	$(KLAYOUT) -r layout/jamgm_gm_png.py
 
 include synth/seq.mk
 include review.mk

@@ -14,32 +14,128 @@ C {devices/opin.sym} -400 -390 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -400 -360 0 0 {name=p7 lab=vt2}
 C {devices/ipin.sym} -400 -330 0 0 {name=p8 lab=vt3}
 
-T {input pairs} -120 120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l1 lab=da}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=inp}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l3 lab=sa}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
+T {input pairs, 1u units as drawn in the common-centroid array} -120 120 0 0 0.3 0.3 {}
 T {4:1 doublet: M1 and M4 8u, M2 and M3 2u, skewed in opposite directions so the built-in offsets cancel and the Gm curve flattens. 4:1 gave the lowest HD3 of 3:1, 3.5:1 and 4:1 at ff_cold, where the overdrive is least} -160 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 200 0 0 {name=M1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l5 lab=db}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l6 lab=inn}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l7 lab=sa}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {devices/lab_pin.sym} -1780 170 0 1 {name=l100 lab=da}
+C {devices/lab_pin.sym} -1820 200 0 0 {name=l101 lab=inp}
+C {devices/lab_pin.sym} -1780 230 0 1 {name=l102 lab=sa}
+C {devices/lab_pin.sym} -1780 200 0 1 {name=l103 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1600 200 0 0 {name=M1_2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l9 lab=da}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l10 lab=inp}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l11 lab=sb}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M4 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {devices/lab_pin.sym} -1580 170 0 1 {name=l104 lab=da}
+C {devices/lab_pin.sym} -1620 200 0 0 {name=l105 lab=inp}
+C {devices/lab_pin.sym} -1580 230 0 1 {name=l106 lab=sa}
+C {devices/lab_pin.sym} -1580 200 0 1 {name=l107 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 200 0 0 {name=M1_3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l13 lab=db}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l14 lab=inn}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l15 lab=sb}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l16 lab=vss}
+C {devices/lab_pin.sym} -1380 170 0 1 {name=l108 lab=da}
+C {devices/lab_pin.sym} -1420 200 0 0 {name=l109 lab=inp}
+C {devices/lab_pin.sym} -1380 230 0 1 {name=l110 lab=sa}
+C {devices/lab_pin.sym} -1380 200 0 1 {name=l111 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 200 0 0 {name=M1_4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -1180 170 0 1 {name=l112 lab=da}
+C {devices/lab_pin.sym} -1220 200 0 0 {name=l113 lab=inp}
+C {devices/lab_pin.sym} -1180 230 0 1 {name=l114 lab=sa}
+C {devices/lab_pin.sym} -1180 200 0 1 {name=l115 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 200 0 0 {name=M1_5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -980 170 0 1 {name=l116 lab=da}
+C {devices/lab_pin.sym} -1020 200 0 0 {name=l117 lab=inp}
+C {devices/lab_pin.sym} -980 230 0 1 {name=l118 lab=sa}
+C {devices/lab_pin.sym} -980 200 0 1 {name=l119 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 200 0 0 {name=M1_6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -780 170 0 1 {name=l120 lab=da}
+C {devices/lab_pin.sym} -820 200 0 0 {name=l121 lab=inp}
+C {devices/lab_pin.sym} -780 230 0 1 {name=l122 lab=sa}
+C {devices/lab_pin.sym} -780 200 0 1 {name=l123 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 200 0 0 {name=M1_7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -580 170 0 1 {name=l124 lab=da}
+C {devices/lab_pin.sym} -620 200 0 0 {name=l125 lab=inp}
+C {devices/lab_pin.sym} -580 230 0 1 {name=l126 lab=sa}
+C {devices/lab_pin.sym} -580 200 0 1 {name=l127 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=M1_8 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -380 170 0 1 {name=l128 lab=da}
+C {devices/lab_pin.sym} -420 200 0 0 {name=l129 lab=inp}
+C {devices/lab_pin.sym} -380 230 0 1 {name=l130 lab=sa}
+C {devices/lab_pin.sym} -380 200 0 1 {name=l131 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 1100 0 0 {name=M2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -1780 1070 0 1 {name=l132 lab=db}
+C {devices/lab_pin.sym} -1820 1100 0 0 {name=l133 lab=inn}
+C {devices/lab_pin.sym} -1780 1130 0 1 {name=l134 lab=sa}
+C {devices/lab_pin.sym} -1780 1100 0 1 {name=l135 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1600 1100 0 0 {name=M2_2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -1580 1070 0 1 {name=l136 lab=db}
+C {devices/lab_pin.sym} -1620 1100 0 0 {name=l137 lab=inn}
+C {devices/lab_pin.sym} -1580 1130 0 1 {name=l138 lab=sa}
+C {devices/lab_pin.sym} -1580 1100 0 1 {name=l139 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 1100 0 0 {name=M3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -1180 1070 0 1 {name=l140 lab=da}
+C {devices/lab_pin.sym} -1220 1100 0 0 {name=l141 lab=inp}
+C {devices/lab_pin.sym} -1180 1130 0 1 {name=l142 lab=sb}
+C {devices/lab_pin.sym} -1180 1100 0 1 {name=l143 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 1100 0 0 {name=M3_2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -980 1070 0 1 {name=l144 lab=da}
+C {devices/lab_pin.sym} -1020 1100 0 0 {name=l145 lab=inp}
+C {devices/lab_pin.sym} -980 1130 0 1 {name=l146 lab=sb}
+C {devices/lab_pin.sym} -980 1100 0 1 {name=l147 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 800 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -1780 770 0 1 {name=l148 lab=db}
+C {devices/lab_pin.sym} -1820 800 0 0 {name=l149 lab=inn}
+C {devices/lab_pin.sym} -1780 830 0 1 {name=l150 lab=sb}
+C {devices/lab_pin.sym} -1780 800 0 1 {name=l151 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1600 800 0 0 {name=M4_2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -1580 770 0 1 {name=l152 lab=db}
+C {devices/lab_pin.sym} -1620 800 0 0 {name=l153 lab=inn}
+C {devices/lab_pin.sym} -1580 830 0 1 {name=l154 lab=sb}
+C {devices/lab_pin.sym} -1580 800 0 1 {name=l155 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 800 0 0 {name=M4_3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -1380 770 0 1 {name=l156 lab=db}
+C {devices/lab_pin.sym} -1420 800 0 0 {name=l157 lab=inn}
+C {devices/lab_pin.sym} -1380 830 0 1 {name=l158 lab=sb}
+C {devices/lab_pin.sym} -1380 800 0 1 {name=l159 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 800 0 0 {name=M4_4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -1180 770 0 1 {name=l160 lab=db}
+C {devices/lab_pin.sym} -1220 800 0 0 {name=l161 lab=inn}
+C {devices/lab_pin.sym} -1180 830 0 1 {name=l162 lab=sb}
+C {devices/lab_pin.sym} -1180 800 0 1 {name=l163 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 800 0 0 {name=M4_5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -980 770 0 1 {name=l164 lab=db}
+C {devices/lab_pin.sym} -1020 800 0 0 {name=l165 lab=inn}
+C {devices/lab_pin.sym} -980 830 0 1 {name=l166 lab=sb}
+C {devices/lab_pin.sym} -980 800 0 1 {name=l167 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 800 0 0 {name=M4_6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -780 770 0 1 {name=l168 lab=db}
+C {devices/lab_pin.sym} -820 800 0 0 {name=l169 lab=inn}
+C {devices/lab_pin.sym} -780 830 0 1 {name=l170 lab=sb}
+C {devices/lab_pin.sym} -780 800 0 1 {name=l171 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 800 0 0 {name=M4_7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -580 770 0 1 {name=l172 lab=db}
+C {devices/lab_pin.sym} -620 800 0 0 {name=l173 lab=inn}
+C {devices/lab_pin.sym} -580 830 0 1 {name=l174 lab=sb}
+C {devices/lab_pin.sym} -580 800 0 1 {name=l175 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 800 0 0 {name=M4_8 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -380 770 0 1 {name=l176 lab=db}
+C {devices/lab_pin.sym} -420 800 0 0 {name=l177 lab=inn}
+C {devices/lab_pin.sym} -380 830 0 1 {name=l178 lab=sb}
+C {devices/lab_pin.sym} -380 800 0 1 {name=l179 lab=vss}
 
 T {tails} -120 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=MTA l=0.5u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=8.16p ad=8.16p ps=48.68u pd=48.68u
@@ -122,23 +218,3 @@ C {devices/lab_pin.sym} 1380 200 0 0 {name=l62 lab=nb}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l64 lab=vss}
 
-T {wire loads} 1200 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 -200 0 0 {name=CP1 model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -230 0 1 {name=l65 lab=da}
-C {devices/lab_pin.sym} 1200 -170 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 -200 0 0 {name=CP2 model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -230 0 1 {name=l67 lab=db}
-C {devices/lab_pin.sym} 1300 -170 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -200 0 0 {name=CP3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -230 0 1 {name=l69 lab=na}
-C {devices/lab_pin.sym} 1400 -170 0 1 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 -200 0 0 {name=CP4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -230 0 1 {name=l71 lab=nb}
-C {devices/lab_pin.sym} 1500 -170 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 -200 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -230 0 1 {name=l73 lab=sa}
-C {devices/lab_pin.sym} 1600 -170 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 -200 0 0 {name=CP6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -230 0 1 {name=l75 lab=sb}
-C {devices/lab_pin.sym} 1700 -170 0 1 {name=l76 lab=vss}
-T {about 20 um of Metal1 and Metal2 per inner net at 0.15 to 0.2 fF/um, 30 um on da, db, sa and sb} 1200 -120 0 0 0.2 0.2 {}
