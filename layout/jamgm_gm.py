@@ -22,7 +22,7 @@ M3 = ly.layer(30, 0)
 M3_TEXT = ly.layer(30, 25)
 NWELL = ly.layer(31, 0)
 
-BUS_PITCH = 0.6
+BUS_PITCH = 0.75
 BUS_WIDTH = 0.3
 PAD = 0.29
 VIA = 0.19
@@ -102,12 +102,14 @@ def row(placements, y0, gate_nets, sd_nets, sd_floor=None):
     sd_y = {net: floor + 0.55 + k * BUS_PITCH for k, net in enumerate(sd_nets)}
     gate_y = {net: y0 - 1.05 - k * BUS_PITCH for k, net in enumerate(gate_nets)}
 
+    reach = {}
     for x, g, gate, drain, source in geometry:
         # source and drain strips up to their buses
         for net, strip_x in ((source, g["source"]), (drain, g["drain"])):
             cx = x + strip_x
             box(M1, cx - 0.08, y0 + g["height"] - 0.1, cx + 0.08, sd_y[net])
             via1(cx, sd_y[net])
+            reach.setdefault((net, sd_y[net]), []).append(cx)
 
         # gate pad below the device, then down to its bus
         poly = g["gate"]
@@ -118,11 +120,11 @@ def row(placements, y0, gate_nets, sd_nets, sd_floor=None):
         square(CONT, cx, y0 - 0.45, 0.16)
         box(M1, cx - PAD / 2, gate_y[gate], cx + PAD / 2, y0 - 0.3)
         via1(cx, gate_y[gate])
+        reach.setdefault((gate, gate_y[gate]), []).append(cx)
 
-    left = min(x for x, _, _, _, _ in geometry)
-    right = max(x + g["width"] for x, g, _, _, _ in geometry)
-    for net, y in list(sd_y.items()) + list(gate_y.items()):
-        buses.append(Bus(net, y, left, right))
+    # each bus runs only as far as its outermost via
+    for (net, y), xs in reach.items():
+        buses.append(Bus(net, y, min(xs) - PAD / 2, max(xs) + PAD / 2))
     return max(sd_y.values()) + BUS_WIDTH / 2, min(gate_y.values()) - BUS_WIDTH / 2
 
 
@@ -146,7 +148,7 @@ INPUT_ROW_1 = "-1414234141-"
 INPUT_ROW_2 = "-1414324141-"
 INPUT_PITCH = 1.58
 
-# tails and NMOS mirrors share one band, the tails in the middle
+# tails alone at the bottom, mirrors between the input array and the PMOS row
 TAIL = {"A": ("vt2", "sa", "vss"), "B": ("vt3", "sb", "vss")}
 MIRROR = {"a": ("na", "na", "vss"), "b": ("nb", "nb", "vss"),
           "p": ("na", "outn", "vss"), "q": ("nb", "outp", "vss")}
@@ -169,20 +171,20 @@ tail_y = 0.0
 tail_top, band_bottom = row(spread(tail_devices, -tail_width / 2, TAIL_PITCH), tail_y,
                             ["vt2", "vss", "vt3"], ["sa", "vss", "sb"])
 
-mirror_left = units("-pa-", "nmos", "1.2u", "0.18u", MIRROR, "vss")
-mirror_right = units("-bq-", "nmos", "1.2u", "0.18u", MIRROR, "vss")
-mirror_width = len(mirror_left) * MIRROR_PITCH - 0.4
-mirror_y = tail_y + 12.0
-row(spread(mirror_left, x_left, MIRROR_PITCH) + spread(mirror_right, -x_left - mirror_width, MIRROR_PITCH),
-    mirror_y, ["na", "vss", "nb"], ["outp", "na", "vss", "nb", "outn"])
-
 # input array rows
 input_y1 = tail_top + ROW_GAP + 3 * BUS_PITCH + 0.9
 row1_top, _ = row(spread(units(INPUT_ROW_1, "nmos", "1u", "0.5u", INPUT, "vss"), x_left, INPUT_PITCH),
                   input_y1, ["inp", "vss", "inn"], ["da", "sa", "vss", "sb", "db"])
 input_y2 = row1_top + ROW_GAP + 3 * BUS_PITCH + 0.9
-nmos_top, _ = row(spread(units(INPUT_ROW_2, "nmos", "1u", "0.5u", INPUT, "vss"), x_left, INPUT_PITCH),
+row2_top, _ = row(spread(units(INPUT_ROW_2, "nmos", "1u", "0.5u", INPUT, "vss"), x_left, INPUT_PITCH),
                   input_y2, ["inp", "vss", "inn"], ["da", "sa", "vss", "sb", "db"])
+
+# NMOS mirrors
+mirror_devices = units("-pabq-", "nmos", "1.2u", "0.18u", MIRROR, "vss")
+mirror_width = len(mirror_devices) * MIRROR_PITCH - 0.4
+mirror_y = row2_top + ROW_GAP + 3 * BUS_PITCH + 0.9
+nmos_top, _ = row(spread(mirror_devices, -mirror_width / 2, MIRROR_PITCH), mirror_y,
+                  ["na", "vss", "nb"], ["outp", "na", "vss", "nb", "outn"])
 
 # PMOS row above the NMOS ring
 RING = 0.6
@@ -193,7 +195,6 @@ nmos_ring = pya.DBox(x_left - ring_gap - RING, band_bottom - ring_gap - RING,
 
 load_devices = units("-rpabqs-", "pmos", "8u", "0.18u", LOAD, "vdd")
 load_width = len(load_devices) * LOAD_PITCH - 0.4
-pmos_bottom_gap = 1.2 + NTAP + 1.0
 load_y = nmos_ring.top + 2.0 + NTAP + 1.2 + 3 * BUS_PITCH + 0.9
 load_top, load_bottom = row(spread(load_devices, -load_width / 2, LOAD_PITCH), load_y,
                             ["da", "vdd", "db"], ["na", "da", "outp", "vdd", "outn", "db", "nb"])
@@ -262,21 +263,14 @@ for bus in buses:
         via1(right_x, bus.y)
     box(M2, x0, bus.y - BUS_WIDTH / 2, x1, bus.y + BUS_WIDTH / 2)
 
-# channel lines, inputs and tail gates to the bottom edge, outputs to the top
-cell_bottom = nmos_ring.bottom - 1.0
-cell_top = pmos_ring.top + 1.0
+# channel lines, labelled at their lower end
 for net, ys in line_ends.items():
     cx = channel_x[net]
     low, high = min(ys), max(ys)
-    if net in ("inp", "inn", "vt2", "vt3"):
-        low = cell_bottom
-    if net in ("outp", "outn"):
-        high = cell_top
+    high = max(high, low + 0.4)
     box(M3, cx - BUS_WIDTH / 2, low - PAD / 2, cx + BUS_WIDTH / 2, high + PAD / 2)
-    if net in ("inp", "inn", "vt2", "vt3"):
-        top.shapes(M3_TEXT).insert(pya.DText(net, pya.DTrans(pya.DVector(cx, low + 0.2))))
-    if net in ("outp", "outn"):
-        top.shapes(M3_TEXT).insert(pya.DText(net, pya.DTrans(pya.DVector(cx, high - 0.2))))
+    if net in ("inp", "inn", "vt2", "vt3", "outp", "outn"):
+        top.shapes(M3_TEXT).insert(pya.DText(net, pya.DTrans(pya.DVector(cx, low))))
 
 # supply labels on the rings
 top.shapes(M1_TEXT).insert(pya.DText("vss", pya.DTrans(pya.DVector(nmos_ring.center().x, nmos_ring.bottom + RING / 2))))
