@@ -1,7 +1,7 @@
 # First transconductor drawing failed DRC and its extraction hung
 
 The first `signoff run signoff/jamgm_gm.toml -j 2` reported 15 pSD.b, 8 pSD.c1 and 12 M1.b errors, and
-Magic's extraction was stopped by signoff after 604 s with no netlist.
+Magic's extraction had written no netlist after ten minutes, when we stopped it.
 
 ## Cause
 

@@ -17,7 +17,7 @@ Runs: `signoff run signoff/jamgm_gm.toml -j 2` (phase_lag_deg of gm_drawn, extra
 
 ## Cause
 
-The mirror nodes carried the wiring. Each of da, db, na and nb had 25 to 30 fF of wire in the first
+The mirror nodes carried the wiring. da, db, na and nb had 25 to 28 fF of wire each in the first
 drawing, against 6 fF and 2 fF in the schematic's old wire loads. Most of it was bus length that no via
 needed, the 40 um run of na and nb from the bottom of the cell to the PMOS row, and neighbouring buses
 0.3 um apart.
