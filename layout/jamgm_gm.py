@@ -65,8 +65,14 @@ def pcell(name, params):
     return variants[key]
 
 
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+def place(cell, x, y, mirrored=False):
+    if mirrored:
+        # flipped about its own vertical axis, so it still spans x to x + width
+        width = cell.dbbox().right + cell.dbbox().left
+        trans = pya.DTrans(pya.DTrans.M90, pya.DVector(x + width, y))
+    else:
+        trans = pya.DTrans(pya.DVector(x, y))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
 
 def mos_geometry(cell):
@@ -91,11 +97,19 @@ buses = []
 
 def row(placements, y0, gate_nets, sd_nets, sd_floor=None):
     """placements: (x, model, w, l, gate, drain, source); devices sit with Activ bottom at y0."""
+    # devices right of the row's centre are mirrored, so both halves are drawn alike
+    cells = [pcell(model, {"w": w, "l": l, "ng": "1"}) for _, model, w, l, _, _, _ in placements]
+    centre = (placements[0][0] + placements[-1][0] + mos_geometry(cells[-1])["width"]) / 2
     geometry = []
-    for x, model, w, l, gate, drain, source in placements:
-        cell = pcell(model, {"w": w, "l": l, "ng": "1"})
-        place(cell, x, y0)
-        geometry.append((x, mos_geometry(cell), gate, drain, source))
+    for cell, (x, model, w, l, gate, drain, source) in zip(cells, placements):
+        g = mos_geometry(cell)
+        mirrored = x + g["width"] / 2 > centre + 0.01
+        place(cell, x, y0, mirrored)
+        if mirrored:
+            span = g["width"]
+            g["source"], g["drain"] = span - g["source"], span - g["drain"]
+            g["gate"] = pya.DBox(span - g["gate"].right, g["gate"].bottom, span - g["gate"].left, g["gate"].top)
+        geometry.append((x, g, gate, drain, source))
 
     tallest = max(g["height"] for _, g, _, _, _ in geometry)
     floor = y0 + tallest if sd_floor is None else sd_floor
@@ -171,13 +185,14 @@ tail_y = 0.0
 tail_top, band_bottom = row(spread(tail_devices, -tail_width / 2, TAIL_PITCH), tail_y,
                             ["vt2", "vss", "vt3"], ["sa", "vss", "sb"])
 
-# input array rows
+# input array rows; the second row's buses run in the reverse order, so that da and db, and
+# inp and inn, each get one inner and one outer place
 input_y1 = tail_top + ROW_GAP + 3 * BUS_PITCH + 0.9
 row1_top, _ = row(spread(units(INPUT_ROW_1, "nmos", "1u", "0.5u", INPUT, "vss"), x_left, INPUT_PITCH),
                   input_y1, ["inp", "vss", "inn"], ["da", "sa", "vss", "sb", "db"])
 input_y2 = row1_top + ROW_GAP + 3 * BUS_PITCH + 0.9
 row2_top, _ = row(spread(units(INPUT_ROW_2, "nmos", "1u", "0.5u", INPUT, "vss"), x_left, INPUT_PITCH),
-                  input_y2, ["inp", "vss", "inn"], ["da", "sa", "vss", "sb", "db"])
+                  input_y2, ["inn", "vss", "inp"], ["db", "sb", "vss", "sa", "da"])
 
 # NMOS mirrors
 mirror_devices = units("-pabq-", "nmos", "1.2u", "0.18u", MIRROR, "vss")

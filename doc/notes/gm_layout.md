@@ -30,7 +30,8 @@ fingers). The four NMOS rows sit in one ptap ring (0.6 um wide), and the PMOS ro
 
 Each row has its gate buses below the devices and its drain and source buses above, all on Metal2,
 0.3 um wide at a 0.75 um pitch. Each bus ends at its outermost via. The buses of a row are ordered A
-side, supply, B side (for example da, sa, vss, sb, db), so the two halves see like neighbours. Nets that
+side, supply, B side (for example da, sa, vss, sb, db), and the second input row runs them in the reverse
+order, so da and db, and inp and inn, see like neighbours. Devices right of a row's centre are mirrored. Nets that
 leave a row go to a vertical Metal3 line outside the rings, the A side nets (da, sa, na, outp, inp, vt2)
 on the left and their B side twins at the mirrored place on the right. The vss buses drop onto the ptap
 ring at both sides, and the vdd buses onto the ntap ring.
@@ -56,15 +57,15 @@ Figures below are from `signoff run signoff/jamgm_gm.toml -j 2` (extracted netli
 
 | Corner | vt for 400 uS (schematic) | Gm, extracted | Lag at 150 MHz, extracted | Lag, schematic | Cell current |
 |---|---|---|---|---|---|
-| tt | 0.2387 V | 399.8 uS | 14.9 deg | 13.2 deg | 111 uA |
-| ss_hot | 0.2637 V | 400.0 uS | 13.5 deg | 12.0 deg | 150 uA |
-| ss_cold | 0.3325 V | 400.2 uS | 14.3 deg | 12.7 deg | 93 uA |
-| ff_cold | 0.2246 V | 400.1 uS | 17.0 deg | 15.1 deg | 76 uA |
-| ff_hot | 0.1498 V | 399.8 uS | 15.2 deg | 13.5 deg | 129 uA |
+| tt | 0.2387 V | 399.8 uS | 14.5 deg | 13.2 deg | 111 uA |
+| ss_hot | 0.2637 V | 400.0 uS | 13.2 deg | 12.0 deg | 150 uA |
+| ss_cold | 0.3325 V | 400.2 uS | 14.0 deg | 12.7 deg | 93 uA |
+| ff_cold | 0.2246 V | 400.1 uS | 16.6 deg | 15.1 deg | 76 uA |
+| ff_hot | 0.1498 V | 399.8 uS | 14.8 deg | 13.5 deg | 129 uA |
 
 The integrating capacitors' series rppd was set for 11.1, 10.6, 10.0, 11.7 and 11.9 degrees, the lag of
-the cell before it was split into units. The extracted cell lags 3 to 5 degrees more, of which the wiring
-adds 1.5 to 1.9 degrees (see Extracted transconductor lags more than its schematic).
+the cell before it was split into units. The extracted cell lags 2.6 to 4.9 degrees more, of which the
+wiring adds 1.2 to 1.5 degrees (see Extracted transconductor lags more than its schematic).
 
 The layout rules of our own script pass (`python -m tools.layout_rules build/gds/jamgm_gm.gds`, 0
 violations).
@@ -76,6 +77,6 @@ violations).
 - HD3 of the cell with 1u units is far worse than before (see Unit input devices move the
   transconductor's bias point), so the doublet ratio needs choosing again for the drawn devices.
 - The rppd in series with C1 and C2 must be set again for the extracted lag.
-- The extraction shows db, nb and inn 1.3 to 3.7 fF heavier than da, na and inp, because the PCells are
-  not mirrored in the right half of each row.
+- nb carries 1.4 fF more wire than na, because the PMOS and mirror rows are single rows whose outer
+  buses are B side nets.
 - The cell is long and narrow, because the 24u tails stand as single fingers.

@@ -6,11 +6,11 @@ lagged 15.3 to 19.5 degrees at 150 MHz, 3.3 to 4.4 degrees more than the schemat
 
 | Corner | Schematic | First drawing | Final drawing |
 |---|---|---|---|
-| tt | 13.2 deg | 17.0 deg | 14.9 deg |
-| ss_hot | 12.0 deg | 15.3 deg | 13.5 deg |
-| ss_cold | 12.7 deg | 16.3 deg | 14.3 deg |
-| ff_cold | 15.1 deg | 19.5 deg | 17.0 deg |
-| ff_hot | 13.5 deg | 17.3 deg | 15.2 deg |
+| tt | 13.2 deg | 17.0 deg | 14.5 deg |
+| ss_hot | 12.0 deg | 15.3 deg | 13.2 deg |
+| ss_cold | 12.7 deg | 16.3 deg | 14.0 deg |
+| ff_cold | 15.1 deg | 19.5 deg | 16.6 deg |
+| ff_hot | 13.5 deg | 17.3 deg | 14.8 deg |
 
 Runs: `signoff run signoff/jamgm_gm.toml -j 2` (phase_lag_deg of gm_drawn, extracted) and
 `signoff sim signoff/jamgm.toml gm_cell --corner CORNER --samples 0` (schematic).
@@ -25,6 +25,7 @@ needed, the 40 um run of na and nb from the bottom of the cell to the PMOS row, 
 ## Fix
 
 The buses now end at their outermost via and sit at a 0.75 um pitch, the mirrors moved up under the PMOS
-row, and the port lines end at their last via. da, db, na and nb now carry 11 to 22 fF each and the wiring
-adds 1.5 to 1.9 degrees. What is left is mostly the channel runs between the input array and the PMOS
+row, and the port lines end at their last via. The second input row runs its buses in the reverse order,
+which took 2 fF off db. da and db now carry 19.7 fF of wire each, na 11.4 fF and nb 12.8 fF, and the
+wiring adds 1.2 to 1.5 degrees. What is left is mostly the channel runs between the input array and the PMOS
 row, and it must be taken into the rppd in series with the integrating capacitors.
