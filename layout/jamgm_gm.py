@@ -179,7 +179,7 @@ input_width = len(INPUT_ROW_1) * INPUT_PITCH - 0.4
 x_left = -input_width / 2
 
 # tail band; each row's buses run A side, shield, B side, so the halves see like coupling
-tail_devices = units("-AB-", "nmos", "24u", "0.5u", TAIL, "vss")
+tail_devices = units("-ABBA-", "nmos", "12u", "0.5u", TAIL, "vss")
 tail_width = len(tail_devices) * TAIL_PITCH - 0.4
 tail_y = 0.0
 tail_top, band_bottom = row(spread(tail_devices, -tail_width / 2, TAIL_PITCH), tail_y,

@@ -138,19 +138,31 @@ C {devices/lab_pin.sym} -380 830 0 1 {name=l178 lab=sb}
 C {devices/lab_pin.sym} -380 800 0 1 {name=l179 lab=vss}
 
 T {tails} -120 320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=MTA l=0.5u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=8.16p ad=8.16p ps=48.68u pd=48.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=MTA l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 120 370 0 1 {name=l17 lab=sa}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l18 lab=vt2}
 C {devices/lab_pin.sym} 120 430 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 120 400 0 1 {name=l20 lab=vss}
-T {wide for a low Vdsat at ss_hot with the input CM 50 mV below the node CM, and no wider, so that vt stays above 0.15 V at ff_hot. One finger, see Transconductor tails lost a fifth of their current with two fingers} -160 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MTB l=0.5u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=8.16p ad=8.16p ps=48.68u pd=48.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MTA_2 l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l200 lab=sa}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l201 lab=vt2}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l203 lab=vss}
+T {wide for a low Vdsat at ss_hot with the input CM 50 mV below the node CM, and no wider, so that vt stays above 0.15 V at ff_hot. Two 12u devices each, as drawn in an ABBA row with dummies} -160 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MTB l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 520 370 0 1 {name=l21 lab=sb}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l22 lab=vt3}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MTB_2 l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 720 370 0 1 {name=l204 lab=sb}
+C {devices/lab_pin.sym} 680 400 0 0 {name=l205 lab=vt3}
+C {devices/lab_pin.sym} 720 430 0 1 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 720 400 0 1 {name=l207 lab=vss}
 
 T {PMOS loads and output copies} -120 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPA l=0.18u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
