@@ -2,7 +2,7 @@
 import os
 import pya
 
-OUT = os.environ.get("GDS_OUT", "build/gds/jamgm_gm.gds")
+OUT = "build/gds/jamgm_gm.gds"
 
 ly = pya.Layout()
 ly.technology_name = "sg13g2"
@@ -178,7 +178,7 @@ LOAD_PITCH = 1.26
 input_width = len(INPUT_ROW_1) * INPUT_PITCH - 0.4
 x_left = -input_width / 2
 
-# tail band; each row's buses run A side, shield, B side, so the halves see like coupling
+# tails; each row's buses run A side, supply, B side, so the halves see like coupling
 tail_devices = units("-ABBA-", "nmos", "12u", "0.5u", TAIL, "vss")
 tail_width = len(tail_devices) * TAIL_PITCH - 0.4
 tail_y = 0.0
