@@ -13,9 +13,9 @@ CELLS := jamgm_gm jamgm_ptcbvg jamgm_cmfb jamgm_ref jamgm_buf jamgm_hold
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist venv test characterise clean layout
+.PHONY: all netlist venv test characterise clean layout layout-rules plots
 
-all: venv netlist synth
+all: venv netlist synth layout
 
 netlist: $(NETLISTS)
 
@@ -33,11 +33,21 @@ build/netlist/jamgm_ptcbvg.spice: xschem/jamgm_ptcbvg.sch xschem/jamgm_ptcbvg.sy
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-layout: build/gds/jamgm_gm.gds doc/jamgm_gm_layout.png
+DRAWN := jamgm_gm
+GDS := $(DRAWN:%=build/gds/%.gds)
+
+layout: $(GDS)
 
 build/gds/jamgm_gm.gds: layout/jamgm_gm.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/jamgm_gm.py
+
+# LU.b and the space beside wide metal, measured by our own script
+layout-rules: $(GDS)
+	$(PYTHON) -m tools.layout_rules $(GDS)
+
+# committed pictures, remade by hand after a layout change
+plots: doc/jamgm_gm_layout.png
 
 doc/jamgm_gm_layout.png: build/gds/jamgm_gm.gds layout/jamgm_gm_png.py
 	$(KLAYOUT) -r layout/jamgm_gm_png.py
@@ -52,7 +62,7 @@ venv: .venv/bin/python
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-test: all seq-sim
+test: all seq-sim layout-rules
 	$(PYTHON) -m pytest -q
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
