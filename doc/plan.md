@@ -1,0 +1,55 @@
+# Jamgm plan after the corner work
+
+The first transistor-level circuit missed its cutoff, THD, enable and output CM rows at the slow and fast
+corners (Design review, Review of the first circuit). This chapter gives the circuits that replace the
+transconductor's sizing, the common-mode path and the bias generators, with the equations that the
+corners rest on. What it does not change (the two-integrator loop, the hold switches, the sequencer and
+the output buffer's topology) stays as the architecture states it.
+
+## Transconductor (jamgm_gm)
+
+The cell keeps its two NMOS pairs with shared drains, pair A on the tail gate vt2 and pair B on vt3, and
+its PMOS diode loads with PMOS copies and NMOS mirrors to the outputs. Each pair is now unequal 4:1
+(8u and 2u at L = 0.5 um), and the two pairs lean opposite ways: M1 (inp, pair A) and M4 (inn, pair B) are
+the wide ones. This is a multi-tanh doublet. Each pair alone has a built-in offset of the same size and
+opposite sign, so the offsets cancel and the third-order terms of the two transfer curves largely cancel
+too. In strong inversion each pair's small-signal transconductance at zero input is still proportional to
+sqrt(Kn I) with I = (Kt/2)(VT - Vthn)^2, so Gm = c Kn (VT2 + VT3 - 2Vthn) keeps its form with a smaller c
+than an equal pair's 4.
+
+| Device | Size | Reason |
+|---|---|---|
+| M1, M4 | 8u/0.5u | wide side of each pair |
+| M2, M3 | 2u/0.5u | narrow side |
+| MTA, MTB | 24u/0.5u | tail Vdsat at ss_hot, where the window is narrowest |
+| PMOS loads and copies | 8u/0.18u | low VSG, so the input drains keep their VDS at ss_hot |
+| NMOS mirrors | 1.2u/0.18u | matching |
+
+The mirror poles stay below 5 GHz, and each cell lags 10 to 12 degrees at 150 MHz. The rppd in series
+with each integrating MIM puts a zero that cancels that lag (C1 19.6 um square, 0.98 um of rppd; C2
+12.4 um square, 2.39 um of rppd, each 2 um wide). The node CM must lie near 0.635 to 0.67 V at ss_hot and
+above 0.625 V at ss_cold for every device to keep 50 mV over Vdsat with the input CM at vcm +- 50 mV.
+
+## Common-mode feedback (jamgm_cmfb)
+
+The error amplifier is a symmetric OTA: the sense node s (two 300 kohm rhigh, 6 fF across each) and vcm
+drive an NMOS pair whose PMOS diode loads are mirrored 1:2, one side through an NMOS mirror, onto one
+high-impedance output y (near 1 Mohm, L = 2 um devices). y drives the gates of the NMOS correction
+devices MCP and MCN on the node pair, whose PMOS sources from pbias feed the node. A series RZ (28 kohm of
+rhigh) and CC (28 um square MIM, about 1.2 pF) from y to vss form a lag-lead load: CC with the output
+resistance puts the dominant pole near 100 kHz, and the RZ-CC zero near 4 MHz cancels the node's own pole,
+so the loop crosses over between 3 and 20 MHz with a one-pole slope. The DC loop gain is the OTA's gain
+times the correction devices' transconductance over the node's CM conductance, at least 30 dB at every
+corner, so the node CM stays within 10 mV of vcm.
+
+CC would take about 600 ns to slew after enable from the OTA's 2.5 uA, so while hold is high a
+transmission gate charges it to the gate voltage of a replica of the correction branch (4 times MSP into a
+diode like MCP). The replica draws current only while en and hold are both high. With en low, every node of
+the OTA is pulled to a rail, the tail to avdd so that the input pair is cut off, and the node pair to vss.
+
+## Reference (jamgm_ref)
+
+vcm is a VGS multiplier (an NMOS diode MIR with RM1 and RM2 of rhigh, a factor of 1.48) in series with a
+copy of the nbias current across 48 um of rppd. The multiplier follows Vthn and falls when hot, the IR
+term rises with the generators' current at ff and when hot, and vcm spans 0.68 to 0.75 V over the five
+corners. The en buffer, nbias and pbias lines are unchanged, and vcm no longer takes vt2.
