@@ -4,6 +4,8 @@ Gm of jamgm_gm with both jamgm_ptcbvg generators from -40 to 85 C at one MOS cor
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.lib cornerHBT.lib hbt_typ
 .include ../build/netlist/jamgm_ptcbvg.spice
 .include ../build/netlist/jamgm_gm.spice
 
@@ -11,8 +13,8 @@ Gm of jamgm_gm with both jamgm_ptcbvg generators from -40 to 85 C at one MOS cor
 vdd vdd 0 {avdd}
 ven en 0 {avdd}
 
-xbias_a vdd 0 en vt2 iba jamgm_ptcbvg
-xbias_b vdd 0 en vt3 ibb jamgm_ptcbvg lcore=0.6u
+xbias_a vdd 0 en vt2 iba jamgm_ptcbvg wr2=1.5u wrb=3.25u
+xbias_b vdd 0 en vt3 ibb jamgm_ptcbvg wr2=2.5u wrb=3u
 xla iba iba 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlb ibb ibb 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -4,8 +4,8 @@
 Vavdd avdd 0 {vdd}
 Ven en 0 {vdd}
 
-Xgen2 avdd 0 en vt2 ib jamgm_ptcbvg
-Xgen3 avdd 0 en vt3 ib jamgm_ptcbvg lcore=0.6u
+Xgen2 avdd 0 en vt2 ib jamgm_ptcbvg wr2=1.5u wrb=3.25u
+Xgen3 avdd 0 en vt3 ib jamgm_ptcbvg wr2=2.5u wrb=3u
 XMload ib ib 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 Vop outp 0 {cm}

@@ -6,11 +6,12 @@ import statistics
 import numpy as np
 
 from . import design, spice
-from .schematic import ROOT, to_metres
+from .schematic import ROOT
 
 FITS = ROOT / "sizing" / "fits.json"
 VT_GRID = [round(0.20 + 0.02 * index, 3) for index in range(14)]
-WR2_STRETCH = 1.25
+# R2 and R2B widths in um at which the generator is characterised; report interpolates between them
+WIDTH_SAMPLES = [(wr2, wrb) for wr2 in (1.0, 2.5, 4.0, 5.5) for wrb in (0.5, 1.5, 2.5, 4.0)]
 MISMATCH_SAMPLES = 40
 
 GM_DECK = """gm sweep of jamgm_gm with ideal tail gates at {corner}
@@ -51,10 +52,12 @@ end
 GENERATOR_DECK = """operating point of jamgm_ptcbvg at {corner}
 .lib cornerMOSlv.lib mos_{corner}
 .lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.lib cornerHBT.lib hbt_typ
 .include {netlist}/jamgm_ptcbvg.spice
 vdd vdd 0 1.2
 ven en vdd 0
-x1 vdd 0 en vt ib jamgm_ptcbvg lcore={lcore} wr2={wr2}
+x1 vdd 0 en vt ib jamgm_ptcbvg wr2={wr2} wrb={wrb}
 vib ib ibload 0
 xload ibload ibload 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .control
@@ -63,7 +66,7 @@ foreach s {supplies}
   foreach t {temperatures}
     set temp = $t
     op
-    echo "gen $s $t" $&v(vt) $&v(x1.z) $&v(x1.c) $&i(vdd) $&i(vib) $&v(x1.a) $&v(x1.b) $&v(x1.rg)
+    echo "gen $s $t" $&v(vt) $&v(x1.z) $&v(x1.c) $&i(vdd) $&i(vib) $&v(x1.a) $&v(x1.b) $&v(x1.rg) $&v(x1.vb)
   end
 end
 .endc
@@ -112,15 +115,15 @@ def gm_sweep(corner, netlist):
     return table
 
 
-def generator_op(corner, lcore, wr2, netlist):
-    output = spice.run(GENERATOR_DECK.format(corner=corner, netlist=netlist, lcore=lcore, wr2=wr2,
+def generator_op(corner, wr2, wrb, netlist):
+    output = spice.run(GENERATOR_DECK.format(corner=corner, netlist=netlist, wr2=wr2, wrb=wrb,
                                              supplies=words(design.SUPPLIES),
                                              temperatures=words(design.TEMPERATURES)),
-                       f"gen_{corner}_{lcore}_{wr2}")
+                       f"gen_{corner}_{wr2}_{wrb}")
     table = {}
-    for supply, celsius, vt, z, c, current, ib, a, b, rg in spice.tagged(output, "gen"):
+    for supply, celsius, vt, z, c, current, ib, a, b, rg, vb in spice.tagged(output, "gen"):
         table.setdefault(f"{supply:g}", {})[f"{celsius:g}"] = {
-            "vt": vt, "z": z, "c": c, "supply_current": -current, "ib": ib, "a": a, "b": b, "rg": rg}
+            "vt": vt, "z": z, "c": c, "supply_current": -current, "ib": ib, "a": a, "b": b, "rg": rg, "vb": vb}
     return table
 
 
@@ -137,23 +140,16 @@ def mismatch():
 
 def main():
     netlist = spice.netlist()
-    source, generators = design.generators()
-    fits = {"generated": "by python -m sizing characterise; do not edit",
-            "generators_from": str(source.relative_to(ROOT)), "generators": generators,
-            "gm": {}, "generator": {}}
+    fits = {"generated": "by python -m sizing characterise; do not edit", "gm": {}, "generator": []}
     for corner in design.MOS_CORNERS:
         print(f"gm sweep {corner}", flush=True)
         fits["gm"][corner] = gm_sweep(corner, netlist)
-    for net, parameters in generators.items():
-        wr2 = to_metres(parameters["wr2"])
-        variants = {"nominal": parameters["wr2"], "stretched": f"{wr2 * WR2_STRETCH * 1e6:.4g}u"}
-        fits["generator"][net] = {}
-        for label, width in variants.items():
-            fits["generator"][net][label] = {"wr2": width, "corners": {}}
-            for corner in design.MOS_CORNERS:
-                print(f"generator {net} {label} {corner}", flush=True)
-                fits["generator"][net][label]["corners"][corner] = generator_op(
-                    corner, parameters["lcore"], width, netlist)
+    for wr2, wrb in WIDTH_SAMPLES:
+        sample = {"wr2": wr2, "wrb": wrb, "corners": {}}
+        for corner in design.MOS_CORNERS:
+            print(f"generator wr2={wr2:g}u wrb={wrb:g}u {corner}", flush=True)
+            sample["corners"][corner] = generator_op(corner, f"{wr2:g}u", f"{wrb:g}u", netlist)
+        fits["generator"].append(sample)
     print("mismatch", flush=True)
     fits["mismatch"] = mismatch()
     # one line, so the generated note is on the first line
@@ -165,9 +161,8 @@ def load():
     if not FITS.is_file():
         raise FileNotFoundError(f"{FITS} missing: run python -m sizing characterise")
     fits = json.loads(FITS.read_text())
-    _source, generators = design.generators()
-    if fits["generators"] != generators:
-        raise ValueError("fits were made for other generator parameters: run python -m sizing characterise")
+    if not isinstance(fits.get("generator"), list) or len(fits["generator"]) < 4:
+        raise ValueError("fits hold no generator width samples: run python -m sizing characterise")
     return fits
 
 

@@ -41,8 +41,8 @@ def symbol_defaults(path=PTCBVG_SYM):
         raise ValueError(f"{path}: no template")
     pairs = dict(re.findall(r"(\w+)=(\S+)", match.group(1)))
     pairs.pop("name", None)
-    if set(pairs) != {"lcore", "wr2"}:
-        raise ValueError(f"{path}: template parameters {sorted(pairs)}, expected lcore and wr2")
+    if set(pairs) != {"wr2", "wrb"}:
+        raise ValueError(f"{path}: template parameters {sorted(pairs)}, expected wr2 and wrb")
     return pairs
 
 

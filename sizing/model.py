@@ -29,9 +29,49 @@ def vthn_at(celsius, coefficients):
     return coefficients[0] + coefficients[1] * x + coefficients[2] * x * x
 
 
-def generator_vt(vgs, slope_factor, ratio, k, celsius):
-    """VT = VGS + (R2/R1) n vt ln k, with ratio the output over core current times R2/R1."""
-    return vgs + ratio * slope_factor * thermal_voltage(celsius) * math.log(k)
+def conductance_table(samples):
+    """Axes and table of 1/z from (wr2 um, wrb um, z V) samples on a full rectangular grid of widths.
+
+    z is the drop across R2 and R2B in parallel at the output current, so 1/z is their conductance per amp
+    of output. It is nearly linear in both widths, which makes it the quantity to interpolate.
+    """
+    samples = list(samples)
+    first = sorted({float(wr2) for wr2, _wrb, _z in samples})
+    second = sorted({float(wrb) for _wr2, wrb, _z in samples})
+    if len(first) < 2 or len(second) < 2:
+        raise ValueError("need at least two widths of each resistor")
+    table = np.full((len(first), len(second)), np.nan)
+    for wr2, wrb, z in samples:
+        if z <= 0:
+            raise ValueError(f"drop {z} at wr2={wr2} wrb={wrb} is not positive")
+        table[first.index(float(wr2)), second.index(float(wrb))] = 1.0 / z
+    if np.isnan(table).any():
+        raise ValueError("width samples do not fill the grid")
+    return np.array(first), np.array(second), table
+
+
+def output_drop(wr2, wrb, axes_and_table):
+    """z at widths inside the sampled grid, bilinear in 1/z."""
+    first, second, table = axes_and_table[:3]
+    if not (first[0] <= wr2 <= first[-1] and second[0] <= wrb <= second[-1]):
+        raise ValueError(f"wr2={wr2}, wrb={wrb} outside the sampled widths")
+    i = min(int(np.searchsorted(first, wr2, side="right")) - 1, len(first) - 2)
+    j = min(int(np.searchsorted(second, wrb, side="right")) - 1, len(second) - 2)
+    u = (wr2 - first[i]) / (first[i + 1] - first[i])
+    v = (wrb - second[j]) / (second[j + 1] - second[j])
+    conductance = ((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j] +
+                   (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+    return 1.0 / conductance
+
+
+def generator_vt(vgs, wr2, wrb, terms):
+    """VT = VGS(MZ) + z, with z the drop across R2 (wr2 um) in parallel with R2B (wrb um).
+
+    terms is (wr2 axis, wrb axis, 1/z table, body), and VGS(MZ) grows by body times z because its source
+    sits on z.
+    """
+    z = output_drop(wr2, wrb, terms)
+    return vgs + (1.0 + terms[3]) * z
 
 
 def cutoff(gm_value, c1, c2):

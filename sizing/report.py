@@ -5,18 +5,22 @@ import math
 import numpy as np
 
 from . import characterise, design, model
-from .schematic import GM_SCH, PTCBVG_SCH, read_mos, size, to_metres
+from .schematic import GM_SCH, PTCBVG_SCH, ROOT, read_mos, size, to_metres
 
 K_CORE = 8
-OUTPUT_UNITS = 6
 MISMATCH_ALLOWANCE = 2.0  # percent of cutoff
+KNOB_STEP = 0.25  # um, step of the R2 and R2B widths searched by placement
+# Gm rests on the sum of vt2 and vt3, but the cell's two pairs should run near one overdrive for linearity
+SPLIT_LIMIT = 0.030  # V, largest vt2 - vt3 at tt, 1.2 V, 27 C
 
 
 class Predictor:
     """Gm and VT at any MOS corner, supply and temperature, from the fitted ngspice data."""
 
-    def __init__(self, fits):
+    def __init__(self, fits, generators):
         self.fits = fits
+        self.widths = {net: (to_metres(p["wr2"]) * 1e6, to_metres(p["wrb"]) * 1e6) for net, p in generators.items()}
+        self.terms = {}
         self.cell = {}
         for corner, supplies in fits["gm"].items():
             for supply, temperatures in supplies.items():
@@ -43,36 +47,58 @@ class Predictor:
     def vthn(self, corner, supply, celsius):
         return model.vthn_at(celsius, self.cell_fit(corner, supply)["vthn"])
 
-    def generator_points(self, net, label, corner, supply):
-        table = self.fits["generator"][net][label]["corners"][corner][f"{supply:g}"]
-        celsius = np.array(sorted(float(t) for t in table))
-        return celsius, [table[f"{t:g}"] for t in celsius]
+    def generator_terms(self, corner, supply, celsius):
+        """VGS of the output diode at z = 0, its output terms (model.output_drop) and the core drop at a temperature."""
+        key = (corner, float(supply))
+        if key not in self.terms:
+            samples = self.fits["generator"]
+            temperatures = np.array(sorted(float(t) for t in samples[0]["corners"][corner][f"{supply:g}"]))
+            columns = {"vgs": [], "body": [], "dvsg": [], "table": []}
+            for celsius_point in temperatures:
+                points = [(s["wr2"], s["wrb"], s["corners"][corner][f"{supply:g}"][f"{celsius_point:g}"]) for s in samples]
+                # MZ has its source on z, so its VGS rises with z by the body effect
+                body, vgs = np.polyfit([p["z"] for _w, _b, p in points], [p["vt"] - p["z"] for _w, _b, p in points], 1)
+                columns["vgs"].append(vgs)
+                columns["body"].append(body)
+                columns["dvsg"].append(np.mean([p["c"] for _w, _b, p in points]))
+                first, second, table = model.conductance_table([(w, b, p["z"]) for w, b, p in points])
+                columns["table"].append(table)
+            stacked = np.array(columns["table"])
+            self.terms[key] = {"vgs": np.polyfit(temperatures, columns["vgs"], 2),
+                               "body": np.polyfit(temperatures, columns["body"], 2),
+                               "dvsg": np.polyfit(temperatures, columns["dvsg"], 2),
+                               "axes": (first, second),
+                               "table": np.polyfit(temperatures, stacked.reshape(len(temperatures), -1), 2)}
+        fit = self.terms[key]
+        first, second = fit["axes"]
+        table = (fit["table"][0] * celsius ** 2 + fit["table"][1] * celsius + fit["table"][2]).reshape(len(first), len(second))
+        return (float(np.polyval(fit["vgs"], celsius)), (first, second, table, float(np.polyval(fit["body"], celsius))),
+                float(np.polyval(fit["dvsg"], celsius)))
 
-    def generator_terms(self, net, corner, supply, celsius, wr2=None):
-        """VGS of the output diode, core dVSG and z/dVSG at a temperature, interpolated in 1/wr2."""
-        entries = self.fits["generator"][net]
-        widths = [to_metres(entries[label]["wr2"]) for label in ("nominal", "stretched")]
-        target = to_metres(wr2 or entries["nominal"]["wr2"])
-        terms = []
-        for label in ("nominal", "stretched"):
-            temperatures, points = self.generator_points(net, label, corner, supply)
-            vgs = np.polyval(np.polyfit(temperatures, [p["vt"] - p["z"] for p in points], 2), celsius)
-            dvsg = np.polyval(np.polyfit(temperatures, [p["c"] for p in points], 2), celsius)
-            z = np.polyval(np.polyfit(temperatures, [p["z"] for p in points], 2), celsius)
-            terms.append((vgs, dvsg, z / dvsg))
-        weight = (1 / target - 1 / widths[0]) / (1 / widths[1] - 1 / widths[0])
-        return tuple(a + weight * (b - a) for a, b in zip(*terms))
+    def vt(self, net, corner, supply, celsius, widths=None):
+        wr2, wrb = (widths or {}).get(net) or self.widths[net]
+        vgs, terms, _ = self.generator_terms(corner, supply, celsius)
+        return model.generator_vt(vgs, wr2, wrb, terms)
 
-    def vt(self, net, corner, supply, celsius, wr2=None):
-        vgs, dvsg, ratio = self.generator_terms(net, corner, supply, celsius, wr2)
-        slope_factor = dvsg / (model.thermal_voltage(celsius) * math.log(K_CORE))
-        return model.generator_vt(vgs, slope_factor, ratio, K_CORE, celsius)
+    def curve(self, corner, supply, celsius):
+        """The cell's Gm against VT (vt2 = vt3) at a temperature, linear between the swept temperatures."""
+        raw = self.cell_fit(corner, supply)["raw"]
+        temperatures = sorted(float(t) for t in raw)
+        if not temperatures[0] <= celsius <= temperatures[-1]:
+            raise ValueError(f"{celsius} C outside the swept {temperatures[0]:g} to {temperatures[-1]:g} C")
+        upper = min(index for index, t in enumerate(temperatures) if t >= celsius)
+        lower = max(upper - 1, 0)
+        low, high = raw[f"{temperatures[lower]:g}"], raw[f"{temperatures[upper]:g}"]
+        weight = 0.0 if upper == lower else (celsius - temperatures[lower]) / (temperatures[upper] - temperatures[lower])
+        vt = np.array(low["vt"])
+        return vt, (1 - weight) * np.array(low["gm"]) + weight * np.array(high["gm"])
 
     def gm(self, corner, supply, celsius, widths=None):
-        widths = widths or {}
-        vt2 = self.vt("vt2", corner, supply, celsius, widths.get("vt2"))
-        vt3 = self.vt("vt3", corner, supply, celsius, widths.get("vt3"))
-        return model.gm(self.kn(corner, supply, celsius), self.vthn(corner, supply, celsius), vt2, vt3)
+        """Gm at the mean of VT2 and VT3, read from the cell's own sweep rather than the tangent."""
+        vt2 = self.vt("vt2", corner, supply, celsius, widths)
+        vt3 = self.vt("vt3", corner, supply, celsius, widths)
+        vt, gm = self.curve(corner, supply, celsius)
+        return float(np.interp((vt2 + vt3) / 2, vt, gm))
 
     def peak(self, corner, supply, celsius):
         """Largest Gm of the cell over the VT sweep at the nearest characterised temperature."""
@@ -106,49 +132,88 @@ def rows_table(predictor, rows, capacitances):
 
 
 def generator_table(predictor):
-    lines = ["| generator | MOS | T C | VGS(MZ) mV | dVSG mV | n | z/dVSG | VT mV |",
+    lines = ["| MOS | T C | VGS(MZ) mV | dVSG mV | z2 mV | z3 mV | VT2 mV | VT3 mV |",
              "|---|---|---|---|---|---|---|---|"]
-    for net in ("vt2", "vt3"):
-        for corner in ("tt", "ss", "ff"):
-            for celsius in (-40.0, 27.0, 85.0):
-                vgs, dvsg, ratio = predictor.generator_terms(net, corner, 1.2, celsius)
-                slope_factor = dvsg / (model.thermal_voltage(celsius) * math.log(K_CORE))
-                lines.append(f"| {net} | {corner} | {celsius:g} | {vgs * 1e3:.1f} | {dvsg * 1e3:.1f} | "
-                             f"{slope_factor:.2f} | {ratio:.3f} | {predictor.vt(net, corner, 1.2, celsius) * 1e3:.1f} |")
+    for corner in design.MOS_CORNERS:
+        for celsius in (-40.0, 27.0, 85.0):
+            vgs, terms, dvsg = predictor.generator_terms(corner, 1.2, celsius)
+            drops = [model.output_drop(*predictor.widths[net], terms) for net in ("vt2", "vt3")]
+            lines.append(f"| {corner} | {celsius:g} | {vgs * 1e3:.1f} | {dvsg * 1e3:.1f} | {drops[0] * 1e3:.1f} | "
+                         f"{drops[1] * 1e3:.1f} | {predictor.vt('vt2', corner, 1.2, celsius) * 1e3:.1f} | "
+                         f"{predictor.vt('vt3', corner, 1.2, celsius) * 1e3:.1f} |")
     return lines
 
 
+GRID_TEMPERATURES = np.linspace(-40.0, 85.0, 6)
+
+
+def grid_points(predictor=None):
+    """Grid of the placement; with a predictor, points where the cell cannot reach the target are left out."""
+    points = [(corner, supply, celsius) for corner in design.MOS_CORNERS for supply in design.SUPPLIES
+              for celsius in GRID_TEMPERATURES]
+    if predictor is None:
+        return points
+    return [point for point in points if predictor.peak(*point) >= 1.1 * design.GM_TARGET]
+
+
+def grid_errors(predictor, first, second):
+    """Gm error against the target over MOS corners, supplies and temperatures for vt2 and vt3 widths."""
+    widths = {"vt2": first, "vt3": second}
+    return np.array([predictor.gm(*point, widths) / design.GM_TARGET - 1 for point in grid_points(predictor)])
+
+
+def place(predictor, grid=None, split_limit=SPLIT_LIMIT):
+    """vt2 and vt3 widths (wr2, wrb) in um for the least worst Gm error over the whole grid.
+
+    Pairs whose vt2 and vt3 differ by more than split_limit at tt, 1.2 V and 27 C are not taken.
+
+    Both generators share one core, so each VT is VGS(MZ) plus the drop of its own R2 and R2B on common
+    terms. The search is exhaustive over the grid for each generator, and each unordered pair is taken once.
+    """
+    points = grid_points(predictor)
+    terms = [predictor.generator_terms(*point) for point in points]
+    if grid is None:
+        first, second = terms[0][1][:2]
+        grid = [np.arange(axis[0], axis[-1] + 1e-9, KNOB_STEP) for axis in (first, second)]
+    else:
+        grid = [np.asarray(grid), np.asarray(grid)]
+    curves = [predictor.curve(*point) for point in points]
+    knobs = np.array([(wr2, wrb) for wr2 in grid[0] for wrb in grid[1]])
+    vt = np.array([[model.generator_vt(vgs, wr2, wrb, output) for vgs, output, _ in terms] for wr2, wrb in knobs])
+    vgs, output, _ = predictor.generator_terms("tt", 1.2, 27.0)
+    typical = np.array([model.generator_vt(vgs, wr2, wrb, output) for wr2, wrb in knobs])
+    best = (math.inf, None, None)
+    for index in range(len(knobs)):
+        mean = (vt[index][None, :] + vt[index:]) / 2
+        gm = np.column_stack([np.interp(mean[:, column], *curves[column]) for column in range(len(points))])
+        worst = np.max(np.abs(gm / design.GM_TARGET - 1), axis=1)
+        worst[np.abs(typical[index:] - typical[index]) > split_limit] = math.inf
+        pick = int(np.argmin(worst))
+        if worst[pick] < best[0]:
+            best = (float(worst[pick]), tuple(float(x) for x in knobs[index]),
+                    tuple(float(x) for x in knobs[index + pick]))
+    return best
+
+
 def placement(predictor):
-    """Common wr2 scale for the least Gm error from -40 to 85 C, against a zero slope at 27 C."""
-    nominal = {net: to_metres(predictor.fits["generators"][net]["wr2"]) for net in ("vt2", "vt3")}
-    temperatures = np.linspace(-40.0, 85.0, 26)
-    corners = ["tt", "ss", "ff", "sf", "fs"]
-
-    def widths(scale):
-        return {net: f"{nominal[net] * scale * 1e6:.5g}u" for net in nominal}
-
-    def errors(scale):
-        return np.concatenate([
-            np.array([predictor.gm(corner, 1.2, t, widths(scale)) for t in temperatures]) /
-            np.mean([predictor.gm(corner, 1.2, t, widths(scale)) for t in temperatures]) - 1
-            for corner in corners])
-
-    best, worst = model.minimax_scale(errors, 0.5, 1.6, 111)
-
-    def slope_at_27(scale):
-        return predictor.gm("tt", 1.2, 28.0, widths(scale)) - predictor.gm("tt", 1.2, 26.0, widths(scale))
-    scales = np.linspace(0.5, 1.6, 111)
-    slopes = np.array([slope_at_27(scale) for scale in scales])
-    zero_slope = float(scales[np.argmin(np.abs(slopes))])
-    lines = ["| placement | wr2 scale | wr2 vt2 | wr2 vt3 | worst Gm error over T, 5 MOS corners % |",
-             "|---|---|---|---|---|"]
-    for name, scale in (("present", 1.0), ("least error", best), ("zero slope at 27 C", zero_slope)):
-        spread = 100 * float(np.max(np.abs(errors(scale))))
-        chosen = widths(scale)
-        lines.append(f"| {name} | {scale:.3f} | {chosen['vt2']} | {chosen['vt3']} | {spread:.2f} |")
+    present = (predictor.widths["vt2"], predictor.widths["vt3"])
+    worst, first, second = place(predictor)
+    lines = ["| placement | vt2 wr2, wrb um | vt3 wr2, wrb um | worst Gm error % |", "|---|---|---|---|"]
+    for name, (a, b) in (("present", present), ("least error", (first, second))):
+        spread = 100 * float(np.max(np.abs(grid_errors(predictor, a, b))))
+        lines.append(f"| {name} | {a[0]:g}, {a[1]:g} | {b[0]:g}, {b[1]:g} | {spread:.2f} |")
+    first = sorted({sample["wr2"] for sample in predictor.fits["generator"]})
+    second = sorted({sample["wrb"] for sample in predictor.fits["generator"]})
+    left_out = sorted(set(grid_points()) - set(grid_points(predictor)))
     lines.append("")
-    lines.append(f"Each corner is taken against its own mean over temperature. Widths outside 1 to {characterise.WR2_STRETCH:g} "
-                 "times the present ones are extrapolated in 1/wr2 and need a new characterisation.")
+    lines.append(f"Worst over {', '.join(design.MOS_CORNERS)}, {', '.join(f'{s:g}' for s in design.SUPPLIES)} V and "
+                 f"-40 to 85 C against {design.GM_TARGET * 1e6:.0f} uS, Gm read from the cell's own sweep at the "
+                 f"mean of vt2 and vt3. Widths are searched in {KNOB_STEP:g} um steps inside the characterised "
+                 f"grid (wr2 {first[0]:g} to {first[-1]:g} um, wrb {second[0]:g} to {second[-1]:g} um), with vt2 "
+                 f"and vt3 at most {SPLIT_LIMIT * 1e3:.0f} mV apart at tt, 1.2 V and 27 C.")
+    if left_out:
+        lines.append("Left out because the cell's own Gm peaks below 1.1 times the target there: " +
+                     ", ".join(f"{corner} {supply:g} V {celsius:g} C" for corner, supply, celsius in left_out) + ".")
     return lines
 
 
@@ -171,23 +236,32 @@ def mismatch_table(predictor, fits):
     def area(name, parameters):
         return size(devices, name, "w", parameters) * 1e6, size(devices, name, "l", parameters) * 1e6
 
-    out = ["", "| generator | sigma MZ mV | sigma core dVSG mV | sigma R2/R1 % | sigma mirror % | sigma VT mV |",
+    out = ["", "| generator | sigma MZ mV | sigma core drop mV | sigma R2/R1 % | sigma mirror % | sigma VT mV |",
            "|---|---|---|---|---|---|"]
     sigmas = []
-    for net, parameters in fits["generators"].items():
-        vgs, dvsg, ratio = predictor.generator_terms(net, "tt", 1.2, 27.0)
-        z = ratio * dvsg
+    for net in ("vt2", "vt3"):
+        wr2, wrb = predictor.widths[net]
+        parameters = {"wr2": f"{wr2:g}u", "wrb": f"{wrb:g}u"}
+        vgs, terms, dvsg = predictor.generator_terms("tt", 1.2, 27.0)
+        z = model.output_drop(wr2, wrb, terms)
+        # share of the drop carried by R2, whose gate follows the core
+        share = wr2 / (wr2 + wrb)
         thermal = model.thermal_voltage(27.0) * 1.3
         sigma_z = model.pelgrom_sigma(a_n, *area("MZ", parameters))
-        sigma_core = math.sqrt(model.pelgrom_sigma(a_p, *area("MP1", parameters)) ** 2 +
-                               model.pelgrom_sigma(a_p, *area("MP2", parameters)) ** 2 +
-                               2 * model.pelgrom_sigma(a_n, *area("MX1", parameters)) ** 2)
+        # amplifier pair and loads, and the core pair, all add to the PTAT drop
+        sigma_core = math.sqrt(2 * model.pelgrom_sigma(a_p, *area("MA1", parameters)) ** 2 +
+                               2 * model.pelgrom_sigma(a_n, *area("MN1", parameters)) ** 2 +
+                               model.pelgrom_sigma(a_p, *area("MP1", parameters)) ** 2 +
+                               model.pelgrom_sigma(a_p, *area("MP2", parameters)) ** 2)
+        # the core current goes as the drop squared and R2 as its inverse, R2B does not
+        drop_gain = 2.0 - share
         overdrive = 0.3
-        sigma_ratio = math.hypot(model.pelgrom_sigma(a_n, *area("MR1", parameters)),
-                                 model.pelgrom_sigma(a_n, *area("MR2", parameters))) / overdrive
+        sigma_ratio = math.sqrt(sum(model.pelgrom_sigma(a_n, *area(name, parameters)) ** 2
+                                    for name in ("MR1", "MG", "MG2", "MR2", "MR2B"))) / overdrive
         # weak-inversion gm/Id as the upper bound of the mirror current error
         sigma_mirror = math.sqrt(2) * model.pelgrom_sigma(a_p, *area("MM1", parameters)) / thermal
-        sigma_vt = math.sqrt(sigma_z ** 2 + (ratio * sigma_core) ** 2 + (ratio * thermal * sigma_mirror) ** 2 +
+        sigma_vt = math.sqrt(sigma_z ** 2 + (z * drop_gain * sigma_core / dvsg) ** 2 +
+                             (z * drop_gain * thermal * sigma_mirror / dvsg) ** 2 +
                              (z * sigma_ratio) ** 2 + (z * sigma_mirror) ** 2)
         sigmas.append(sigma_vt)
         out.append(f"| {net} | {sigma_z * 1e3:.2f} | {sigma_core * 1e3:.2f} | {100 * sigma_ratio:.2f} | "
@@ -217,18 +291,20 @@ def main():
     read_mos(GM_SCH)
     read_mos(PTCBVG_SCH)
     fits = characterise.load()
-    predictor = Predictor(fits)
+    source, generators = design.generators()
+    predictor = Predictor(fits, generators)
     capacitances = design.integrating_caps()
     c1, c2 = capacitances("typ")
-    print(f"Generators from {fits['generators_from']}: " +
-          ", ".join(f"{net} lcore={p['lcore']} wr2={p['wr2']}" for net, p in fits["generators"].items()))
+    print(f"Generators from {source.relative_to(ROOT)}: " +
+          ", ".join(f"{net} wr2={p['wr2']} wrb={p['wrb']}" for net, p in generators.items()))
     print(f"Integrating capacitors read from the cap_cmim instances of the front end: C1 {c1 * 1e15:.0f} fF, C2 {c2 * 1e15:.0f} fF per side at typical.")
-    print("Gm = 4 Kn (VT2 + VT3 - 2 Vthn), Kn and Vthn the tangent of the cell's ngspice Gm(VT) at 400 uS.\n")
+    print("Gm is read from the cell's ngspice Gm(VT) sweep at the mean of VT2 and VT3. Kn and Vthn are its tangent "
+          "at 400 uS, Gm = 4 Kn (VT2 + VT3 - 2 Vthn), and serve the slope and mismatch tables.\n")
     for title, lines in (("Cell fit", cell_fit_table(predictor)),
                          ("Generators at 1.2 V", generator_table(predictor)),
                          ("Project corners", rows_table(predictor, design.PROJECT_CORNERS, capacitances)),
                          ("Crossings", rows_table(predictor, design.CROSSINGS, capacitances)),
-                         ("Temperature placement", placement(predictor)),
+                         ("Placement of R2 and R2B", placement(predictor)),
                          ("Mismatch", mismatch_table(predictor, fits))):
         print(f"## {title}\n")
         print("\n".join(lines))

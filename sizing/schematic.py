@@ -9,7 +9,7 @@ PTCBVG_SYM = ROOT / "xschem" / "jamgm_ptcbvg.sym"
 GM_SCH = ROOT / "xschem" / "jamgm_gm.sch"
 
 # cell parameters, defaults as in the symbol template
-PARAMETERS = {"lcore": "0.5u", "wr2": "9u"}
+PARAMETERS = {"wr2": "2u", "wrb": "2u"}
 
 PORTS = [("vdd", "iopin"), ("vss", "iopin"), ("en", "ipin"), ("vt", "opin"), ("ib", "opin")]
 
@@ -18,44 +18,68 @@ DEVICES = [
     ("MEP", "p", "enb", "en", "vdd", "vdd", "0.5u", "0.13u", 1, "enable inverter, leakage only"),
     ("MEN", "n", "enb", "en", "vss", "vss", "0.3u", "0.13u", 1, "enable inverter, leakage only"),
 
-    ("MM1", "p", "m", "m", "vdd", "vdd", "4u", "1u", 1, "mirror unit; 1 um keeps the m pole near 5 ns"),
-    ("MM2", "p", "g", "m", "vdd", "vdd", "4u", "1u", 1, "1:1 into the level shifter diode"),
-    ("MM3", "p", "rg", "m", "vdd", "vdd", "4u", "1u", 1, "1:1 into the resistor gate diode"),
-    ("MM4", "p", "vt", "m", "vdd", "vdd", "24u", "1u", 6, "6 units, drives the tails for 80 ns settling"),
-    ("MM5", "p", "ib", "m", "vdd", "vdd", "4u", "1u", 1, "1 unit to the reference block"),
+    ("MM0", "p", "p", "p", "vdd", "vdd", "4u", "1u", 1, "mirror diode, driven by MNO"),
+    ("MM1", "p", "a", "p", "vdd", "vdd", "4u", "1u", 1, "core unit; a and b sit within a few mV, so MM1 and MM2 see equal VSD at every supply"),
+    ("MM2", "p", "b", "p", "vdd", "vdd", "4u", "1u", 1, "core k side"),
+    ("MM3", "p", "rg", "p", "vdd", "vdd", "16u", "1u", 4, "4 units into MG, keeps the rg pole near 2 ns"),
+    ("MM7", "p", "rg2", "p", "vdd", "vdd", "16u", "1u", 4, "4 units into MG2, so the R2 gate load stays off the loop"),
+    ("MM4", "p", "vt", "p", "vdd", "vdd", "24u", "1u", 6, "6 units into the output diode"),
+    ("MM5", "p", "ib", "p", "vdd", "vdd", "4u", "1u", 1, "1 unit to the reference block"),
+    ("MM6", "p", "vb", "p", "vdd", "vdd", "4u", "1u", 1, "1 unit into the VBE diode QB"),
+    ("MMT", "p", "s", "p", "vdd", "vdd", "16u", "1u", 4, "amplifier tail, 4 units for 80 ns settling"),
 
-    ("MX1", "n", "g", "g", "a", "vss", "4u", "1u", 1, "level shifter pair; 1 um keeps the g pole fast"),
-    ("MX2", "n", "m", "g", "b", "vss", "4u", "1u", 1, "level shifter pair; 1 um keeps the g pole fast"),
+    ("MA1", "p", "d", "a", "s", "s", "16u", "0.5u", 1, "error amplifier pair, wide for low VSG at ss and -40 C; its offset adds to the PTAT drop"),
+    ("MA2", "p", "o", "b", "s", "s", "16u", "0.5u", 1, "error amplifier pair"),
+    ("MN1", "n", "d", "d", "vss", "vss", "2u", "2u", 1, "amplifier load diode"),
+    ("MN2", "n", "o", "d", "vss", "vss", "2u", "2u", 1, "amplifier load, VDS near MN1's since o sits at VGS of MNO"),
+    ("MNO", "n", "p", "o", "vss", "vss", "2u", "2u", 1, "second stage into the mirror diode, same density as MN1"),
 
-    ("MP1", "p", "vss", "vss", "a", "a", "10u", "lcore", 1, "core unit, bulk at source against body effect"),
-    ("MP2", "p", "c", "c", "b", "b", "80u", "lcore", 8, "core, k = 8 units"),
-    ("MR1", "n", "c", "rg", "vss", "vss", "1.2u", "5u", 1, "R1, about 2.5 uA; long against Vth mismatch"),
-    ("MG", "n", "rg", "rg", "vss", "vss", "0.5u", "4.8u", 1, "resistor gate diode, 0.3 V overdrive, holds the core current flat over temperature"),
+    ("MP1", "p", "vss", "vss", "a", "a", "20u", "0.5u", 1, "core unit, bulk at source against body effect"),
+    ("MP2", "p", "c", "c", "b", "b", "160u", "0.5u", 16, "core, k = 8 units; wide for weak inversion, which keeps the rg loop gain near 0.5"),
+    ("MR1", "n", "c", "rg", "vss", "vss", "1u", "5u", 1, "R1, sets about 2.5 uA; current goes as W squared, so keep it long"),
+    ("MG", "n", "rg", "rg", "vss", "vss", "2u", "4.8u", 4, "R1 gate diode; its overdrive tracks the PTAT drop, not Vthn"),
+    ("MG2", "n", "rg2", "rg2", "vss", "vss", "2u", "4.8u", 4, "copy of MG for the R2 gate"),
 
-    ("MZ", "n", "vt", "vt", "z", "vss", "36u", "0.5u", 8, "output diode at tail length, sets VT level and its Vthn"),
-    ("MR2", "n", "z", "rg", "vss", "vss", "wr2", "5u", 2, "R2, same L and gate as R1, sets the PTAT share"),
+    ("MZ", "n", "vt", "vt", "z", "vss", "144u", "0.5u", 32, "output diode at tail length; wide, so its VGS leaves room for the PTAT share that temperature needs"),
+    ("MR2", "n", "z", "rg2", "vss", "vss", "wr2", "5u", 1, "R2 part gated like R1, PTAT share"),
+    ("MR2B", "n", "z", "vb", "vss", "vss", "wrb", "5u", 1, "R2 part gated by VBE, rises at ss and at high temperature"),
 
-    ("MKD", "p", "k", "m", "vdd", "vdd", "4u", "1u", 1, "mirror copy, lifts k and ends the kick once running"),
+    ("MKD", "p", "k", "p", "vdd", "vdd", "8u", "1u", 2, "mirror copy, lifts k and ends the kick once running"),
     ("MK1", "n", "k", "vdd", "k1", "vss", "0.15u", "10u", 1, "weak pull-down, gates on vdd so the en edge does not lift k"),
-    ("MK2", "n", "k1", "vdd", "vss", "vss", "0.15u", "10u", 1, "weak pull-down; holds the kick on to about a quarter of full current"),
+    ("MK2", "n", "k1", "vdd", "vss", "vss", "0.15u", "10u", 1, "weak pull-down"),
     ("MKL", "n", "k", "enb", "vss", "vss", "0.3u", "0.13u", 1, "holds k low in power-down, so the kick starts at once"),
     ("MKE", "p", "ke", "enb", "vdd", "vdd", "2u", "0.13u", 1, "kick supply, open in power-down"),
-    ("MKG", "p", "g", "k", "ke", "vdd", "1u", "0.5u", 1, "kick into the loop"),
-    ("MKR", "p", "rg", "k", "ke", "vdd", "0.3u", "1u", 1, "kick into the resistor gate, so R2 conducts before vt rises"),
+    ("MKG", "p", "o", "k", "ke", "vdd", "0.3u", "1u", 1, "kick into the amplifier output; weak, so the amplifier takes over without a long overshoot"),
 
-    ("MD1", "p", "m", "en", "vdd", "vdd", "0.5u", "0.13u", 1, "power-down, mirror off"),
+    ("MD1", "p", "p", "en", "vdd", "vdd", "0.5u", "0.13u", 1, "power-down, mirror off"),
     ("MD2", "n", "vt", "enb", "vss", "vss", "0.5u", "0.13u", 1, "power-down, vt to vss"),
-    ("MD3", "n", "g", "enb", "vss", "vss", "0.3u", "0.13u", 1, "power-down, loop off"),
+    ("MD3", "n", "o", "enb", "vss", "vss", "0.3u", "0.13u", 1, "power-down, amplifier output to vss"),
+]
+
+# name, symbol, pins, attributes, reason
+OTHERS = [
+    ("QB", "npn13G2", {"C": "vb", "B": "vb", "E": "vss", "S": "vss"},
+     'model=npn13G2 spiceprefix=X Nx=1 selft=0\nformat="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"',
+     "VBE reference for MR2B, follows neither Vthn nor avdd. Self-heating is off: at 2 uW it is negligible, "
+     "and its thermal node stops the operating point at zero current and -40 C"),
+    ("CC", "cap_cmim", {"c0": "oc", "c1": "vss"}, "model=cap_cmim w=7u l=7u m=1 spiceprefix=X",
+     "compensation, about 75 fF; larger slows the start, smaller rings"),
+    ("RZ", "rhigh", {"P": "o", "M": "oc"}, "w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1",
+     "zero resistor, about 55 kohm, damps the start-up ring"),
 ]
 
 # net, cap, reason
 WIRE_LOADS = [
-    ("m", "5f", "mirror gate across six devices"),
-    ("g", "3f", ""),
+    ("p", "5f", "mirror gate across eleven devices"),
+    ("o", "3f", ""),
+    ("d", "3f", ""),
+    ("s", "3f", ""),
     ("a", "3f", ""),
     ("b", "4f", ""),
     ("c", "4f", ""),
     ("rg", "4f", ""),
+    ("rg2", "3f", ""),
+    ("vb", "3f", ""),
     ("z", "3f", ""),
     ("k", "2f", ""),
     ("enb", "3f", ""),
@@ -113,7 +137,7 @@ def draw():
     lines = ["v {xschem version=3.4.7 file_version=1.2",
              "* Generated by sizing/schematic.py (python -m sizing.schematic); edit the table there",
              "}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             "T {jamgm_ptcbvg: PTAT over a MOS resistor on an NMOS diode, VT = VGS(MZ) + (6 R2/R1) dVSG} "
+             "T {jamgm_ptcbvg: PTAT over a MOS resistor, core balanced by an amplifier, VT = VGS(MZ) + 6 I (R2 || R2B)} "
              "-400 -700 0 0 0.4 0.4 {}"]
     for index, (net, kind) in enumerate(PORTS):
         lines.append(f"C {{devices/{kind}.sym}} -400 {-600 + 30 * index} 0 0 {{name=p{index + 1} lab={net}}}")
@@ -136,7 +160,18 @@ def draw():
         lines.append(pin(x + 20, y + 30, bottom, 1))
         lines.append(pin(x + 20, y, bulk, 1))
         lines.append(f"T {{{reason}}} {x - 20} {y + 45} 0 0 0.12 0.12 {{}}")
-    base = 250 * (len(DEVICES) // 6 + 1)
+    pin_places = {"npn13G2": {"C": (20, -30), "B": (-20, 0), "E": (20, 30), "S": (20, 0)},
+                  "cap_cmim": {"c0": (0, -30), "c1": (0, 30)},
+                  "rhigh": {"P": (0, -30), "M": (0, 30)}}
+    row = 250 * (len(DEVICES) // 6 + 1)
+    for index, (name, symbol_name, pins, attributes, reason) in enumerate(OTHERS):
+        x = 200 * index
+        lines.append(f"C {{sg13g2_pr/{symbol_name}.sym}} {x} {row} 0 0 {{name={name} {attributes}}}")
+        for pin_name, net in pins.items():
+            dx, dy = pin_places[symbol_name][pin_name]
+            lines.append(pin(x + dx, row + dy, net, 1 if dx >= 0 else 0))
+        lines.append(f"T {{{reason}}} {x - 20} {row + 45} 0 0 0.12 0.12 {{}}")
+    base = row + 250
     for index, (net, cap, reason) in enumerate(WIRE_LOADS):
         x = 120 * index
         lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {base} 0 0 {{name=CP{index + 1} model=cparasitic C={cap} spiceprefix=X}}")

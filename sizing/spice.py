@@ -82,8 +82,8 @@ def tagged(output, tag):
     return rows
 
 
-def run_bench(path, folder, corner=None):
-    """Run a bench deck (at another MOS corner if given) and return its output."""
+def run_bench(path, folder, corner=None, supply=None):
+    """Run a bench deck (at another MOS corner or supply if given) and return its output."""
     text = Path(path).read_text().replace("../build/netlist/", f"{NETLIST}/")
     name = Path(path).stem
     if corner:
@@ -91,5 +91,10 @@ def run_bench(path, folder, corner=None):
             raise SimulationError(f"{path} has no mos_tt line to change")
         text = text.replace(".lib cornerMOSlv.lib mos_tt", f".lib cornerMOSlv.lib mos_{corner}")
         name = f"{name}_{corner}"
+    if supply is not None:
+        if ".param avdd=1.2\n" not in text:
+            raise SimulationError(f"{path} has no avdd=1.2 line to change")
+        text = text.replace(".param avdd=1.2\n", f".param avdd={supply:g}\n")
+        name = f"{name}_{supply:g}"
     return run(text, name, folder)
 

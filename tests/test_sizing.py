@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from sizing import characterise, design, model, schematic
+from sizing import characterise, design, model, report, schematic, supply
 
 
 def test_gm_form():
@@ -20,11 +20,37 @@ def test_kn_falls_with_temperature():
     assert hot < 400e-6
 
 
+def linear_table(ga=5.0, gb=2.5, body=0.0):
+    """Grid of 1/z for R2 and R2B conductances of ga and gb per um, as characterise would sample it."""
+    samples = [(w, b, 1 / (w * ga + b * gb)) for w in (1.0, 2.0, 4.0) for b in (1.0, 3.0)]
+    return model.conductance_table(samples) + (body,)
+
+
 def test_generator_vt():
-    # 1.5 * 25.85 mV * ln 8 = 80.6 mV, times 0.75 = 60.5 mV over 0.265 V
-    vt = model.generator_vt(0.265, 1.5, 0.75, 8, 26.85)
-    assert vt == pytest.approx(0.265 + 0.75 * 1.5 * 0.025852 * math.log(8), abs=2e-5)
-    assert model.generator_vt(0.265, 1.5, 0.75, 8, 85.0) > vt
+    # 2 um of R2 at 5 /V and 2 um of R2B at 2.5 /V give 15 per V, so z = 66.7 mV, plus 10 % body effect on MZ
+    terms = linear_table(body=0.1)
+    assert model.generator_vt(0.25, 2.0, 2.0, terms) == pytest.approx(0.25 + 1.1 / 15.0)
+    assert model.generator_vt(0.25, 3.0, 1.0, terms) == pytest.approx(0.25 + 1.1 / 17.5)
+    with pytest.raises(ValueError):
+        model.generator_vt(0.25, 5.0, 2.0, terms)
+
+
+def test_output_drop_interpolates_the_table():
+    terms = linear_table()
+    assert model.output_drop(1.5, 2.0, terms) == pytest.approx(1 / (1.5 * 5.0 + 2.0 * 2.5))
+    assert model.output_drop(4.0, 3.0, terms) == pytest.approx(1 / (4.0 * 5.0 + 3.0 * 2.5))
+    # swapped conductances give a different drop at unequal widths, in the right direction
+    swapped = linear_table(ga=2.5, gb=5.0)
+    assert model.output_drop(3.0, 1.0, swapped) > model.output_drop(3.0, 1.0, terms)
+
+
+def test_conductance_table_rejects_bad_samples():
+    with pytest.raises(ValueError):
+        model.conductance_table([(1.0, 1.0, 0.05), (2.0, 1.0, 0.04), (1.0, 2.0, 0.03)])
+    with pytest.raises(ValueError):
+        model.conductance_table([(1.0, 1.0, 0.05), (2.0, 1.0, 0.04), (1.0, 2.0, 0.03), (2.0, 2.0, -0.02)])
+    with pytest.raises(ValueError):
+        model.conductance_table([(1.0, 1.0, 0.05), (1.0, 2.0, 0.04)])
 
 
 def test_cutoff():
@@ -116,17 +142,62 @@ def test_sizes_read_back_from_the_drawing(tmp_path):
     devices = schematic.read_mos(path)
     assert set(devices) == {row[0] for row in schematic.DEVICES}
     assert schematic.size(devices, "MR2", "w") == pytest.approx(schematic.to_metres(schematic.PARAMETERS["wr2"]))
-    assert schematic.size(devices, "MP1", "l", {"lcore": "0.6u"}) == pytest.approx(0.6e-6)
+    assert schematic.size(devices, "MR2B", "w", {"wrb": "3.5u"}) == pytest.approx(3.5e-6)
+    assert schematic.size(devices, "MR2B", "w", {"wr2": "3.5u"}) == pytest.approx(
+        schematic.to_metres(schematic.PARAMETERS["wrb"]))
+
+
+def test_drawing_places_the_kit_devices():
+    text = schematic.draw()
+    assert "{sg13g2_pr/npn13G2.sym}" in text
+    assert "{sg13g2_pr/cap_cmim.sym}" in text
+    assert "{sg13g2_pr/rhigh.sym}" in text
+    assert text.count("lab=vb}") >= 3
 
 
 def test_instances():
+    defaults = {"wr2": "1u", "wrb": "4u"}
     text = ("Xgen2 avdd vss en_a vt2 nbias jamgm_ptcbvg\n"
-            "Xgen3 avdd vss en_a vt3 nbias jamgm_ptcbvg lcore=0.6u\n"
+            "Xgen3 avdd vss en_a vt3 nbias jamgm_ptcbvg wrb=5u\n"
             "Xgm1 avdd vss inp inn n1p n1n vt2 vt3 jamgm_gm\n")
-    found = design.instances(text, {"lcore": "0.5u", "wr2": "9u"})
-    assert found == {"vt2": {"lcore": "0.5u", "wr2": "9u"}, "vt3": {"lcore": "0.6u", "wr2": "9u"}}
+    found = design.instances(text, defaults)
+    assert found == {"vt2": {"wr2": "1u", "wrb": "4u"}, "vt3": {"wr2": "1u", "wrb": "5u"}}
     with pytest.raises(ValueError):
-        design.instances("Xg avdd vss en_a vt2 nbias jamgm_ptcbvg lr=2u\n", {"lcore": "0.5u", "wr2": "9u"})
+        design.instances("Xg avdd vss en_a vt2 nbias jamgm_ptcbvg lcore=2u\n", defaults)
+
+
+class FlatPredictor:
+    """Stand-in for report.Predictor: one output table everywhere and a cell with Gm = 8 Kn (VT - Vthn)."""
+
+    def __init__(self, vgs, ga, gb, kn=450e-6, vthn=0.2):
+        self.vgs, self.terms, self.kn_value, self.vthn_value = vgs, linear_table(ga, gb), kn, vthn
+
+    def generator_terms(self, corner, supply, celsius):
+        return self.vgs, self.terms, 0.08
+
+    def curve(self, corner, supply, celsius):
+        vt = np.linspace(0.2, 0.5, 31)
+        return vt, 8 * self.kn_value * (vt - self.vthn_value)
+
+    def peak(self, corner, supply, celsius):
+        return 1e-3
+
+
+def test_place_finds_widths_for_the_target():
+    # 400 uS at 450 uA/V2 needs VT - Vthn = 111.1 mV; VGS 0.25 V and Vthn 0.2 V leave 61.1 mV for z,
+    # that is 16.36 per V, which 2 um of R2 at 5 /V and 2.545 um of R2B at 2.5 /V give
+    script = FlatPredictor(0.25, 5.0, 2.5)
+    worst, first, second = report.place(script, grid=np.arange(1.0, 3.01, 0.125))
+    assert worst < 5e-3
+    vt = [model.generator_vt(0.25, *widths, script.terms) for widths in (first, second)]
+    assert 8 * 450e-6 * (sum(vt) / 2 - 0.2) == pytest.approx(400e-6, rel=5e-3)
+
+
+def test_place_reports_a_miss_it_cannot_close():
+    # with VGS already above the target no width helps, and the error says so
+    script = FlatPredictor(0.35, 5.0, 5.0)
+    worst, _first, _second = report.place(script, grid=np.array([1.0, 2.0, 3.0]))
+    assert worst > 0.3
 
 
 def test_integrating_caps_from_text():
@@ -142,3 +213,12 @@ def test_integrating_caps_from_text():
 def test_integrating_caps_missing_instance_fails():
     with pytest.raises(ValueError):
         design.integrating_caps("XC1P t1p vss cap_cmim w=20u l=20u m=1\n")
+
+
+def test_supply_spread():
+    half, percent = supply.spread([2.45e-6, 2.50e-6, 2.55e-6])
+    assert half == pytest.approx(0.05e-6)
+    assert percent == pytest.approx(2.0)
+    assert supply.spread([2.55e-6, 2.50e-6, 2.45e-6]) == pytest.approx((0.05e-6, 2.0))
+    with pytest.raises(ValueError):
+        supply.spread([2.5e-6, 2.5e-6])

@@ -15,7 +15,14 @@ multiplied by the same factor. Longer mirrors (3 um) or level shifters (4 um) di
 
 ## Fix
 
-Not fixed yet. Taking the resistor gate from g (VSG of MP1 plus VGS of MX1) lowered the loop gain to
-about 0.55 and the settling time constant from about 90 ns to 25 ns, but the core current then fell by
-half from -40 to 85 C and the temperature slope of VT could not be met. The next try is a resistor gate
-that does not depend on the core current, or a cascoded mirror so that the loop gain matters less.
+The core is now balanced by a two-stage amplifier instead of the level shifter (see the supply note), and
+MG is fed by four mirror units so that the rg node sits near 2 ns. The MG loop is kept on purpose,
+because it makes the overdrive of R1 a ratio of NMOS sizes times the PTAT drop, free of Vthn. With the
+core pair wider (MP1 20 um, MP2 160 um at 0.5 um) the core stays in weak inversion, the PTAT drop no
+longer grows with the current, and the loop gain falls to about 0.5. The errors it multiplies are now
+below 0.5 %, so the supply spread is +-1 % at worst.
+
+A resistor gate that does not depend on the core current was tried as well. With R1 on the VBE of an
+npn13G2 the supply spread was +-0.3 % at tt, but the core current fell from 5.3 to 2.3 uA from -40 to
+85 C and VT then fell at 0.84 mV/K, against the 0.3 mV/K that the cell needs, with no width of R2 that
+could recover it.

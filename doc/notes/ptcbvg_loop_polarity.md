@@ -18,3 +18,7 @@ state and the rails.
 The diode MX1 sits on the unit side (MP1) and MX2, with its drain on the mirror diode MM1, sits on the
 k side. The loop gain at the operating point is then (n_x + n_p) / (n_x + n_p + n ln k), below one, and
 any small current grows to the operating point.
+
+The level shifter was later replaced by a two-stage amplifier that holds a = b, whose polarity is set by
+taking its output on the MA2 (b) side: a rise of b lowers o, MNO sinks less, p rises and the current
+falls, so the drop across R1 shrinks until b comes back to a (see the supply note).

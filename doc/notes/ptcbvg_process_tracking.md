@@ -16,6 +16,14 @@ while the cell needs about 1.2 of it, because the overdrive must rise as Kn fall
 
 ## Fix
 
-Not fixed yet. Deeper weak inversion of MP1 and MP2 removes the PMOS share. The missing NMOS share
-needs a term that grows as Kn falls. An MZ at shorter length moves more with the corner (+55 mV at
-0.13 um against +47 mV at 0.5 um, same density) and is one candidate.
+R2 is now two MOS resistors in parallel. MR2 keeps a gate that follows the core (rg2, a copy of the R1
+gate), so its share of VT is PTAT with no process term. MR2B has its gate on vb, the VBE of an npn13G2
+diode, which follows neither Vthn nor avdd. At ss its overdrive vb - Vthn shrinks and Kn falls, so its
+share of VT rises, and at ff it falls. The weight of the term is set by the width wrb, and the two
+generators take different wr2 and wrb.
+
+With vt2 at wr2 = 1.5 um, wrb = 3.25 um and vt3 at wr2 = 2.5 um, wrb = 3 um, Gm of one cell with both
+generators at 1.2 V and 27 C is 387.4 (tt), 410.5 (ss), 370.7 (ff), 401.7 (sf) and 376.8 uS (fs), from
+`python -m sizing check` (dr3 bench, schematic netlists). The first generator gave 321, 404 and 498 uS at
+ss, tt and ff. The process spread at 27 C is now 10 % from ss to ff against 43 % before, and the skewed
+corners sit between tt and the NMOS corner they share, as an NMOS-only term should.
