@@ -84,3 +84,22 @@ The front end uses wr2 = 1.5 um, wrb = 3.25 um for vt2 and wr2 = 2.5 um, wrb = 3
 
 The headroom check judges every MOS except these, which are switches, MOS resistors, the enable inverter
 and the start-up devices: MEP, MEN, MR1, MR2, MR2B, MK1, MK2, MKD, MKL, MKE, MKG, MD1, MD2 and MD3.
+
+## Measured on the schematic
+
+Every figure below comes from the schematic netlists of this branch. Mismatch is from ten seeds at tt
+only, and the project's headroom bench was not run (its device list still names MKR).
+
+| Figure | Value | Run |
+|---|---|---|
+| Core copy ib over 1.08 / 1.2 / 1.32 V | +-0.74 % tt, +-1.04 % ss_cold, +-0.68 % ff_hot | `python -m sizing supply` |
+| vt over 1.08 to 1.32 V | +-1.12 mV at worst (vt2, ff_hot) | `python -m sizing supply` |
+| ib at 1.2 V | 2.59 uA tt, 3.16 uA ss_cold, 2.24 uA ff_hot | `python -m sizing supply` |
+| vt2, vt3 within 1 % after en | 59 to 76 ns at the five project corners | startup bench |
+| Gm, one cell, 45 points of MOS corner, supply and temperature | 351.9 to 445.5 uS | `python -m sizing check` |
+| Gm at 1.2 V only | 370.7 to 423.3 uS | `python -m sizing check` |
+| Cutoff, tt / ss_cold / ff_hot at 1.08 to 1.32 V | 137.3 to 156.0, 135.0 to 157.3, 150.1 to 168.0 MHz | ac bench with `--at vdd=1.08,1.2,1.32` |
+| Power-down current at ff_hot, whole macro | 1.92 uA (avdd 1.69 uA) | powerdown bench |
+| Supply current at tt, whole macro | 0.881 mA | supply bench |
+| vt2, vt3 sigma from mismatch at tt | 14.1 mV, 12.4 mV | dr4 bench, `--samples 10` |
+| Least VDS - Vdsat of a saturated device | -9 mV (MMT, ss_cold, 1.08 V) | operating-point deck outside the project |

@@ -21,8 +21,10 @@ MN1 and MN2 (2 um by 2 um, about 3 mV of input offset), the amplifier pair, MP1 
 |---|---|
 | MN1 and MN2 at 4 um by 4 um | halves their offset, but settling went to 167 ns at tt and 251 ns at ff_hot |
 | MN1 and MN2 at 3 um by 3 um | settling 122 ns at ff_hot |
+| MN1 and MN2 at 4 um by 4 um with the tail at 8 units | settling 103 ns at tt and 99 ns at ff_hot |
 | Amplifier pair 64 um and all amplifier NMOS at 4 um by 4 um | settling 205 ns at ss_cold and 303 ns at tt |
 
-All three were dropped because settling ranks above mismatch. Settling was read from the generator pair
+All four were dropped because settling ranks above mismatch. Settling was read from the generator pair
 with four cells on a throwaway deck, as in the settling note. The row is not met. Larger mirror units and
-amplifier devices need more loop bandwidth first, for example a larger tail current in the amplifier.
+amplifier devices need more loop bandwidth first. A larger tail alone bought back part of it, so a
+faster second stage (more current in MNO and MM0) is the next candidate.
