@@ -23,11 +23,11 @@ BLOCKS = ("jamgm_gm", "jamgm_ptcbvg", "jamgm_cmfb", "jamgm_ref", "jamgm_buf")
 NOT_SATURATED = {
     "jamgm_ptcbvg": {
         "xmep": "enable inverter", "xmen": "enable inverter",
-        "xmr1": "MOS resistor, triode", "xmr2": "MOS resistor, triode",
+        "xmr1": "MOS resistor, triode", "xmr2": "MOS resistor, triode", "xmr2b": "MOS resistor, triode",
         "xmk1": "start-up pull-down, triode", "xmk2": "start-up pull-down, triode",
         "xmkd": "start-up sense, pulls k to the rail once running",
         "xmkl": "power-down switch", "xmke": "start-up supply switch",
-        "xmkg": "start-up kick, off once running", "xmkr": "start-up kick, off once running",
+        "xmkg": "start-up kick, off once running",
         "xmd1": "power-down switch", "xmd2": "power-down switch", "xmd3": "power-down switch",
     },
     "jamgm_cmfb": {
@@ -68,7 +68,7 @@ class HeadroomError(Exception):
 
 
 def subcircuits(text):
-    """{name: (ports, [(instance, cell), ...])} from SPICE text, continuation lines joined."""
+    """{name: [(instance, cell, nets), ...]} from SPICE text, continuation lines joined."""
     text = re.sub(r"\n\+", " ", text)
     cells = {}
     current = None
@@ -86,7 +86,7 @@ def subcircuits(text):
             names = [field for field in fields[1:] if "=" not in field]
             if not names:
                 raise HeadroomError(f"instance without a cell: {line}")
-            cells[current].append((keyword, names[-1].lower()))
+            cells[current].append((keyword, names[-1].lower(), [name.lower() for name in names[:-1]]))
     return cells
 
 
@@ -97,9 +97,11 @@ def devices(cells, top=TOP):
     found = []
 
     def walk(cell, path, block):
-        for instance, child in cells[cell]:
+        for instance, child, nets in cells[cell]:
             if child in MOS_MODELS:
-                found.append((block, f"{path}.{instance}", instance, child))
+                # a dummy has drain, gate and source on one net and is never biased
+                if len(set(nets[:3])) > 1:
+                    found.append((block, f"{path}.{instance}", instance, child))
             elif child in cells:
                 walk(child, f"{path}.{instance}", child if child in BLOCKS or child == "jamgm_hold" else block)
     walk(top, "xdut", top)

@@ -13,6 +13,7 @@ NETLIST = """
 XM1 da inp sa vss sg13_lv_nmos w=2u l=0.5u
 XMPA da da vdd vdd sg13_lv_pmos w=1u
 + l=0.18u
+XDUM vss vss vss vss sg13_lv_nmos w=1u l=0.5u
 .ends
 .subckt jamgm_cmfb vdd vss a b
 XMDP a enb vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -40,7 +41,7 @@ def exclusions(monkeypatch):
         "jamgm_cmfb": {"xmdp": "power-down switch"}, "jamgm_hold": {"*": "switches"}})
 
 
-def test_walk_finds_every_mos_with_its_path(exclusions):
+def test_walk_finds_every_mos_but_dummies_with_its_path(exclusions):
     found = headroom.devices(headroom.subcircuits(NETLIST))
     paths = sorted(entry[1] for entry in found)
     assert paths == sorted([
