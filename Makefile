@@ -33,24 +33,43 @@ build/netlist/jamgm_ptcbvg.spice: xschem/jamgm_ptcbvg.sch xschem/jamgm_ptcbvg.sy
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-DRAWN := jamgm_gm
+DRAWN := jamgm_gm jamgm_ptcbvg_a jamgm_ptcbvg_b
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-layout: $(GDS)
+layout: $(GDS) build/netlist/jamgm_ptcbvg_drawn.spice build/netlist/jamgm_ptcbvg_widths.spice
 
 build/gds/jamgm_gm.gds: layout/jamgm_gm.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/jamgm_gm.py
+
+# the two bias generators, at the widths of the front end's Xgen2 (a) and Xgen3 (b)
+build/gds/jamgm_ptcbvg_%.gds: layout/jamgm_ptcbvg.py layout/ptcbvg_variants.py sizing/schematic.py spice/jamgm_afe.spice
+	mkdir -p build/gds
+	$(KLAYOUT) -rd variant=$* -r layout/jamgm_ptcbvg.py
+
+spice/jamgm_ptcbvg_a.spice spice/jamgm_ptcbvg_b.spice &: layout/ptcbvg_variants.py spice/jamgm_afe.spice
+	$(PYTHON) layout/ptcbvg_variants.py
+
+build/netlist/jamgm_ptcbvg_widths.spice: layout/ptcbvg_variants.py spice/jamgm_afe.spice
+	mkdir -p build/netlist
+	$(PYTHON) layout/ptcbvg_variants.py $@
+
+# LVS schematic of the drawn generator: its wire loads go, because the extraction carries the wiring
+build/netlist/jamgm_ptcbvg_drawn.spice: build/netlist/jamgm_ptcbvg.spice spice/jamgm_ptcbvg_a.spice spice/jamgm_ptcbvg_b.spice
+	sed '/ cparasitic /d' $< > $@
 
 # LU.b and the space beside wide metal, measured by our own script
 layout-rules: $(GDS)
 	$(PYTHON) -m tools.layout_rules $(GDS)
 
 # committed pictures, remade by hand after a layout change
-plots: doc/jamgm_gm_layout.png
+plots: doc/jamgm_gm_layout.png doc/jamgm_ptcbvg_layout.png
 
 doc/jamgm_gm_layout.png: build/gds/jamgm_gm.gds layout/jamgm_gm_png.py
 	$(KLAYOUT) -r layout/jamgm_gm_png.py
+
+doc/jamgm_ptcbvg_layout.png: build/gds/jamgm_ptcbvg_a.gds layout/jamgm_ptcbvg_png.py
+	$(KLAYOUT) -r layout/jamgm_ptcbvg_png.py
 
 include synth/seq.mk
 include review.mk

@@ -1,0 +1,417 @@
+# jamgm_ptcbvg_a and _b layout from the SG13_dev PCells; run by `make layout` with -rd variant=a or b
+import os
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+from sizing.schematic import DEVICES, to_metres  # noqa: E402
+import ptcbvg_variants  # noqa: E402
+
+VARIANT = globals().get("variant", "a")
+NAME = "jamgm_ptcbvg_" + VARIANT
+OUT = os.path.join(ROOT, "build", "gds", NAME + ".gds")
+KNOBS = ptcbvg_variants.widths()[VARIANT]
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell(NAME)
+
+ACTIV = ly.layer(1, 0)
+POLY = ly.layer(5, 0)
+CONT = ly.layer(6, 0)
+M1 = ly.layer(8, 0)
+M1_TEXT = ly.layer(8, 25)
+PSD = ly.layer(14, 0)
+VIA1 = ly.layer(19, 0)
+M2 = ly.layer(10, 0)
+VIA2 = ly.layer(29, 0)
+M3 = ly.layer(30, 0)
+M3_TEXT = ly.layer(30, 25)
+NWELL = ly.layer(31, 0)
+M5 = ly.layer(67, 0)
+TM1 = ly.layer(126, 0)
+
+BUS_PITCH = 0.75
+BUS_WIDTH = 0.3
+PAD = 0.29
+VIA = 0.19
+ROW_GAP = 0.6
+DEVICE_GAP = 0.45
+PTAP = 0.6
+NTAP = 1.0
+NMOS_CLEAR = 0.6
+PMOS_CLEAR = 1.2
+NWELL_GROW = 0.3
+NWELL_SPACE = 1.8
+PORTS = ("vdd", "vss", "en", "vt", "ib")
+
+
+def um(text):
+    return to_metres(KNOBS.get(text, text)) * 1e6
+
+
+def size(value):
+    return "%gu" % round(value, 3)
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(layer).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(layer, x, y, side):
+    box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def via1(x, y):
+    square(VIA1, x, y, VIA)
+    square(M1, x, y, PAD)
+    square(M2, x, y, PAD)
+
+
+def via2(x, y):
+    square(VIA2, x, y, VIA)
+    square(M2, x, y, PAD)
+    square(M3, x, y, PAD)
+
+
+# PCell variants, made one at a time and kept
+variants = {}
+
+
+def pcell(name, params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = ly.create_cell(name, "SG13_dev", params)
+    return variants[key]
+
+
+def place(cell, x, y, rotation=pya.DTrans.R0):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, pya.DVector(x, y))))
+
+
+def mos_geometry(cell):
+    poly = pya.DBox()
+    for shape in cell.each_shape(POLY):
+        poly += shape.dbbox()
+    strips = sorted((shape.dbbox() for shape in cell.each_shape(M1)), key=lambda b: b.left)
+    activ = pya.DBox()
+    for shape in cell.each_shape(ACTIV):
+        activ += shape.dbbox()
+    return {"gate": poly, "source": strips[0].center().x, "drain": strips[-1].center().x,
+            "width": activ.width(), "height": activ.height()}
+
+
+# device table, split into single-finger units
+TABLE = {name: {"model": "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos", "pcell": "nmos" if kind == "n" else "pmos",
+                "drain": drain, "gate": gate, "source": source, "bulk": bulk, "w": um(w), "l": um(l), "ng": int(ng)}
+         for name, kind, drain, gate, source, bulk, w, l, ng, _reason in DEVICES}
+
+
+def unit(name):
+    device = TABLE[name]
+    return {"name": name, "pcell": device["pcell"], "w": device["w"] / device["ng"], "l": device["l"],
+            "gate": device["gate"], "drain": device["drain"], "source": device["source"],
+            "well": device["bulk"] if device["pcell"] == "pmos" else None}
+
+
+def dummy(like, net):
+    return dict(like, name="dummy", gate=net, drain=net, source=net)
+
+
+def symmetric(names):
+    """Units of the named devices about one centre: half of each device's fingers on either side,
+    the odd fingers in the middle, alternating out from the first."""
+    side, middle = [], []
+    for name in names:
+        count = TABLE[name]["ng"]
+        side += [unit(name)] * (count // 2)
+        if count % 2:
+            if len(middle) % 2:
+                middle.insert(0, unit(name))
+            else:
+                middle.append(unit(name))
+    return side + middle + side[::-1]
+
+
+def with_dummies(units, net):
+    return [dummy(units[0], net)] + units + [dummy(units[-1], net)]
+
+
+class Bus:
+    def __init__(self, net, y, xs):
+        self.net, self.y, self.xs = net, y, list(xs)
+
+
+buses = []
+
+
+def row(units, bottom):
+    """Places one row centred on x = 0 with its gate buses from bottom up; returns the row's extent and
+    the x span of each run of units that shares a well."""
+    cells = [pcell(u["pcell"], {"w": size(u["w"]), "l": size(u["l"]), "ng": "1"}) for u in units]
+    geometry = [mos_geometry(cell) for cell in cells]
+    gate_nets = list(dict.fromkeys(u["gate"] for u in units))
+    sd_nets = list(dict.fromkeys(net for u in units for net in (u["source"], u["drain"])))
+
+    # x places, with a pair of rings between wells
+    places, x, segments = [], 0.0, []
+    for k, (u, g) in enumerate(zip(units, geometry)):
+        if k and u["well"] != units[k - 1]["well"]:
+            x += 2 * PMOS_CLEAR + 2 * NTAP + 2 * NWELL_GROW + NWELL_SPACE - DEVICE_GAP
+        if not segments or segments[-1][2] != u["well"]:
+            segments.append([x, x, u["well"]])
+        places.append(x)
+        segments[-1][1] = x + g["width"]
+        x += g["width"] + DEVICE_GAP
+    shift = -(x - DEVICE_GAP) / 2
+    places = [p + shift for p in places]
+    segments = [(x0 + shift, x1 + shift, well) for x0, x1, well in segments]
+
+    y0 = bottom + BUS_WIDTH / 2 + (len(gate_nets) - 1) * BUS_PITCH + 1.05
+    gate_y = {net: y0 - 1.05 - k * BUS_PITCH for k, net in enumerate(gate_nets)}
+    tallest = max(g["height"] for g in geometry)
+    sd_y = {net: y0 + tallest + 0.55 + k * BUS_PITCH for k, net in enumerate(sd_nets)}
+
+    reach = {}
+    for cell, g, u, x in zip(cells, geometry, units, places):
+        place(cell, x, y0)
+        for net, strip_x in ((u["source"], g["source"]), (u["drain"], g["drain"])):
+            cx = x + strip_x
+            box(M1, cx - 0.08, y0 + g["height"] - 0.1, cx + 0.08, sd_y[net])
+            via1(cx, sd_y[net])
+            reach.setdefault((net, sd_y[net]), []).append(cx)
+
+        poly = g["gate"]
+        cx = x + poly.center().x
+        half = max(poly.width() / 2, 0.15)
+        box(POLY, x + poly.left, y0 + poly.bottom, x + poly.right, y0 - 0.3)
+        box(POLY, cx - half, y0 - 0.6, cx + half, y0 - 0.3)
+        square(CONT, cx, y0 - 0.45, 0.16)
+        box(M1, cx - PAD / 2, gate_y[u["gate"]], cx + PAD / 2, y0 - 0.3)
+        via1(cx, gate_y[u["gate"]])
+        reach.setdefault((u["gate"], gate_y[u["gate"]]), []).append(cx)
+
+    row_buses = [Bus(net, y, xs) for (net, y), xs in reach.items()]
+    buses.extend(row_buses)
+
+    # one implant over each PMOS run, or the devices' own pSD leave slits
+    for x0, x1, well in segments:
+        if well is not None:
+            box(PSD, x0 - 0.18, y0 - 0.3, x1 + 0.18, y0 + tallest + 0.3)
+    extent = pya.DBox(places[0], bottom, places[-1] + geometry[-1]["width"], max(sd_y.values()) + BUS_WIDTH / 2)
+    return extent, segments, row_buses
+
+
+def frame(layer, outer, width, grow):
+    x0, y0, x1, y1 = outer.left - grow, outer.bottom - grow, outer.right + grow, outer.top + grow
+    side = width + 2 * grow
+    box(layer, x0, y0, x1, y0 + side)
+    box(layer, x0, y1 - side, x1, y1)
+    box(layer, x0, y0, x0 + side, y1)
+    box(layer, x1 - side, y0, x1, y1)
+
+
+def ring(outer, width, tap):
+    """Four tap strips with a 0.3 um gap at each corner, bridged by plain diffusion; Metal1 and
+    implant are drawn as whole frames because the strips' own ends leave notches."""
+    x0, y0, x1, y1 = outer.left, outer.bottom, outer.right, outer.top
+    gap = 0.3
+    horizontal = pcell(tap, {"w": "%.3fu" % (x1 - x0), "l": "%.3fu" % width})
+    vertical = pcell(tap, {"w": "%.3fu" % width, "l": "%.3fu" % (y1 - y0 - 2 * width - 2 * gap)})
+    place(horizontal, x0, y0)
+    place(horizontal, x0, y1 - width)
+    place(vertical, x0, y0 + width + gap)
+    place(vertical, x1 - width, y0 + width + gap)
+    for cx in (x0, x1 - width):
+        for cy in (y0 + width - 0.05, y1 - width - gap - 0.05):
+            box(ACTIV, cx, cy, cx + width, cy + gap + 0.1)
+    frame(M1, outer, width, -0.08)
+    if tap == "ptap1":
+        frame(PSD, outer, width, 0.1)
+    else:
+        box(NWELL, x0 - NWELL_GROW, y0 - NWELL_GROW, x1 + NWELL_GROW, y1 + NWELL_GROW)
+
+
+class Ring:
+    def __init__(self, outer, width, net):
+        self.outer, self.width, self.net = outer, width, net
+
+    def sides(self):
+        return (self.outer.left + self.width / 2, self.outer.right - self.width / 2)
+
+
+rings = []
+
+
+def tie(ring_, row_buses):
+    """Buses of the ring's net drop onto both of its sides."""
+    left, right = ring_.sides()
+    for bus in row_buses:
+        if bus.net == ring_.net and ring_.outer.bottom < bus.y < ring_.outer.top:
+            via1(left, bus.y)
+            via1(right, bus.y)
+            bus.xs += [left, right]
+
+
+def nmos_band(rows, bottom):
+    """NMOS rows inside one ptap ring; returns the ring's top."""
+    y = bottom + PTAP + NMOS_CLEAR
+    extent, row_buses = pya.DBox(), []
+    for units in rows:
+        row_extent, _, found = row(units, y)
+        extent += row_extent
+        row_buses += found
+        y = row_extent.top + ROW_GAP
+    outer = pya.DBox(extent.left - NMOS_CLEAR - PTAP, bottom, extent.right + NMOS_CLEAR + PTAP,
+                     extent.top + NMOS_CLEAR + PTAP)
+    ring(outer, PTAP, "ptap1")
+    rings.append(Ring(outer, PTAP, "vss"))
+    tie(rings[-1], row_buses)
+    return outer.top
+
+
+def pmos_band(rows, bottom):
+    """PMOS rows; a band of one row gets a ring for each well along it, a band of several rows shares one
+    well and one ring. Returns the top of the NWell."""
+    y = bottom + NWELL_GROW + NTAP + PMOS_CLEAR
+    placed = []
+    for units in rows:
+        row_extent, segments, found = row(units, y)
+        placed.append((row_extent, segments, found))
+        y = row_extent.top + ROW_GAP
+    if len(rows) == 1:
+        row_extent, segments, found = placed[0]
+        spans = [(x0, x1, well) for x0, x1, well in segments]
+    else:
+        wells = {well for _, segments, _ in placed for _, _, well in segments}
+        assert len(wells) == 1, "a band of several rows must share one well"
+        left = min(extent.left for extent, _, _ in placed)
+        right = max(extent.right for extent, _, _ in placed)
+        spans = [(left, right, wells.pop())]
+    low = min(extent.bottom for extent, _, _ in placed)
+    high = max(extent.top for extent, _, _ in placed)
+    for x0, x1, well in spans:
+        outer = pya.DBox(x0 - PMOS_CLEAR - NTAP, low - PMOS_CLEAR - NTAP, x1 + PMOS_CLEAR + NTAP,
+                         high + PMOS_CLEAR + NTAP)
+        ring(outer, NTAP, "ntap1")
+        rings.append(Ring(outer, NTAP, well))
+        for _, _, found in placed:
+            tie(rings[-1], found)
+    return high + PMOS_CLEAR + NTAP + NWELL_GROW
+
+
+# NMOS: output diode with R1 and R2, then the R gate diodes with the amplifier load and switches
+NMOS_GROUPS = ["MZ", "MR1", "MR2", "MR2B", "MG", "MG2", "MNO", "MN1", "MN2"]
+NMOS_SWITCHES = [name for name in TABLE if TABLE[name]["pcell"] == "nmos" and name not in NMOS_GROUPS]
+output_row = with_dummies(symmetric(["MZ"]), "vss")
+resistor_row = with_dummies(symmetric(["MR1", "MR2", "MR2B"]), "vss")
+gate_row = with_dummies(symmetric(["MG", "MG2"]), "vss")
+load_row = with_dummies(symmetric(["MNO", "MN1", "MN2"]), "vss") + [unit(name) for name in NMOS_SWITCHES]
+
+# PMOS: every mirror unit on p in one row, the switches and kick above it, then the core and the pair
+MIRRORS = [name for name in TABLE if TABLE[name]["gate"] == "p" and TABLE[name]["source"] == "vdd"]
+PMOS_OTHERS = [name for name in TABLE if TABLE[name]["pcell"] == "pmos" and TABLE[name]["bulk"] == "vdd"
+               and name not in MIRRORS]
+mirror_row = with_dummies(symmetric(MIRRORS), "vdd")
+switch_row = [unit(name) for name in PMOS_OTHERS]
+core = symmetric(["MP2", "MP1"])
+core_row = [dummy(core[0], TABLE["MP2"]["bulk"])] + core + [dummy(core[-1], TABLE["MP2"]["bulk"])]
+pair_row = with_dummies(symmetric(["MA1", "MA2"]), TABLE["MA1"]["bulk"])
+
+band_top = nmos_band([output_row, resistor_row], 0.0)
+band_top = nmos_band([gate_row, load_row], band_top + 1.0)
+band_top = pmos_band([mirror_row, switch_row], band_top + 1.7)
+band_top = pmos_band([core_row + pair_row], band_top + 2.0)
+
+# other devices below the NMOS, left to right: QB in its own ptap ring, CC, RZ
+lowest = min(r.outer.bottom for r in rings)
+left_edge = min(r.outer.left for r in rings)
+
+npn = pcell("npn13G2", {"Nx": 1})
+npn_box = npn.dbbox()
+qb_outer = pya.DBox(npn_box.left - 0.6 - PTAP, npn_box.bottom - 0.6 - PTAP,
+                    npn_box.right + 0.6 + PTAP, npn_box.top + 0.6 + PTAP)
+qx, qy = left_edge - qb_outer.left, lowest - 3.0 - qb_outer.top
+place(npn, qx, qy)
+qb_ring = Ring(qb_outer.moved(pya.DVector(qx, qy)), PTAP, "vss")
+ring(qb_ring.outer, PTAP, "ptap1")
+rings.append(qb_ring)
+
+# emitter (Metal2) to vss along y = qy; collector and base tied by a Metal1 strap to vb
+emitter = Bus("vss", qy, [qx - 0.6, qx + 0.6])
+emitter.xs += list(qb_ring.sides())
+via1(qb_ring.sides()[0], qy)
+via1(qb_ring.sides()[1], qy)
+strap_x = qx + 1.3
+box(M1, qx + 0.5, qy + 1.01, strap_x + 0.15, qy + 1.25)
+box(M1, qx + 0.5, qy - 1.26, strap_x + 0.15, qy - 1.02)
+box(M1, strap_x - 0.15, qy - 2.15, strap_x + 0.15, qy + 1.25)
+via1(strap_x, qy - 2.0)
+buses += [emitter, Bus("vb", qy - 2.0, [strap_x])]
+
+# CC: bottom plate to vss through a stack on its left, top plate to oc through a stack on its right
+cmim = pcell("cmim", {"w": "7u", "l": "7u"})
+cx0 = qb_ring.outer.right + 3.0
+cy0 = qy - 3.5
+place(cmim, cx0, cy0)
+bottom_stack = pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2})
+place(bottom_stack, cx0 - 1.6, qy)
+box(M5, cx0 - 1.95, qy - 0.4, cx0, qy + 0.4)
+emitter.xs.append(cx0 - 1.6)
+top_stack = pcell("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2})
+oc_y = qy + 2.4
+place(top_stack, cx0 + 9.0, oc_y)
+box(TM1, cx0 + 6.0, oc_y - 0.82, cx0 + 9.0, oc_y + 0.82)
+buses.append(Bus("oc", oc_y, [cx0 + 9.0]))
+
+# RZ lies on its side above the cap's level; its far end rises to its own bus
+rhigh = pcell("rhigh", {"w": "0.5u", "l": "20u", "b": "0"})
+rz_y = qy + 4.4
+rz_x = cx0 + 11.0 + 20.41
+place(rhigh, rz_x, rz_y, pya.DTrans.R90)
+near_end = rz_x - 20.2
+far_end = rz_x + 0.2
+via1(far_end, rz_y + 0.25)
+buses.append(Bus("oc", rz_y + 0.25, [far_end]))
+box(M1, near_end - 0.145, rz_y + 0.02, near_end + 0.145, rz_y + 1.5)
+via1(near_end, rz_y + 1.4)
+buses.append(Bus("o", rz_y + 1.4, [near_end]))
+
+# channels on Metal3 right of everything, one for each net that leaves its bus or is a port
+count = {}
+for bus in buses:
+    count[bus.net] = count.get(bus.net, 0) + 1
+routed = [net for net in dict.fromkeys(bus.net for bus in buses) if count[net] > 1 or net in PORTS]
+right_edge = max(max(r.outer.right for r in rings), rz_x + 0.7)
+CHANNEL_PITCH = 0.8
+channel_x = {net: right_edge + 1.0 + k * CHANNEL_PITCH for k, net in enumerate(routed)}
+
+ends = {net: [] for net in routed}
+for bus in buses:
+    xs = list(bus.xs)
+    if bus.net in channel_x:
+        xs.append(channel_x[bus.net])
+        via2(channel_x[bus.net], bus.y)
+        ends[bus.net].append(bus.y)
+    box(M2, min(xs) - PAD / 2, bus.y - BUS_WIDTH / 2, max(xs) + PAD / 2, bus.y + BUS_WIDTH / 2)
+
+for net, ys in ends.items():
+    x = channel_x[net]
+    low, high = min(ys), max(max(ys), min(ys) + 0.4)
+    box(M3, x - BUS_WIDTH / 2, low - PAD / 2, x + BUS_WIDTH / 2, high + PAD / 2)
+    if net in ("en", "vt", "ib"):
+        top.shapes(M3_TEXT).insert(pya.DText(net, pya.DTrans(pya.DVector(x, low))))
+
+# supply labels on the rings
+vss_ring = rings[0]
+vdd_ring = next(r for r in rings if r.net == "vdd")
+top.shapes(M1_TEXT).insert(pya.DText("vss", pya.DTrans(pya.DVector(vss_ring.outer.center().x, vss_ring.outer.bottom + PTAP / 2))))
+top.shapes(M1_TEXT).insert(pya.DText("vdd", pya.DTrans(pya.DVector(vdd_ring.outer.center().x, vdd_ring.outer.top - NTAP / 2))))
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+ly.write(OUT)
+print("%s %.2f x %.2f um" % (NAME, top.dbbox().width(), top.dbbox().height()))
