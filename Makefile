@@ -36,13 +36,16 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN := jamgm_gm jamgm_ptcbvg_a jamgm_ptcbvg_b
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-layout: $(GDS) build/netlist/jamgm_ptcbvg_drawn.spice build/netlist/jamgm_ptcbvg_widths.spice
+PTCBVG_VIEWS := spice/jamgm_ptcbvg_a.spice spice/jamgm_ptcbvg_b.spice build/netlist/jamgm_ptcbvg_drawn.spice \
+	build/netlist/jamgm_ptcbvg_widths.spice
+
+layout: $(GDS) $(PTCBVG_VIEWS)
 
 build/gds/jamgm_gm.gds: layout/jamgm_gm.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/jamgm_gm.py
 
-# the two bias generators, at the widths of the front end's Xgen2 (a) and Xgen3 (b)
+# the two bias generators at the widths of the front end's Xgen2 (a) and Xgen3 (b), and their schematics
 build/gds/jamgm_ptcbvg_%.gds: layout/jamgm_ptcbvg.py layout/ptcbvg_variants.py sizing/schematic.py spice/jamgm_afe.spice
 	mkdir -p build/gds
 	$(KLAYOUT) -rd variant=$* -r layout/jamgm_ptcbvg.py
@@ -55,7 +58,7 @@ build/netlist/jamgm_ptcbvg_widths.spice: layout/ptcbvg_variants.py spice/jamgm_a
 	$(PYTHON) layout/ptcbvg_variants.py $@
 
 # LVS schematic of the drawn generator: its wire loads go, because the extraction carries the wiring
-build/netlist/jamgm_ptcbvg_drawn.spice: build/netlist/jamgm_ptcbvg.spice spice/jamgm_ptcbvg_a.spice spice/jamgm_ptcbvg_b.spice
+build/netlist/jamgm_ptcbvg_drawn.spice: build/netlist/jamgm_ptcbvg.spice
 	sed '/ cparasitic /d' $< > $@
 
 # LU.b and the space beside wide metal, measured by our own script

@@ -1,5 +1,6 @@
 # jamgm_ptcbvg_a and _b layout from the SG13_dev PCells; run by `make layout` with -rd variant=a or b
 import os
+import re
 import sys
 
 import pya
@@ -7,7 +8,7 @@ import pya
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "layout"))
-from sizing.schematic import DEVICES, to_metres  # noqa: E402
+from sizing.schematic import DEVICES, OTHERS, to_metres  # noqa: E402
 import ptcbvg_variants  # noqa: E402
 
 VARIANT = globals().get("variant", "a")
@@ -49,13 +50,18 @@ NWELL_GROW = 0.3
 NWELL_SPACE = 1.8
 PORTS = ("vdd", "vss", "en", "vt", "ib")
 
+# The amplifier's high-impedance nodes get a free track on either side of their buses and channels.
+# o beside p was the largest coupling of the first drawing, and MNO's gain multiplies it.
+SPACED = ("o", "d", "oc")
+
 
 def um(text):
     return to_metres(KNOBS.get(text, text)) * 1e6
 
 
 def size(value):
-    return "%gu" % round(value, 3)
+    # on the 5 nm grid, since w / ng need not be
+    return "%gu" % (round(value / 0.005) * 0.005)
 
 
 def box(layer, x0, y0, x1, y1):
@@ -106,8 +112,7 @@ def mos_geometry(cell):
 
 
 # device table, split into single-finger units
-TABLE = {name: {"model": "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos", "pcell": "nmos" if kind == "n" else "pmos",
-                "drain": drain, "gate": gate, "source": source, "bulk": bulk, "w": um(w), "l": um(l), "ng": int(ng)}
+TABLE = {name: {"pcell": "nmos" if kind == "n" else "pmos", "drain": drain, "gate": gate, "source": source, "bulk": bulk, "w": um(w), "l": um(l), "ng": int(ng)}
          for name, kind, drain, gate, source, bulk, w, l, ng, _reason in DEVICES}
 
 
@@ -135,6 +140,17 @@ def symmetric(names):
             else:
                 middle.append(unit(name))
     return side + middle + side[::-1]
+
+
+def tracks(nets):
+    """Track number of each net, leaving a free track on either side of a spaced net."""
+    found, track, previous = {}, 0, None
+    for net in nets:
+        if previous is not None:
+            track += 2 if net in SPACED or previous in SPACED else 1
+        found[net] = track
+        previous = net
+    return found
 
 
 def with_dummies(units, net):
@@ -171,10 +187,11 @@ def row(units, bottom):
     places = [p + shift for p in places]
     segments = [(x0 + shift, x1 + shift, well) for x0, x1, well in segments]
 
-    y0 = bottom + BUS_WIDTH / 2 + (len(gate_nets) - 1) * BUS_PITCH + 1.05
-    gate_y = {net: y0 - 1.05 - k * BUS_PITCH for k, net in enumerate(gate_nets)}
+    gate_tracks, sd_tracks = tracks(gate_nets), tracks(sd_nets)
+    y0 = bottom + BUS_WIDTH / 2 + max(gate_tracks.values()) * BUS_PITCH + 1.05
+    gate_y = {net: y0 - 1.05 - k * BUS_PITCH for net, k in gate_tracks.items()}
     tallest = max(g["height"] for g in geometry)
-    sd_y = {net: y0 + tallest + 0.55 + k * BUS_PITCH for k, net in enumerate(sd_nets)}
+    sd_y = {net: y0 + tallest + 0.55 + k * BUS_PITCH for net, k in sd_tracks.items()}
 
     reach = {}
     for cell, g, u, x in zip(cells, geometry, units, places):
@@ -247,11 +264,11 @@ class Ring:
 rings = []
 
 
-def tie(ring_, row_buses):
+def tie(tap_ring, row_buses):
     """Buses of the ring's net drop onto both of its sides."""
-    left, right = ring_.sides()
+    left, right = tap_ring.sides()
     for bus in row_buses:
-        if bus.net == ring_.net and ring_.outer.bottom < bus.y < ring_.outer.top:
+        if bus.net == tap_ring.net and tap_ring.outer.bottom < bus.y < tap_ring.outer.top:
             via1(left, bus.y)
             via1(right, bus.y)
             bus.xs += [left, right]
@@ -284,8 +301,7 @@ def pmos_band(rows, bottom):
         placed.append((row_extent, segments, found))
         y = row_extent.top + ROW_GAP
     if len(rows) == 1:
-        row_extent, segments, found = placed[0]
-        spans = [(x0, x1, well) for x0, x1, well in segments]
+        spans = placed[0][1]
     else:
         wells = {well for _, segments, _ in placed for _, _, well in segments}
         assert len(wells) == 1, "a band of several rows must share one well"
@@ -304,7 +320,7 @@ def pmos_band(rows, bottom):
     return high + PMOS_CLEAR + NTAP + NWELL_GROW
 
 
-# NMOS: output diode with R1 and R2, then the R gate diodes with the amplifier load and switches
+# NMOS rows: output diode, R gate diodes, R1 with R2, amplifier load with the switches
 NMOS_GROUPS = ["MZ", "MR1", "MR2", "MR2B", "MG", "MG2", "MNO", "MN1", "MN2"]
 NMOS_SWITCHES = [name for name in TABLE if TABLE[name]["pcell"] == "nmos" and name not in NMOS_GROUPS]
 output_row = with_dummies(symmetric(["MZ"]), "vss")
@@ -312,30 +328,36 @@ resistor_row = with_dummies(symmetric(["MR1", "MR2", "MR2B"]), "vss")
 gate_row = with_dummies(symmetric(["MG", "MG2"]), "vss")
 load_row = with_dummies(symmetric(["MNO", "MN1", "MN2"]), "vss") + [unit(name) for name in NMOS_SWITCHES]
 
-# PMOS: every mirror unit on p in one row, the switches and kick above it, then the core and the pair
+# PMOS rows: core pair and amplifier pair, every mirror unit on p, the switches and kick
 MIRRORS = [name for name in TABLE if TABLE[name]["gate"] == "p" and TABLE[name]["source"] == "vdd"]
 PMOS_OTHERS = [name for name in TABLE if TABLE[name]["pcell"] == "pmos" and TABLE[name]["bulk"] == "vdd"
                and name not in MIRRORS]
 mirror_row = with_dummies(symmetric(MIRRORS), "vdd")
 switch_row = [unit(name) for name in PMOS_OTHERS]
-core = symmetric(["MP2", "MP1"])
-core_row = [dummy(core[0], TABLE["MP2"]["bulk"])] + core + [dummy(core[-1], TABLE["MP2"]["bulk"])]
+core_row = with_dummies(symmetric(["MP2", "MP1"]), TABLE["MP2"]["bulk"])
 pair_row = with_dummies(symmetric(["MA1", "MA2"]), TABLE["MA1"]["bulk"])
 
-band_top = nmos_band([output_row, resistor_row], 0.0)
-band_top = nmos_band([gate_row, load_row], band_top + 1.0)
-band_top = pmos_band([mirror_row, switch_row], band_top + 1.7)
-band_top = pmos_band([core_row + pair_row], band_top + 2.0)
+# every device of the table, exactly once, so that a new device stops the script rather than LVS
+ROWS = [output_row, gate_row, resistor_row, load_row, core_row + pair_row, mirror_row, switch_row]
+drawn = [u["name"] for units in ROWS for u in units if u["name"] != "dummy"]
+left_out = sorted(set(TABLE) - set(drawn))
+if left_out:
+    raise ValueError("devices in no row: " + ", ".join(left_out))
 
-# other devices below the NMOS, left to right: QB in its own ptap ring, CC, RZ
-lowest = min(r.outer.bottom for r in rings)
+band_top = nmos_band([output_row, gate_row], 0.0)
+
+# QB in its own ptap ring, CC and RZ, left to right between the NMOS bands, which keeps o short
+OTHER = {name: dict(re.findall(r"(\w+)=(\S+)", attributes)) for name, _symbol, _pins, attributes, _reason in OTHERS}
+cap_w, cap_l = um(OTHER["CC"]["w"]), um(OTHER["CC"]["l"])
+rz_w, rz_l = um(OTHER["RZ"]["w"]), um(OTHER["RZ"]["l"])
 left_edge = min(r.outer.left for r in rings)
 
 npn = pcell("npn13G2", {"Nx": 1})
 npn_box = npn.dbbox()
 qb_outer = pya.DBox(npn_box.left - 0.6 - PTAP, npn_box.bottom - 0.6 - PTAP,
                     npn_box.right + 0.6 + PTAP, npn_box.top + 0.6 + PTAP)
-qx, qy = left_edge - qb_outer.left, lowest - 3.0 - qb_outer.top
+qx = left_edge - qb_outer.left
+qy = band_top + 2.0 + max(-qb_outer.bottom, cap_l / 2 + 0.6)
 place(npn, qx, qy)
 qb_ring = Ring(qb_outer.moved(pya.DVector(qx, qy)), PTAP, "vss")
 ring(qb_ring.outer, PTAP, "ptap1")
@@ -354,41 +376,45 @@ via1(strap_x, qy - 2.0)
 buses += [emitter, Bus("vb", qy - 2.0, [strap_x])]
 
 # CC: bottom plate to vss through a stack on its left, top plate to oc through a stack on its right
-cmim = pcell("cmim", {"w": "7u", "l": "7u"})
+cmim = pcell("cmim", {"w": size(cap_w), "l": size(cap_l)})
 cx0 = qb_ring.outer.right + 3.0
-cy0 = qy - 3.5
-place(cmim, cx0, cy0)
+place(cmim, cx0, qy - cap_l / 2)
 bottom_stack = pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2})
 place(bottom_stack, cx0 - 1.6, qy)
 box(M5, cx0 - 1.95, qy - 0.4, cx0, qy + 0.4)
 emitter.xs.append(cx0 - 1.6)
 top_stack = pcell("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2})
-oc_y = qy + 2.4
-place(top_stack, cx0 + 9.0, oc_y)
-box(TM1, cx0 + 6.0, oc_y - 0.82, cx0 + 9.0, oc_y + 0.82)
-buses.append(Bus("oc", oc_y, [cx0 + 9.0]))
+oc_x, oc_y = cx0 + cap_w + 2.0, qy + min(2.4, cap_l / 2 - 1.0)
+place(top_stack, oc_x, oc_y)
+box(TM1, cx0 + cap_w - 1.0, oc_y - 0.82, oc_x, oc_y + 0.82)
+buses.append(Bus("oc", oc_y, [oc_x]))
 
-# RZ lies on its side above the cap's level; its far end rises to its own bus
-rhigh = pcell("rhigh", {"w": "0.5u", "l": "20u", "b": "0"})
+# RZ on its side, clear of the buses above; its near end rises to its own bus
+rhigh = pcell("rhigh", {"w": size(rz_w), "l": size(rz_l), "b": "0"})
 rz_y = qy + 4.4
-rz_x = cx0 + 11.0 + 20.41
-place(rhigh, rz_x, rz_y, pya.DTrans.R90)
-near_end = rz_x - 20.2
-far_end = rz_x + 0.2
-via1(far_end, rz_y + 0.25)
-buses.append(Bus("oc", rz_y + 0.25, [far_end]))
-box(M1, near_end - 0.145, rz_y + 0.02, near_end + 0.145, rz_y + 1.5)
-via1(near_end, rz_y + 1.4)
-buses.append(Bus("o", rz_y + 1.4, [near_end]))
+near_end = oc_x + 2.2
+far_end = near_end + rz_l + 0.4
+place(rhigh, far_end - 0.2, rz_y, pya.DTrans.R90)
+via1(far_end, rz_y + rz_w / 2)
+buses.append(Bus("oc", rz_y + rz_w / 2, [far_end]))
+box(M1, near_end - 0.145, rz_y + 0.02, near_end + 0.145, rz_y + rz_w + 1.0)
+via1(near_end, rz_y + rz_w + 0.9)
+buses.append(Bus("o", rz_y + rz_w + 0.9, [near_end]))
+band_top = max(rz_y + rz_w + 1.0 + PAD / 2, qb_ring.outer.top, qy + cap_l / 2 + 0.6)
+
+band_top = nmos_band([resistor_row, load_row], band_top + 2.0)
+band_top = pmos_band([core_row + pair_row], band_top + 1.7)
+band_top = pmos_band([mirror_row, switch_row], band_top + 2.0)
 
 # channels on Metal3 right of everything, one for each net that leaves its bus or is a port
 count = {}
 for bus in buses:
     count[bus.net] = count.get(bus.net, 0) + 1
 routed = [net for net in dict.fromkeys(bus.net for bus in buses) if count[net] > 1 or net in PORTS]
-right_edge = max(max(r.outer.right for r in rings), rz_x + 0.7)
+right_edge = max(max(r.outer.right for r in rings), far_end + 0.5)
 CHANNEL_PITCH = 0.8
-channel_x = {net: right_edge + 1.0 + k * CHANNEL_PITCH for k, net in enumerate(routed)}
+
+channel_x = {net: right_edge + 1.0 + k * CHANNEL_PITCH for net, k in tracks(routed).items()}
 
 ends = {net: [] for net in routed}
 for bus in buses:

@@ -1,0 +1,123 @@
+# Bias generator layout
+
+jamgm_ptcbvg is drawn by one KLayout script, layout/jamgm_ptcbvg.py, from the kit's SG13_dev PCells. A
+drawn cell can't take the schematic's wr2 and wrb, so the script draws two variants. jamgm_ptcbvg_a has
+the widths of the front end's Xgen2 (vt2) and jamgm_ptcbvg_b those of Xgen3 (vt3). `make layout` runs the
+script once per variant and writes build/gds/jamgm_ptcbvg_a.gds and build/gds/jamgm_ptcbvg_b.gds. The two
+differ only in MR2 and MR2B. Variant a is 81.3 um wide and 131.0 um tall (10654 um2 by the sign-off
+figure), and variant b is 0.25 um shorter.
+
+![jamgm_ptcbvg_a layout, made by make plots from build/gds/jamgm_ptcbvg_a.gds](../jamgm_ptcbvg_layout.png)
+
+## Floorplan
+
+Every MOS is split into single-finger units of w/ng, and each unit is a PCell with ng = 1. A matched
+group is placed about its own centre. Each device puts half of its units on either side, and the odd
+units sit in the middle, alternating out from the first. Rows of matched units have a dummy at each end,
+with gate, drain and source on the row's supply or on its well's net. From the bottom up:
+
+| Band | Ring | Rows, bottom first, left to right | Unit |
+|---|---|---|---|
+| NMOS 1 | ptap, 0.6 um | dummy, 32 MZ, dummy | 4.5u/0.5u |
+| | | dummy, MG MG MG2 MG2 MG2 MG2 MG MG, dummy | 0.5u/4.8u |
+| HBT, MIM, resistor | ptap around QB | QB (npn13G2), CC (7 by 7 um cap_cmim), RZ (rhigh 0.5 by 20 um, on its side) | |
+| NMOS 2 | ptap, 0.6 um | dummy, MR2, MR1, MR2B, dummy | wr2, 1u, wrb at 5 um |
+| | | dummy, MN1, MNO, MN2, dummy, then MEN, MK1, MK2, MKL, MD2, MD3 | 2u/2u |
+| core and pair | ntap, 1 um, one per well | dummy, 8 MP2, MP1, 8 MP2, dummy, then dummy, MA2, MA1, dummy | 10u/0.5u, MP1 20u/0.5u, MA 16u/0.5u |
+| PMOS mirrors | ntap, 1 um | dummy, MM3 MM3 MM7 MM7 MM4 MM4 MM4 MMT MMT MKD, MM5 MM1 MM0 MM2 MM6, the left half mirrored, dummy | 4u/1u |
+| | | MEP, MKE, MKG, MD1 | |
+
+MP1, MP2 and the pair each have their bulk on their source, so the core band holds four NWells, each
+in its own ntap ring tied to its net: b, a, b and s. MP1 sits between the two halves of MP2 in its own
+well, so the core pair shares one centroid. The two wells of b are joined in metal. The NMOS rings are
+17 and 30 um tall, so every N+ area is within 15 um of a substrate tie (LU.b asks for 20 um).
+
+## Wiring
+
+Each row has its gate buses below the devices and its source and drain buses above, on Metal2, 0.3 um
+wide at a 0.75 um pitch, as in the transconductor. A bus of a ring's net drops onto both sides of that
+ring. Every net that has more than one bus, or is a port, runs to its own vertical Metal3 line right of
+the rings, at a 0.8 um pitch. The amplifier nodes o, d and oc get a free track on either side of their
+buses and lines. In the first drawing o ran beside p for a whole row, and MNO's gain multiplies that
+coupling. The cap's bottom plate reaches vss through a Metal2 to Metal5 stack, and its top plate
+reaches oc through TopMetal1 and a stack down to Metal2.
+
+| Port | Metal | Place |
+|---|---|---|
+| vdd | Metal1 | ntap ring of the PMOS mirrors, top side |
+| vss | Metal1 | ptap ring of NMOS band 1, bottom side |
+| en, vt, ib | Metal3 | own vertical line, lower end |
+
+## Schematics of the variants
+
+layout/ptcbvg_variants.py reads wr2 and wrb from the Xgen2 and Xgen3 lines of spice/jamgm_afe.spice. The
+layout script imports it, and make runs it to write spice/jamgm_ptcbvg_a.spice and
+spice/jamgm_ptcbvg_b.spice. Each file defines the variant as one instance of jamgm_ptcbvg at its widths,
+and is committed, marked as generated. The LVS schematic of each variant is its file together with
+build/netlist/jamgm_ptcbvg_drawn.spice, which make copies from the xschem netlist without the wire loads
+CP1 to CP14, because the extraction carries the wiring (see Drawn bias generator failed LVS on its wire
+loads).
+
+All MOS sizes come from DEVICES in sizing/schematic.py when the script runs, and every row's pitch and
+height follow from the PCells that they make. A change of sizes, finger counts or knobs needs only
+`make all` (or `make layout` once the netlist is made). We checked this on a copy of the project with
+MP1 at two 10 um fingers, MA1 and MA2 at two fingers, MZ at 36 fingers, MR1 at 1.6 um and new widths on
+both Xgen lines: both variants passed DRC, LVS and our own layout rules with no edit of the script. A
+change of topology, such as a new device or a new net on a matched group, needs the row lists in the
+script.
+
+## Sign-off
+
+signoff/jamgm_ptcbvg.toml holds both variants to DRC, LVS and one row. The ptcbvg_drawn bench loads each
+variant with the eight tail gates of the four transconductors and 20 fF of route on vt, and sends ib
+into the 1u/1u nbias diode of jamgm_ref. It runs the same loads on two copies of the schematic
+generator at the same widths, and reads both 1 us after en rises. The row holds the worse vt error of
+the two variants to 1 mV, which the Gm budget puts at about 1 % of Gm (see jamgm_ptcbvg: Gm over
+process, supply and temperature, Attempts).
+
+Figures from `signoff run signoff/jamgm_ptcbvg.toml -j 2` (extracted variants, and schematic copies in
+the same run), present device table:
+
+| Corner | vt2, extracted | vt2, schematic | vt3, extracted | vt3, schematic | ib | Worse error |
+|---|---|---|---|---|---|---|
+| tt | 329.995 mV | 329.988 mV | 315.099 mV | 315.094 mV | 2.583 uA | 6.8 uV |
+| ss_hot | 391.748 mV | 391.735 mV | 353.994 mV | 353.987 mV | 2.309 uA | 13.1 uV |
+| ss_cold | 410.226 mV | 410.220 mV | 400.412 mV | 400.408 mV | 3.108 uA | 5.7 uV |
+| ff_cold | 298.494 mV | 298.491 mV | 293.086 mV | 293.083 mV | 2.910 uA | 3.6 uV |
+| ff_hot | 260.069 mV | 260.061 mV | 238.372 mV | 238.367 mV | 2.246 uA | 8.0 uV |
+
+ib is the same in the extracted and the schematic runs to four digits at every corner. The extraction
+adds capacitance only, so the DC figures agree. The row shows that the drawn units, dummies and wells
+give the schematic's operating point.
+
+Start-up is slower. The same run gives the time from en to 99 % of the final vt:
+
+| Corner | vt2, extracted | vt2, schematic | vt3, extracted | vt3, schematic |
+|---|---|---|---|---|
+| tt | 18.5 ns | 13.5 ns | 18.3 ns | 13.3 ns |
+| ss_hot | 32.7 ns | 25.6 ns | 31.4 ns | 24.2 ns |
+| ss_cold | 20.3 ns | 15.0 ns | 20.2 ns | 15.0 ns |
+| ff_cold | 10.7 ns | 7.5 ns | 10.6 ns | 7.5 ns |
+| ff_hot | 17.5 ns | 12.7 ns | 17.0 ns | 12.3 ns |
+
+The extraction gives 585 fF of wiring (the sign-off figure of variant a). The schematic's wire loads
+estimate 3 to 5 fF on the loop nodes, but the extraction gives 102 fF on b, 93 fF on c and 34 fF on o.
+Of these, 70 fF couples b to c, which are the source and the gate and drain of the sixteen MP2 units. We added the excess
+over the schematic's loads to the schematic as grounded caps, one node at a time, in a throwaway deck
+at tt (variant a, vt into 100 fF). The start-up time of 11.4 ns grew by 3.9 ns with b, 3.4 ns with c and
+2.5 ns with o, by under 1.3 ns with each other node, and to 22.4 ns with all of them. Flipping every other unit, so that
+neighbours meet drain to drain, cut the b to c coupling to 54 fF but did not move the start-up time,
+so it was not kept.
+
+Our own layout rules pass on both variants (`make layout-rules`, 0 violations each).
+
+## Open
+
+- The whole-macro enable row is already pending at 193.6 ns at tt (see the project's open items), and
+  these variants reach vt 5 to 7 ns later than the schematic. They should be simulated in the front end
+  once the two Xgen instances are switched to them, and the generator's wire loads set from the
+  extraction (b, c and o above all).
+- The core band is as tall as MP1's 20 um finger, and MA1 and MA2 are single 16 um fingers. Both are
+  due to be split to 10 um or less, which will shrink the core band's wells and their capacitance.
+- The band of QB, CC and RZ leaves about half of its width empty, and the channels take 20 um on the
+  right. The cell can be made smaller once the sizes settle.
