@@ -46,7 +46,8 @@ build/gds/jamgm_gm.gds: layout/jamgm_gm.py
 	$(KLAYOUT) -r layout/jamgm_gm.py
 
 # the two bias generators at the widths of the front end's Xgen2 (a) and Xgen3 (b), and their schematics
-build/gds/jamgm_ptcbvg_%.gds: layout/jamgm_ptcbvg.py layout/ptcbvg_variants.py sizing/schematic.py spice/jamgm_afe.spice
+build/gds/jamgm_ptcbvg_%.gds: layout/jamgm_ptcbvg.py layout/ptcbvg_variants.py sizing/schematic.py \
+		build/netlist/jamgm_ptcbvg.spice spice/jamgm_afe.spice
 	mkdir -p build/gds
 	$(KLAYOUT) -rd variant=$* -r layout/jamgm_ptcbvg.py
 

@@ -8,8 +8,13 @@ import pya
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "layout"))
-from sizing.schematic import DEVICES, OTHERS, to_metres  # noqa: E402
+from sizing import schematic  # noqa: E402
 import ptcbvg_variants  # noqa: E402
+
+# the table as the schematic is drawn from it, where sizes are placed apart from DEVICES
+DEVICES = schematic.device_table() if hasattr(schematic, "device_table") else schematic.DEVICES
+OTHERS = schematic.OTHERS
+to_metres = schematic.to_metres
 
 VARIANT = globals().get("variant", "a")
 NAME = "jamgm_ptcbvg_" + VARIANT
@@ -323,7 +328,10 @@ def pmos_band(rows, bottom):
 # NMOS rows: output diode, R gate diodes, R1 with R2, amplifier load with the switches
 NMOS_GROUPS = ["MZ", "MR1", "MR2", "MR2B", "MG", "MG2", "MNO", "MN1", "MN2"]
 NMOS_SWITCHES = [name for name in TABLE if TABLE[name]["pcell"] == "nmos" and name not in NMOS_GROUPS]
-output_row = with_dummies(symmetric(["MZ"]), "vss")
+# the output diode folds into rows of at most 36 units, which keeps the cell near square
+output_units = symmetric(["MZ"])
+per_row = -(-len(output_units) // -(-len(output_units) // 36))
+output_rows = [with_dummies(output_units[k:k + per_row], "vss") for k in range(0, len(output_units), per_row)]
 resistor_row = with_dummies(symmetric(["MR1", "MR2", "MR2B"]), "vss")
 gate_row = with_dummies(symmetric(["MG", "MG2"]), "vss")
 load_row = with_dummies(symmetric(["MNO", "MN1", "MN2"]), "vss") + [unit(name) for name in NMOS_SWITCHES]
@@ -338,13 +346,13 @@ core_row = with_dummies(symmetric(["MP2", "MP1"]), TABLE["MP2"]["bulk"])
 pair_row = with_dummies(symmetric(["MA1", "MA2"]), TABLE["MA1"]["bulk"])
 
 # every device of the table, exactly once, so that a new device stops the script rather than LVS
-ROWS = [output_row, gate_row, resistor_row, load_row, core_row + pair_row, mirror_row, switch_row]
+ROWS = output_rows + [gate_row, resistor_row, load_row, core_row + pair_row, mirror_row, switch_row]
 drawn = [u["name"] for units in ROWS for u in units if u["name"] != "dummy"]
 left_out = sorted(set(TABLE) - set(drawn))
 if left_out:
     raise ValueError("devices in no row: " + ", ".join(left_out))
 
-band_top = nmos_band([output_row, gate_row], 0.0)
+band_top = nmos_band(output_rows + [gate_row], 0.0)
 
 # QB in its own ptap ring, CC and RZ, left to right between the NMOS bands, which keeps o short
 OTHER = {name: dict(re.findall(r"(\w+)=(\S+)", attributes)) for name, _symbol, _pins, attributes, _reason in OTHERS}

@@ -18,7 +18,7 @@ with gate, drain and source on the row's supply or on its well's net. From the b
 
 | Band | Ring | Rows, bottom first, left to right | Unit |
 |---|---|---|---|
-| NMOS 1 | ptap, 0.6 um | dummy, 32 MZ, dummy | 4.5u/0.5u |
+| NMOS 1 | ptap, 0.6 um | dummy, 32 MZ, dummy (a row of at most 36 units each) | 4.5u/0.5u |
 | | | dummy, MG MG MG2 MG2 MG2 MG2 MG MG, dummy | 0.5u/4.8u |
 | HBT, MIM, resistor | ptap around QB | QB (npn13G2), CC (7 by 7 um cap_cmim), RZ (rhigh 0.5 by 20 um, on its side) | |
 | NMOS 2 | ptap, 0.6 um | dummy, MR2, MR1, MR2B, dummy | wr2, 1u, wrb at 5 um |
@@ -58,13 +58,19 @@ build/netlist/jamgm_ptcbvg_drawn.spice, which make copies from the xschem netlis
 CP1 to CP14, because the extraction carries the wiring (see Drawn bias generator failed LVS on its wire
 loads).
 
-All MOS sizes come from DEVICES in sizing/schematic.py when the script runs, and every row's pitch and
-height follow from the PCells that they make. A change of sizes, finger counts or knobs needs only
-`make all` (or `make layout` once the netlist is made). We checked this on a copy of the project with
-MP1 at two 10 um fingers, MA1 and MA2 at two fingers, MZ at 36 fingers, MR1 at 1.6 um and new widths on
-both Xgen lines: both variants passed DRC, LVS and our own layout rules with no edit of the script. A
-change of topology, such as a new device or a new net on a matched group, needs the row lists in the
-script.
+All MOS sizes come from the device table in sizing/schematic.py when the script runs (DEVICES, or
+device_table() where the module places some sizes apart from it), and CC and RZ from OTHERS. Every row's
+pitch and height follow from the PCells that they make. The output diode folds into rows of at most 36
+units, and a switch that joins the table goes into the row of NMOS or PMOS switches. A change of sizes,
+finger counts or knobs needs only `make all`. The script stops with a message if a device of the table
+is in no row, so a change of topology that it can't place never reaches LVS.
+
+We checked this on two copies of the project. The first had MP1, MA1 and MA2 in two fingers, MZ in 36
+fingers, MR1 at 1.6 um and new widths on both Xgen lines. The second had MP1, MA1 and MA2 in two
+fingers, MZ in 64 fingers of 4.5 um, MR1 at 1.3 um, MKE at 0.5 um length, CC at 5 by 5 um, a new
+power-down switch MD4 in series with MNO, and widths down to 0.5 um. Both variants of both copies passed
+DRC, LVS and our own layout rules with no edit of the script, and the second passed the whole
+`signoff run` (before the fold, at 129 by 126 um; folded it is 85 by 135 um).
 
 ## Sign-off
 
