@@ -3,8 +3,9 @@
 * Each drawn variant and a schematic copy of it (jamgm_ptcbvg with the same wr2 and wrb) see the same loads:
 * the eight 12u/0.5u tail gates of the four transconductors with 20 fF of route on vt, and the core copy ib
 * into the 1u/1u nbias diode of jamgm_ref, which both generators of a pair share as in the front end.
-* en rises through 500 ohm with a 100 ps edge, and vt and ib are read 1 us later. reach_*_ns is the time
-* from en to 99 % of the final vt, for the drawn and the schematic generator.
+* en rises through 500 ohm with a 100 ps edge, and vt and ib are read 1 us later. settle_*_ns is the time
+* from en until vt stays within 1 % of its final value, and overshoot_*_pct its peak over the final value,
+* for the drawn and the schematic generator.
 *
 * The row holds the worse vt error of the two variants to 1 mV. The Gm budget puts 13 mV of VT at about
 * 12 % of Gm, so 1 mV is about 1 % of Gm. The schematic copies gave, at the present device table:
@@ -67,14 +68,19 @@ meas tran end_iba find i(via) at=1u
 meas tran end_ibb find i(vib) at=1u
 meas tran end_ibra find i(vira) at=1u
 meas tran end_ibrb find i(virb) at=1u
-let level_a = 0.99 * end_vta
-let level_b = 0.99 * end_vtb
-meas tran reach_a trig v(en) val=0.5 rise=1 targ v(vta) val=$&level_a rise=1
-meas tran reach_b trig v(en) val=0.5 rise=1 targ v(vtb) val=$&level_b rise=1
-let level_ra = 0.99 * end_vtra
-let level_rb = 0.99 * end_vtrb
-meas tran reach_ra trig v(en) val=0.5 rise=1 targ v(vtra) val=$&level_ra rise=1
-meas tran reach_rb trig v(en) val=0.5 rise=1 targ v(vtrb) val=$&level_rb rise=1
+meas tran t_en when v(en)=0.5 rise=1
+let outside_a = time * (abs(v(vta) - end_vta) gt 0.01 * end_vta)
+let outside_b = time * (abs(v(vtb) - end_vtb) gt 0.01 * end_vtb)
+let outside_ra = time * (abs(v(vtra) - end_vtra) gt 0.01 * end_vtra)
+let outside_rb = time * (abs(v(vtrb) - end_vtrb) gt 0.01 * end_vtrb)
+let settle_a_ns = 1e9 * (vecmax(outside_a) - t_en)
+let settle_b_ns = 1e9 * (vecmax(outside_b) - t_en)
+let settle_a_ref_ns = 1e9 * (vecmax(outside_ra) - t_en)
+let settle_b_ref_ns = 1e9 * (vecmax(outside_rb) - t_en)
+meas tran peak_a max v(vta)
+meas tran peak_b max v(vtb)
+meas tran peak_ra max v(vtra)
+meas tran peak_rb max v(vtrb)
 let vt_a_mv = 1e3 * end_vta
 let vt_b_mv = 1e3 * end_vtb
 let vt_a_ref_mv = 1e3 * end_vtra
@@ -90,10 +96,6 @@ let ib_b_error_pct = 100 * (end_ibb - end_ibrb) / end_ibrb
 let error_a = abs(vt_a_error_mv)
 let error_b = abs(vt_b_error_mv)
 let vt_error_mv = error_a * (error_a ge error_b) + error_b * (error_b gt error_a)
-let reach_a_ns = 1e9 * reach_a
-let reach_b_ns = 1e9 * reach_b
-let reach_a_ref_ns = 1e9 * reach_ra
-let reach_b_ref_ns = 1e9 * reach_rb
 echo "vt_a_mv = $&vt_a_mv"
 echo "vt_b_mv = $&vt_b_mv"
 echo "vt_a_ref_mv = $&vt_a_ref_mv"
@@ -107,9 +109,17 @@ echo "vt_b_error_mv = $&vt_b_error_mv"
 echo "ib_a_error_pct = $&ib_a_error_pct"
 echo "ib_b_error_pct = $&ib_b_error_pct"
 echo "vt_error_mv = $&vt_error_mv"
-echo "reach_a_ns = $&reach_a_ns"
-echo "reach_b_ns = $&reach_b_ns"
-echo "reach_a_ref_ns = $&reach_a_ref_ns"
-echo "reach_b_ref_ns = $&reach_b_ref_ns"
+let overshoot_a_pct = 100 * (peak_a / end_vta - 1)
+let overshoot_b_pct = 100 * (peak_b / end_vtb - 1)
+let overshoot_a_ref_pct = 100 * (peak_ra / end_vtra - 1)
+let overshoot_b_ref_pct = 100 * (peak_rb / end_vtrb - 1)
+echo "settle_a_ns = $&settle_a_ns"
+echo "settle_b_ns = $&settle_b_ns"
+echo "settle_a_ref_ns = $&settle_a_ref_ns"
+echo "settle_b_ref_ns = $&settle_b_ref_ns"
+echo "overshoot_a_pct = $&overshoot_a_pct"
+echo "overshoot_b_pct = $&overshoot_b_pct"
+echo "overshoot_a_ref_pct = $&overshoot_a_ref_pct"
+echo "overshoot_b_ref_pct = $&overshoot_b_ref_pct"
 .endc
 .end

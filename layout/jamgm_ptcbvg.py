@@ -55,9 +55,10 @@ NWELL_GROW = 0.3
 NWELL_SPACE = 1.8
 PORTS = ("vdd", "vss", "en", "vt", "ib")
 
-# The amplifier's high-impedance nodes get a free track on either side of their buses and channels.
-# o beside p was the largest coupling of the first drawing, and MNO's gain multiplies it.
-SPACED = ("o", "d", "oc")
+# The amplifier's high-impedance nodes and the core nodes b and c get a free track on either side of
+# their buses and channels. o beside p was the largest coupling of the first drawing, and MNO's gain
+# multiplies it. Spacing b and c took the extracted settling at ff_hot from 189 to 134 ns.
+SPACED = ("o", "d", "oc", "b", "c")
 
 
 def um(text):

@@ -4,7 +4,7 @@ jamgm_ptcbvg is drawn by one KLayout script, layout/jamgm_ptcbvg.py, from the ki
 drawn cell can't take the schematic's wr2 and wrb, so the script draws two variants. jamgm_ptcbvg_a has
 the widths of the front end's Xgen2 (vt2) and jamgm_ptcbvg_b those of Xgen3 (vt3). `make layout` runs the
 script once per variant and writes build/gds/jamgm_ptcbvg_a.gds and build/gds/jamgm_ptcbvg_b.gds. The two
-differ only in MR2 and MR2B. Variant a is 81.3 um wide and 131.0 um tall (10654 um2 by the sign-off
+differ only in MR2 and MR2B. Variant a is 82.9 um wide and 136.3 um tall (11299 um2 by the sign-off
 figure), and variant b is 0.25 um shorter.
 
 ![jamgm_ptcbvg_a layout, made by make plots from build/gds/jamgm_ptcbvg_a.gds](../jamgm_ptcbvg_layout.png)
@@ -37,9 +37,10 @@ well, so the core pair shares one centroid. The two wells of b are joined in met
 Each row has its gate buses below the devices and its source and drain buses above, on Metal2, 0.3 um
 wide at a 0.75 um pitch, as in the transconductor. A bus of a ring's net drops onto both sides of that
 ring. Every net that has more than one bus, or is a port, runs to its own vertical Metal3 line right of
-the rings, at a 0.8 um pitch. The amplifier nodes o, d and oc get a free track on either side of their
-buses and lines. In the first drawing o ran beside p for a whole row, and MNO's gain multiplies that
-coupling. The cap's bottom plate reaches vss through a Metal2 to Metal5 stack, and its top plate
+the rings, at a 0.8 um pitch. The amplifier nodes o, d and oc and the core nodes b and c get a free
+track on either side of their buses and lines. In the first drawing o ran beside p for a whole row,
+and MNO's gain multiplies that coupling. The core nodes are the ones that slow the start-up most (see
+Sign-off below). The cap's bottom plate reaches vss through a Metal2 to Metal5 stack, and its top plate
 reaches oc through TopMetal1 and a stack down to Metal2.
 
 | Port | Metal | Place |
@@ -70,7 +71,7 @@ fingers, MR1 at 1.6 um and new widths on both Xgen lines. The second had MP1, MA
 fingers, MZ in 64 fingers of 4.5 um, MR1 at 1.3 um, MKE at 0.5 um length, CC at 5 by 5 um, a new
 power-down switch MD4 in series with MNO, and widths down to 0.5 um. Both variants of both copies passed
 DRC, LVS and our own layout rules with no edit of the script, and the second passed the whole
-`signoff run` (before the fold, at 129 by 126 um; folded it is 85 by 135 um).
+`signoff run` (at 87 by 140 um, with MZ folded into two rows of 32).
 
 ## Sign-off
 
@@ -96,33 +97,39 @@ ib is the same in the extracted and the schematic runs to four digits at every c
 adds capacitance only, so the DC figures agree. The row shows that the drawn units, dummies and wells
 give the schematic's operating point.
 
-Start-up is slower. The same run gives the time from en to 99 % of the final vt:
+Start-up is slower. The same run gives the time from en until vt stays within 1 % of its final value,
+and the peak of vt over the final value:
 
-| Corner | vt2, extracted | vt2, schematic | vt3, extracted | vt3, schematic |
-|---|---|---|---|---|
-| tt | 18.5 ns | 13.5 ns | 18.3 ns | 13.3 ns |
-| ss_hot | 32.7 ns | 25.6 ns | 31.4 ns | 24.2 ns |
-| ss_cold | 20.3 ns | 15.0 ns | 20.2 ns | 15.0 ns |
-| ff_cold | 10.7 ns | 7.5 ns | 10.6 ns | 7.5 ns |
-| ff_hot | 17.5 ns | 12.7 ns | 17.0 ns | 12.3 ns |
+| Corner | Settling, vt2, extracted | vt2, schematic | vt3, extracted | vt3, schematic | Overshoot of vt2, extracted / schematic |
+|---|---|---|---|---|---|
+| tt | 82.6 ns | 75.8 ns | 83.6 ns | 71.2 ns | 48 / 53 % |
+| ss_hot | 101.1 ns | 81.1 ns | 115.7 ns | 76.3 ns | 14 / 14 % |
+| ss_cold | 67.7 ns | 64.1 ns | 66.3 ns | 60.5 ns | 61 / 53 % |
+| ff_cold | 87.9 ns | 63.7 ns | 86.9 ns | 59.9 ns | 87 / 93 % |
+| ff_hot | 134.4 ns | 76.6 ns | 132.6 ns | 74.4 ns | 50 / 52 % |
 
-The extraction gives 585 fF of wiring (the sign-off figure of variant a). The schematic's wire loads
-estimate 3 to 5 fF on the loop nodes, but the extraction gives 102 fF on b, 93 fF on c and 34 fF on o.
-Of these, 70 fF couples b to c, which are the source and the gate and drain of the sixteen MP2 units. We added the excess
-over the schematic's loads to the schematic as grounded caps, one node at a time, in a throwaway deck
-at tt (variant a, vt into 100 fF). The start-up time of 11.4 ns grew by 3.9 ns with b, 3.4 ns with c and
-2.5 ns with o, by under 1.3 ns with each other node, and to 22.4 ns with all of them. Flipping every other unit, so that
-neighbours meet drain to drain, cut the b to c coupling to 54 fF but did not move the start-up time,
-so it was not kept.
+The extraction gives 572 fF of wiring (the sign-off figure of variant a). The schematic's wire loads
+estimate 3 to 5 fF on the loop nodes, but the extraction gives 88 fF on b, 80 fF on c and 34 fF on o.
+Of these, 64 fF couples b to c, the source and the gate and drain of the sixteen MP2 units. It grows with
+the finger width (MP1's one 20 um finger couples 13 fF from a to vss) and changed by only 16 fF when we
+flipped every other unit, so most of it lies along the units' own strips, not in our wiring.
+
+We found the nodes that matter at ff_hot, the worst corner, in throwaway decks on the extracted variant
+a (vt into 100 fF, not the bench's load). With every extracted capacitor it settled in 189.6 ns, and in
+64.2 ns with none. Taking out the capacitors of b and c brought it to 76.7 ns, of b alone to 118 ns and
+of c alone to 154 ns, while no other node moved it by more than 35 ns. The same layout with b and c on adjacent tracks
+settled in 189 ns in the bench, which is why they are now spaced.
 
 Our own layout rules pass on both variants (`make layout-rules`, 0 violations each).
 
 ## Open
 
-- The whole-macro enable row is already pending at 193.6 ns at tt (see the project's open items), and
-  these variants reach vt 5 to 7 ns later than the schematic. They should be simulated in the front end
-  once the two Xgen instances are switched to them, and the generator's wire loads set from the
-  extraction (b, c and o above all).
+- The extracted variants settle up to 58 ns later than the schematic (ff_hot), and the whole-macro
+  enable row is already pending at 193.6 ns at tt (see the project's open items). The core loop is
+  sensitive to the capacitance of b and c, which the schematic puts at 4 fF each. The generator's wire
+  loads should take the extraction's b to c coupling (about 0.4 fF per um of MP2 width) before the
+  loop is compensated again, and the variants should be simulated in the front end once the two Xgen
+  instances are switched to them.
 - The core band is as tall as MP1's 20 um finger, and MA1 and MA2 are single 16 um fingers. Both are
   due to be split to 10 um or less, which will shrink the core band's wells and their capacitance.
 - The band of QB, CC and RZ leaves about half of its width empty, and the channels take 20 um on the
