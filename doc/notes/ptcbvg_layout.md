@@ -22,7 +22,7 @@ with gate, drain and source on the row's supply or on its well's net. From the b
 | | | dummy, MG MG MG2 MG2 MG2 MG2 MG MG, dummy | 0.5u/4.8u |
 | HBT, MIM, resistor | ptap around QB | QB (npn13G2), CC (7 by 7 um cap_cmim), RZ (rhigh 0.5 by 20 um, on its side) | |
 | NMOS 2 | ptap, 0.6 um | dummy, MR2, MR1, MR2B, dummy | wr2, 1u, wrb at 5 um |
-| | | dummy, MN1, MNO, MN2, dummy, then MEN, MK1, MK2, MKL, MD2, MD3 | 2u/2u |
+| | | dummy, MN1, MNO, MN2, dummy, then MEN, MK1, MK2, MKL, MD2, MD3 | 2u/2u (MN1, MN2, MNO) |
 | core and pair | ntap, 1 um, one per well | dummy, 8 MP2, MP1, 8 MP2, dummy, then dummy, MA2, MA1, dummy | 10u/0.5u, MP1 20u/0.5u, MA 16u/0.5u |
 | PMOS mirrors | ntap, 1 um | dummy, MM3 MM3 MM7 MM7 MM4 MM4 MM4 MMT MMT MKD, MM5 MM1 MM0 MM2 MM6, the left half mirrored, dummy | 4u/1u |
 | | | MEP, MKE, MKG, MD1 | |
@@ -60,7 +60,7 @@ CP1 to CP14, because the extraction carries the wiring (see Drawn bias generator
 loads).
 
 All MOS sizes come from the device table in sizing/schematic.py when the script runs (DEVICES, or
-device_table() where the module places some sizes apart from it), and CC and RZ from OTHERS. Every row's
+device_table() if the module has one to place some sizes apart from it), and CC and RZ from OTHERS. Every row's
 pitch and height follow from the PCells that they make. The output diode folds into rows of at most 36
 units, and a switch that joins the table goes into the row of NMOS or PMOS switches. A change of sizes,
 finger counts or knobs needs only `make all`. The script stops with a message if a device of the table
@@ -108,17 +108,8 @@ and the peak of vt over the final value:
 | ff_cold | 87.9 ns | 63.7 ns | 86.9 ns | 59.9 ns | 87 / 93 % |
 | ff_hot | 134.4 ns | 76.6 ns | 132.6 ns | 74.4 ns | 50 / 52 % |
 
-The extraction gives 572 fF of wiring (the sign-off figure of variant a). The schematic's wire loads
-estimate 3 to 5 fF on the loop nodes, but the extraction gives 88 fF on b, 80 fF on c and 34 fF on o.
-Of these, 64 fF couples b to c, the source and the gate and drain of the sixteen MP2 units. It grows with
-the finger width (MP1's one 20 um finger couples 13 fF from a to vss) and changed by only 16 fF when we
-flipped every other unit, so most of it lies along the units' own strips, not in our wiring.
-
-We found the nodes that matter at ff_hot, the worst corner, in throwaway decks on the extracted variant
-a (vt into 100 fF, not the bench's load). With every extracted capacitor it settled in 189.6 ns, and in
-64.2 ns with none. Taking out the capacitors of b and c brought it to 76.7 ns, of b alone to 118 ns and
-of c alone to 154 ns, while no other node moved it by more than 35 ns. The same layout with b and c on adjacent tracks
-settled in 189 ns in the bench, which is why they are now spaced.
+The extraction gives 572 fF of wiring (the sign-off figure of variant a). Most of the delay comes from
+the core nodes b and c (see Extracted bias generator settles later than its schematic).
 
 Our own layout rules pass on both variants (`make layout-rules`, 0 violations each).
 
