@@ -356,12 +356,14 @@ if left_out:
 band_top = nmos_band(output_rows + [gate_row], 0.0)
 
 # QB in its own ptap ring, CC and RZ, left to right between the NMOS bands, which keeps o short
-OTHER = {name: dict(re.findall(r"(\w+)=(\S+)", attributes)) for name, _symbol, _pins, attributes, _reason in OTHERS}
+# attributes before the format string, whose @ fields repeat the keys
+OTHER = {name: dict(re.findall(r"(\w+)=([^\s@\"]+)", attributes.split("format=")[0]))
+         for name, _symbol, _pins, attributes, _reason in OTHERS}
 cap_w, cap_l = um(OTHER["CC"]["w"]), um(OTHER["CC"]["l"])
 rz_w, rz_l = um(OTHER["RZ"]["w"]), um(OTHER["RZ"]["l"])
 left_edge = min(r.outer.left for r in rings)
 
-npn = pcell("npn13G2", {"Nx": 1})
+npn = pcell("npn13G2", {"Nx": int(OTHER["QB"].get("Nx", 1))})
 npn_box = npn.dbbox()
 qb_outer = pya.DBox(npn_box.left - 0.6 - PTAP, npn_box.bottom - 0.6 - PTAP,
                     npn_box.right + 0.6 + PTAP, npn_box.top + 0.6 + PTAP)
@@ -372,17 +374,24 @@ qb_ring = Ring(qb_outer.moved(pya.DVector(qx, qy)), PTAP, "vss")
 ring(qb_ring.outer, PTAP, "ptap1")
 rings.append(qb_ring)
 
-# emitter (Metal2) to vss along y = qy; collector and base tied by a Metal1 strap to vb
-emitter = Bus("vss", qy, [qx - 0.6, qx + 0.6])
+# emitters (Metal2) to vss along y = qy; collector (top bar) and base (bottom bar) tied by a Metal1
+# strap right of the bars to vb
+bars = sorted((shape.dbbox() for shape in npn.each_shape(M1)), key=lambda b: b.center().y)
+base_bar, collector_bar = bars[0], bars[-1]
+emitter_box = pya.DBox()
+for shape in npn.each_shape(M2):
+    emitter_box += shape.dbbox()
+emitter = Bus("vss", qy, [qx + emitter_box.left + 0.3, qx + emitter_box.right - 0.3])
 emitter.xs += list(qb_ring.sides())
 via1(qb_ring.sides()[0], qy)
 via1(qb_ring.sides()[1], qy)
-strap_x = qx + 1.3
-box(M1, qx + 0.5, qy + 1.01, strap_x + 0.15, qy + 1.25)
-box(M1, qx + 0.5, qy - 1.26, strap_x + 0.15, qy - 1.02)
-box(M1, strap_x - 0.15, qy - 2.15, strap_x + 0.15, qy + 1.25)
-via1(strap_x, qy - 2.0)
-buses += [emitter, Bus("vb", qy - 2.0, [strap_x])]
+strap_x = qx + max(base_bar.right, collector_bar.right) + 0.45
+strap_low = qy + base_bar.bottom - 0.9
+for bar in (base_bar, collector_bar):
+    box(M1, qx + bar.right - 0.4, qy + bar.bottom, strap_x + 0.15, qy + bar.top)
+box(M1, strap_x - 0.15, strap_low, strap_x + 0.15, qy + collector_bar.top)
+via1(strap_x, strap_low + 0.15)
+buses += [emitter, Bus("vb", strap_low + 0.15, [strap_x])]
 
 # CC: bottom plate to vss through a stack on its left, top plate to oc through a stack on its right
 cmim = pcell("cmim", {"w": size(cap_w), "l": size(cap_l)})

@@ -60,7 +60,7 @@ CP1 to CP14, because the extraction carries the wiring (see Drawn bias generator
 loads).
 
 All MOS sizes come from the device table in sizing/schematic.py when the script runs (DEVICES, or
-device_table() if the module has one to place some sizes apart from it), and CC and RZ from OTHERS. Every row's
+device_table() if the module has one to place some sizes apart from it), and CC, RZ and QB's emitter count from OTHERS. Every row's
 pitch and height follow from the PCells that they make. The output diode folds into rows of at most 36
 units, and a switch that joins the table goes into the row of NMOS or PMOS switches. A change of sizes,
 finger counts or knobs needs only `make all`. The script stops with a message if a device of the table
@@ -68,10 +68,10 @@ is in no row, so a change of topology that it can't place never reaches LVS.
 
 We checked this on two copies of the project. The first had MP1, MA1 and MA2 in two fingers, MZ in 36
 fingers, MR1 at 1.6 um and new widths on both Xgen lines. The second had MP1, MA1 and MA2 in two
-fingers, MZ in 64 fingers of 4.5 um, MR1 at 1.3 um, MKE at 0.5 um length, CC at 5 by 5 um, a new
-power-down switch MD4 in series with MNO, and widths down to 0.5 um. Both variants of both copies passed
-DRC, LVS and our own layout rules with no edit of the script, and the second passed the whole
-`signoff run` (at 87 by 140 um, with MZ folded into two rows of 32).
+fingers, MZ in 64 fingers of 4.5 um, MR1 at 1.3 um, MM6 at four units, MKE at 0.5 um length, CC at 4 by
+4 um, QB with four emitters, a new power-down switch MD4 in series with MNO, and widths down to 0.5 um.
+Both variants of both copies passed DRC, LVS and our own layout rules with no edit of the script, and
+the second passed the whole `signoff run` (at 89 by 139 um, with MZ folded into two rows of 32).
 
 ## Sign-off
 

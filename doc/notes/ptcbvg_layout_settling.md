@@ -27,4 +27,6 @@ The buses and channel lines of b and c get a free track on either side, like tho
 cut the b to c coupling to 64 fF and the settling at ff_hot to 134.4 ns (vt3 132.6 ns), against 76.6 ns
 on the schematic. The rest is in the devices, so it must be met in the circuit. The generator's wire
 loads should take the extraction's b to c coupling (about 0.4 fF per um of MP2 width), and the loop be
-compensated again with it. Until then this stays open.
+compensated again with it. Until then this stays open. The trial table of the resizing check (see Bias
+generator layout, Schematics of the variants) settles no better: 174.2 ns extracted against 74.4 ns
+on the schematic at ss_hot, and 152.0 against 61.0 ns at ff_hot.
