@@ -158,8 +158,8 @@ def spread(devices, x0, pitch):
 # input array: M1..M4 as 1u unit devices, rows point-symmetric about the array centre
 INPUT = {"1": ("inp", "da", "sa"), "2": ("inn", "db", "sa"),
          "3": ("inp", "da", "sb"), "4": ("inn", "db", "sb")}
-INPUT_ROW_1 = "-1414234141-"
-INPUT_ROW_2 = "-1414324141-"
+INPUT_ROW_1 = "-14141423414141-"
+INPUT_ROW_2 = "-14141432414141-"
 INPUT_PITCH = 1.58
 
 # tails alone at the bottom, mirrors between the input array and the PMOS row
@@ -174,12 +174,13 @@ LOAD = {"a": ("da", "da", "vdd"), "b": ("db", "db", "vdd"),
         "p": ("da", "outp", "vdd"), "q": ("db", "outn", "vdd"),
         "r": ("da", "na", "vdd"), "s": ("db", "nb", "vdd")}
 LOAD_PITCH = 1.26
+LOAD_WIDTH = 4.0
 
 input_width = len(INPUT_ROW_1) * INPUT_PITCH - 0.4
 x_left = -input_width / 2
 
 # tails; each row's buses run A side, supply, B side, so the halves see like coupling
-tail_devices = units("-ABBA-", "nmos", "12u", "0.5u", TAIL, "vss")
+tail_devices = units("-ABBAABBAABBA-", "nmos", "4u", "0.5u", TAIL, "vss")
 tail_width = len(tail_devices) * TAIL_PITCH - 0.4
 tail_y = 0.0
 tail_top, band_bottom = row(spread(tail_devices, -tail_width / 2, TAIL_PITCH), tail_y,
@@ -208,13 +209,13 @@ ring_gap = 0.6
 nmos_ring = pya.DBox(x_left - ring_gap - RING, band_bottom - ring_gap - RING,
                      -x_left + ring_gap + RING, nmos_top + ring_gap + RING)
 
-load_devices = units("-rpabqs-", "pmos", "8u", "0.18u", LOAD, "vdd")
+load_devices = units("-rrppaabbqqss-", "pmos", "%gu" % LOAD_WIDTH, "0.18u", LOAD, "vdd")
 load_width = len(load_devices) * LOAD_PITCH - 0.4
 load_y = nmos_ring.top + 2.0 + NTAP + 1.2 + 3 * BUS_PITCH + 0.9
 load_top, load_bottom = row(spread(load_devices, -load_width / 2, LOAD_PITCH), load_y,
                             ["da", "vdd", "db"], ["na", "da", "outp", "vdd", "outn", "db", "nb"])
 # one implant over the whole PMOS row, or the devices' own pSD leave slits
-box(PSD, -load_width / 2 - 0.18, load_y - 0.3, load_width / 2 + 0.18, load_y + 8.3)
+box(PSD, -load_width / 2 - 0.18, load_y - 0.3, load_width / 2 + 0.18, load_y + LOAD_WIDTH + 0.3)
 pmos_ring = pya.DBox(-load_width / 2 - 1.2 - NTAP, load_bottom - 1.2 - NTAP,
                      load_width / 2 + 1.2 + NTAP, load_top + 1.2 + NTAP)
 

@@ -64,6 +64,30 @@ C {devices/lab_pin.sym} -380 170 0 1 {name=l128 lab=da}
 C {devices/lab_pin.sym} -420 200 0 0 {name=l129 lab=inp}
 C {devices/lab_pin.sym} -380 230 0 1 {name=l130 lab=sa}
 C {devices/lab_pin.sym} -380 200 0 1 {name=l131 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=M1_9 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -180 170 0 1 {name=l208 lab=da}
+C {devices/lab_pin.sym} -220 200 0 0 {name=l209 lab=inp}
+C {devices/lab_pin.sym} -180 230 0 1 {name=l210 lab=sa}
+C {devices/lab_pin.sym} -180 200 0 1 {name=l211 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1_10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l212 lab=da}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l213 lab=inp}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l214 lab=sa}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l215 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M1_11 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 170 0 1 {name=l216 lab=da}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l217 lab=inp}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l218 lab=sa}
+C {devices/lab_pin.sym} 220 200 0 1 {name=l219 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M1_12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l220 lab=da}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l221 lab=inp}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l222 lab=sa}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l223 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1800 1100 0 0 {name=M2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -1780 1070 0 1 {name=l132 lab=db}
@@ -136,72 +160,180 @@ C {devices/lab_pin.sym} -380 770 0 1 {name=l176 lab=db}
 C {devices/lab_pin.sym} -420 800 0 0 {name=l177 lab=inn}
 C {devices/lab_pin.sym} -380 830 0 1 {name=l178 lab=sb}
 C {devices/lab_pin.sym} -380 800 0 1 {name=l179 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 800 0 0 {name=M4_9 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -180 770 0 1 {name=l224 lab=db}
+C {devices/lab_pin.sym} -220 800 0 0 {name=l225 lab=inn}
+C {devices/lab_pin.sym} -180 830 0 1 {name=l226 lab=sb}
+C {devices/lab_pin.sym} -180 800 0 1 {name=l227 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M4_10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l228 lab=db}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l229 lab=inn}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l230 lab=sb}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l231 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M4_11 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 770 0 1 {name=l232 lab=db}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l233 lab=inn}
+C {devices/lab_pin.sym} 220 830 0 1 {name=l234 lab=sb}
+C {devices/lab_pin.sym} 220 800 0 1 {name=l235 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M4_12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 420 770 0 1 {name=l236 lab=db}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l237 lab=inn}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l238 lab=sb}
+C {devices/lab_pin.sym} 420 800 0 1 {name=l239 lab=vss}
 
 T {tails} -120 320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=MTA l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=MTA l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 120 370 0 1 {name=l17 lab=sa}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l18 lab=vt2}
 C {devices/lab_pin.sym} 120 430 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 120 400 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MTA_2 l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MTA_2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 320 370 0 1 {name=l200 lab=sa}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l201 lab=vt2}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l202 lab=vss}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l203 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MTA_3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 520 570 0 1 {name=l240 lab=sa}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l241 lab=vt2}
+C {devices/lab_pin.sym} 520 630 0 1 {name=l242 lab=vss}
+C {devices/lab_pin.sym} 520 600 0 1 {name=l243 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MTA_4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 720 570 0 1 {name=l244 lab=sa}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l245 lab=vt2}
+C {devices/lab_pin.sym} 720 630 0 1 {name=l246 lab=vss}
+C {devices/lab_pin.sym} 720 600 0 1 {name=l247 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MTA_5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 920 570 0 1 {name=l248 lab=sa}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l249 lab=vt2}
+C {devices/lab_pin.sym} 920 630 0 1 {name=l250 lab=vss}
+C {devices/lab_pin.sym} 920 600 0 1 {name=l251 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 600 0 0 {name=MTA_6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1120 570 0 1 {name=l252 lab=sa}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l253 lab=vt2}
+C {devices/lab_pin.sym} 1120 630 0 1 {name=l254 lab=vss}
+C {devices/lab_pin.sym} 1120 600 0 1 {name=l255 lab=vss}
 T {wide for a low Vdsat at ss_hot with the input CM 50 mV below the node CM, and no wider, so that vt stays above 0.15 V at ff_hot. Two 12u devices each, as drawn in an ABBA row with dummies} -160 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MTB l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MTB l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 520 370 0 1 {name=l21 lab=sb}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l22 lab=vt3}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MTB_2 l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MTB_2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 720 370 0 1 {name=l204 lab=sb}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l205 lab=vt3}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l206 lab=vss}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l207 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=MTB_3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 920 770 0 1 {name=l256 lab=sb}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l257 lab=vt3}
+C {devices/lab_pin.sym} 920 830 0 1 {name=l258 lab=vss}
+C {devices/lab_pin.sym} 920 800 0 1 {name=l259 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=MTB_4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1120 770 0 1 {name=l260 lab=sb}
+C {devices/lab_pin.sym} 1080 800 0 0 {name=l261 lab=vt3}
+C {devices/lab_pin.sym} 1120 830 0 1 {name=l262 lab=vss}
+C {devices/lab_pin.sym} 1120 800 0 1 {name=l263 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MTB_5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1320 770 0 1 {name=l264 lab=sb}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l265 lab=vt3}
+C {devices/lab_pin.sym} 1320 830 0 1 {name=l266 lab=vss}
+C {devices/lab_pin.sym} 1320 800 0 1 {name=l267 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MTB_6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1520 770 0 1 {name=l268 lab=sb}
+C {devices/lab_pin.sym} 1480 800 0 0 {name=l269 lab=vt3}
+C {devices/lab_pin.sym} 1520 830 0 1 {name=l270 lab=vss}
+C {devices/lab_pin.sym} 1520 800 0 1 {name=l271 lab=vss}
 
 T {PMOS loads and output copies} -120 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPA l=0.18u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPA l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l26 lab=da}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l27 lab=da}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MPA_2 l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 20 -630 0 1 {name=l272 lab=vdd}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l273 lab=da}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l274 lab=da}
+C {devices/lab_pin.sym} 20 -600 0 1 {name=l275 lab=vdd}
 T {wide for a low VSG, so the input drains keep 50 mV over Vdsat at ss_hot with the input CM 50 mV above the node CM. Short L for speed, and the rppd in series with each MIM cancels the lag left at 150 MHz} -160 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPB l=0.18u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPB l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l30 lab=db}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=l31 lab=db}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPA1 l=0.18u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MPB_2 l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 -630 0 1 {name=l276 lab=vdd}
+C {devices/lab_pin.sym} 180 -600 0 0 {name=l277 lab=db}
+C {devices/lab_pin.sym} 220 -570 0 1 {name=l278 lab=db}
+C {devices/lab_pin.sym} 220 -600 0 1 {name=l279 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPA1 l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l34 lab=da}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l35 lab=outp}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPB1 l=0.18u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MPA1_2 l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 420 -630 0 1 {name=l280 lab=vdd}
+C {devices/lab_pin.sym} 380 -600 0 0 {name=l281 lab=da}
+C {devices/lab_pin.sym} 420 -570 0 1 {name=l282 lab=outp}
+C {devices/lab_pin.sym} 420 -600 0 1 {name=l283 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPB1 l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l38 lab=db}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l39 lab=outn}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPA2 l=0.18u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MPB1_2 l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 -630 0 1 {name=l284 lab=vdd}
+C {devices/lab_pin.sym} 580 -600 0 0 {name=l285 lab=db}
+C {devices/lab_pin.sym} 620 -570 0 1 {name=l286 lab=outn}
+C {devices/lab_pin.sym} 620 -600 0 1 {name=l287 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPA2 l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l42 lab=da}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l43 lab=na}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPB2 l=0.18u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MPA2_2 l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 820 -630 0 1 {name=l288 lab=vdd}
+C {devices/lab_pin.sym} 780 -600 0 0 {name=l289 lab=da}
+C {devices/lab_pin.sym} 820 -570 0 1 {name=l290 lab=na}
+C {devices/lab_pin.sym} 820 -600 0 1 {name=l291 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPB2 l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1020 -230 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l46 lab=db}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l47 lab=nb}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPB2_2 l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1020 -630 0 1 {name=l292 lab=vdd}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=l293 lab=db}
+C {devices/lab_pin.sym} 1020 -570 0 1 {name=l294 lab=nb}
+C {devices/lab_pin.sym} 1020 -600 0 1 {name=l295 lab=vdd}
 
 T {NMOS mirrors, so IoP = I1 + I3 - I2 - I4} 700 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MNA l=0.18u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
