@@ -35,7 +35,9 @@ view.set_config("grid-visible", "false")
 view.set_config("text-font", "1")
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(PNG, 560, 1200, 0, 0, 0, pya.DBox(), False)
+extent = view.active_cellview().cell.dbbox()
+height = int(round(560 * extent.height() / extent.width()))
+view.save_image_with_options(PNG, 560, height, 0, 0, 0, pya.DBox(), False)
 
 # mark the picture as generated, in a text chunk after the header
 with open(PNG, "rb") as stream:

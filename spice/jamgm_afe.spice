@@ -18,14 +18,14 @@ Xgm3 avdd vss n1p n1n n2p n2n vt2 vt3 jamgm_gm
 Xgm4 avdd vss n2p n2n n2n n2p vt2 vt3 jamgm_gm
 
 * integrating capacitors, each with a series rppd whose zero cancels most of the cells' excess phase
-XC1P t1p vss cap_cmim w=19.6u l=19.6u m=1
-XC1N t1n vss cap_cmim w=19.6u l=19.6u m=1
-XR1P n1p t1p vss rppd w=2e-6 l=0.98e-6 m=1 b=0
-XR1N n1n t1n vss rppd w=2e-6 l=0.98e-6 m=1 b=0
-XC2P t2p vss cap_cmim w=12.4u l=12.4u m=1
-XC2N t2n vss cap_cmim w=12.4u l=12.4u m=1
-XR2P n2p t2p vss rppd w=2e-6 l=2.39e-6 m=1 b=0
-XR2N n2n t2n vss rppd w=2e-6 l=2.39e-6 m=1 b=0
+XC1P t1p vss cap_cmim w=19.8u l=19.8u m=1
+XC1N t1n vss cap_cmim w=19.8u l=19.8u m=1
+XR1P n1p t1p vss rppd w=2e-6 l=0.6e-6 m=1 b=0
+XR1N n1n t1n vss rppd w=2e-6 l=0.6e-6 m=1 b=0
+XC2P t2p vss cap_cmim w=12.52u l=12.52u m=1
+XC2N t2n vss cap_cmim w=12.52u l=12.52u m=1
+XR2P n2p t2p vss rppd w=2e-6 l=1.6e-6 m=1 b=0
+XR2N n2n t2n vss rppd w=2e-6 l=1.6e-6 m=1 b=0
 
 * common mode
 Xcmfb1 avdd vss s1p s1n n1p n1n vcm nbias pbias enb_a hold en_a jamgm_cmfb

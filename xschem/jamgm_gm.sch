@@ -15,7 +15,7 @@ C {devices/ipin.sym} -400 -360 0 0 {name=p7 lab=vt2}
 C {devices/ipin.sym} -400 -330 0 0 {name=p8 lab=vt3}
 
 T {input pairs, 1u units as drawn in the common-centroid array} -120 120 0 0 0.3 0.3 {}
-T {4:1 doublet: M1 and M4 8u, M2 and M3 2u, skewed in opposite directions so the built-in offsets cancel and the Gm curve flattens. 4:1 gave the lowest HD3 of 3:1, 3.5:1 and 4:1 at ff_cold, where the overdrive is least} -160 250 0 0 0.2 0.2 {}
+T {6:1 doublet: M1 and M4 twelve units, M2 and M3 two, skewed in opposite directions so the built-in offsets cancel and the Gm curve flattens. With 1u units 6:1 keeps one cell's HD3 near -43 dB at the cold corners, where 4:1 gave -32 dB, and 8:1 costs 20 % more current and 30 % more gate load} -160 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1800 200 0 0 {name=M1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -1780 170 0 1 {name=l100 lab=da}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 1120 570 0 1 {name=l252 lab=sa}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l253 lab=vt2}
 C {devices/lab_pin.sym} 1120 630 0 1 {name=l254 lab=vss}
 C {devices/lab_pin.sym} 1120 600 0 1 {name=l255 lab=vss}
-T {wide for a low Vdsat at ss_hot with the input CM 50 mV below the node CM, and no wider, so that vt stays above 0.15 V at ff_hot. Two 12u devices each, as drawn in an ABBA row with dummies} -160 450 0 0 0.2 0.2 {}
+T {wide for a low Vdsat at ss_hot with the input CM 50 mV below the node CM, and no wider, so that vt stays above 0.15 V at ff_hot. Six 4u units each, as drawn in an ABBA row with dummies, because wider fingers carry more current per um in the models} -160 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MTB l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 520 370 0 1 {name=l21 lab=sb}
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 20 -630 0 1 {name=l272 lab=vdd}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l273 lab=da}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l274 lab=da}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l275 lab=vdd}
-T {wide for a low VSG, so the input drains keep 50 mV over Vdsat at ss_hot with the input CM 50 mV above the node CM. Short L for speed, and the rppd in series with each MIM cancels the lag left at 150 MHz} -160 -150 0 0 0.2 0.2 {}
+T {wide for a low VSG, so the input drains keep 50 mV over Vdsat at ss_hot with the input CM 50 mV above the node CM. Short L for speed, and the rppd in series with each MIM cancels the lag left at 150 MHz. Two 4u units each, as drawn} -160 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPB l=0.18u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l29 lab=vdd}
