@@ -15,6 +15,10 @@ Vforcecm vcm 0 dc {cm}
 Vforce2 xdut.xafe.xcore.vt2 0 dc {vt}
 Vforce3 xdut.xafe.xcore.vt3 0 dc {vt+skew}
 
+* A 1 Tohm shunt on every node lets the operating point converge at ss_cold with the source CM 50 mV
+* above vcm, where gmin and source stepping both fail. It moves nothing that the bench measures.
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames
