@@ -33,7 +33,7 @@ devices lower the overdrive but the doublet more than makes up for it, and they 
 window at ss_hot. The cost is current (148 uA a cell at tt, 590 uA for four) and about 27 fF of gate
 per input side.
 
-With the final cell (tails 24u) and the capacitors re-set, the figures are:
+With the single-device cell (tails 24u) and the capacitors re-set, the figures were:
 
 | Corner | vt for 400 uS | HD3, one cell (gm_hd3) | Filter THD (gm_thd) |
 |---|---|---|---|
@@ -46,3 +46,7 @@ With the final cell (tails 24u) and the capacitors re-set, the figures are:
 Note that a difference between vt2 and vt3 unbalances the doublet. 5 mV between them gives 9.7 mV of
 input offset in one cell (gm_cell deck at tt). The four cells share vt2 and vt3, so at DC it cancels
 between Gm1 and Gm2 and does not reach the output, but the generators should keep vt2 and vt3 close.
+
+The drawn cell splits every device into units, which moved the best ratio to 6:1 (see Unit input devices
+move the transconductor's bias point). Its figures are in The transconductor cell and the integrating
+capacitors.

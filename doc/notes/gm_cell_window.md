@@ -33,3 +33,6 @@ tail, so it has to follow the new sizes. Until it does, our filter benches force
 
 Note that the tails were widened only as far as ss_hot needs. At 48u the window is wider, but vt falls
 to 0.11 V at ff_hot, deep in weak inversion. At 24u it stays at 0.16 V or above.
+
+The drawn 6:1 cell, with its tails in 4u units, has a window of 0.646 to 0.70 V at ss_hot and 0.632 to
+0.778 V at ss_cold (see The transconductor cell and the integrating capacitors, Node CM window).

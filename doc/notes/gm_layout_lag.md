@@ -31,3 +31,7 @@ row, and the port lines end at their last via. The second input row runs its bus
 which took 2 fF off db. da and db now carry 19.7 fF of wire each, na 11.4 fF and nb 12.8 fF, and the
 wiring adds 1.3 to 1.7 degrees. What is left is mostly the channel runs between the input array and the PMOS
 row, and it must be taken into the rppd in series with the integrating capacitors.
+
+The 6:1 drawing with 4u tail and PMOS units lags 13.1, 12.1, 12.7, 14.7 and 13.2 degrees extracted at tt,
+ss_hot, ss_cold, ff_cold and ff_hot, 0.8 to 1.0 degrees more than its schematic
+(`signoff run signoff/jamgm_gm.toml -j 2`, and gm_cell with `--schematic`).

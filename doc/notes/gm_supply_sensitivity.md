@@ -48,3 +48,7 @@ not fit the supply either.
 The supply term therefore stays at about 4 % per 100 mV at tt, well outside the 0.5 % line of the
 cutoff budget. Since it is the same in all four cells and the same at every node, the generators could
 take it out with a matching negative supply slope of vt2 and vt3. That is the next thing to try.
+
+The drawn 6:1 cell gives 3.99, 4.96, 5.94, 4.67 and 3.08 % per 100 mV at tt, ss_hot, ss_cold, ff_cold and
+ff_hot (`signoff sim signoff/jamgm.toml gm_cell --corner CORNER --samples 0 --schematic`), so the
+split into units and the new ratio left the supply term where it was.

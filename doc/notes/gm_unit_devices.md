@@ -58,5 +58,29 @@ higher, because the mirror poles follow the lower current. Trial netlists with m
 
 With 8:1 the other corners read -54.2 dB (tt), -66.5 dB (ss_hot), -56.0 dB (ss_cold) and -56.6 dB
 (ff_hot), and the lag returns to 11.0 to 13.0 degrees, but the cell draws 167 uA at tt and 222 uA at
-ss_hot and its input gate load doubles. The ratio is not changed here. It belongs to the cell's sizing,
-together with the integrating capacitors and the generator targets.
+ss_hot and its input gate load doubles.
+
+## Ratio for the unit devices
+
+The ratio was chosen again on the drawn units, with the tails and loads already in 4 um units (see
+Transconductor tails and loads drawn in fingers wider than 4 um). M2 and M3 stay at two units each, and M1
+and M4 take an even number per input row, so both rows stay symmetric. One cell at node and input CM
+0.65 V (gm_cell and gm_hd3 decks run by ngspice on each trial netlist):
+
+| M1, M4 units | Corner | vt for 400 uS | Cell current | HD3, one cell | Lag at 150 MHz |
+|---|---|---|---|---|---|
+| 10 (5:1) | tt | 0.2859 V | 124 uA | -42.3 dB | 12.7 deg |
+| 10 (5:1) | ss_cold | 0.3806 V | 103 uA | -38.0 dB | 12.2 deg |
+| 10 (5:1) | ff_cold | 0.2669 V | 86 uA | -36.8 dB | 14.3 deg |
+| 12 (6:1) | tt | 0.2908 V | 138 uA | -48.1 dB | 12.3 deg |
+| 12 (6:1) | ss_cold | 0.3844 V | 114 uA | -43.0 dB | 11.9 deg |
+| 12 (6:1) | ff_cold | 0.2708 V | 96 uA | -43.4 dB | 13.7 deg |
+| 16 (8:1) | tt | 0.2998 V | 166 uA | -54.3 dB | 11.8 deg |
+| 16 (8:1) | ss_cold | 0.3913 V | 137 uA | -56.2 dB | 11.5 deg |
+| 16 (8:1) | ff_cold | 0.2779 V | 117 uA | -46.3 dB | 13.0 deg |
+
+In the filter (gm_thd deck with the trial cell as schematic in all four places, vcm 0.65 V), 6:1 gave
+-49.9 dB at ff_cold and -48.7 dB at ss_cold, and 8:1 gave -54.2 and -61.4 dB. We took 6:1. It leaves
+about 9 dB to the -40 dB limit at the worst corner, while 8:1 would cost another 28 uA a cell at tt and
+four more units of gate on each input side. Seven units per row (14 in all) would have put M1 and M4 off
+the array's centre in one axis.
