@@ -53,8 +53,9 @@ units.
 The capacitors are set on the extracted cell, which lags 12.1 to 14.7 degrees at 150 MHz. The cutoff
 spread over the corners is mostly the node capacitance, and it leaves little room in 127 to 173 MHz, so
 the rppd lengths were chosen for the narrowest spread rather than for full lag cancellation. A shorter
-rppd lifts the ss_hot cutoff a little more than the ff_cold one. The ratio of the ff_cold to the ss_hot cutoff went from 1.336 with the old lengths
-to 1.323 at 0.6u and 1.6u, at the cost of more peaking at ff_cold. The MIM sides were then scaled to
+rppd lifts the ss_hot cutoff a little more than the ff_cold one. The ratio of the ff_cold to the ss_hot
+cutoff went from 1.336 with the old lengths to 1.323 at 0.6u and 1.6u, at the cost of more peaking at
+ff_cold. The MIM sides were then scaled to
 centre the slow and fast corners in the window. The gm_filter deck with the extracted cell and the
 lengths listed, run by ngspice before the capacitors were scaled, gave:
 
@@ -87,15 +88,16 @@ and peaking from gm_filter and the THD from gm_thd (`signoff sim signoff/jamgm.t
 CORNER --samples 0 --at vt=VT --at cmoff=OFFSET`, vt from the table above). The least VDS - Vdsat is
 taken with the input CM at the node CM and 50 mV either side, and gm_filter with `--schematic` gives
 the same figure over all four cells with the source CM at vcm and 50 mV either side. The extracted cell
-gives the same HD3 within 0.2 dB (gm_hd3 without `--schematic`). Every figure but the supply term meets its limit,
-and the filter THD also meets the -46 dB stretch at every corner without mismatch.
+gives the same HD3 within 0.2 dB (gm_hd3 without `--schematic`). Every figure but the supply term meets
+its limit, and the filter THD also meets the -46 dB stretch at every corner without mismatch.
 
-Other figures at tt:
+Other figures, at tt unless named:
 
 | Figure | Value | Run |
 |---|---|---|
 | Four cells, supply current | 552 uA | gm_cell, 4 x 138.1 uA |
 | Filter THD over mismatch | -55.3 to -45.5 dB (sigma 3.4 dB) | gm_thd, 10 samples, `--at vt=0.2908` |
+| Filter THD over mismatch at ff_cold | -45.5 to -38.9 dB (sigma 2.3 dB) | gm_thd, 10 samples, `--at vt=0.2708` |
 | Front end supply current, forced vt and vcm | 1051 uA | gm_filter |
 
 The cutoff from gm_filter over mismatch is not a cell figure: the bench's own test cell sets vt, and its
@@ -124,6 +126,8 @@ between 0.646 and 0.70 V at ss_hot and between 0.632 and 0.778 V at ss_cold. The
 
 - Gm against avdd: 3.1 to 5.9 % per 100 mV against 1 %. See Transconductor Gm still follows avdd.
 - Output offset above the 20 mV aim. See Output offset above the 20 mV aim.
+- Filter THD over mismatch at ff_cold: two samples of ten above -40 dB (-38.9 dB at worst). See
+  Filter THD over mismatch at ff_cold.
 - Supply current: 552 uA for four cells at tt against the 480 uA budget, from the doublet at 6:1.
   The macro stays well inside its 2 mA limit.
 - The cutoff and THD figures above hold only once vt2, vt3 and vcm reach the stand-in values. The benches
