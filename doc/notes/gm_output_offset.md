@@ -33,3 +33,6 @@ None comes near the 4.5 mV sigma a cell would need even if the other blocks adde
 costs lag that the series rppd then has to cancel over the corners. We kept the final sizes. Halving
 the offset needs about four times the area of every group at once, which the mirror poles do not allow
 at this current.
+
+These figures belong to the single-device 4:1 cell. The offset was not measured again for the drawn 6:1
+cell.
