@@ -1,11 +1,11 @@
 * One transconductor biased by both generators, its outputs held at the CM to read the short-circuit
 * current, and three more cells loading vt2 and vt3 as in the filter. The bench drives inp and inn.
-.param cm=0.6
+.param cm=0.65
 Vavdd avdd 0 {vdd}
 Ven en 0 {vdd}
 
-Xgen2 avdd 0 en vt2 ib jamgm_ptcbvg wr2=1.5u wrb=3.25u
-Xgen3 avdd 0 en vt3 ib jamgm_ptcbvg wr2=2.5u wrb=3u
+Xgen2 avdd 0 en vt2 ib jamgm_ptcbvg wr2=0.75u wrb=7u
+Xgen3 avdd 0 en vt3 ib jamgm_ptcbvg wr2=6.75u wrb=0.5u
 XMload ib ib 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 Vop outp 0 {cm}

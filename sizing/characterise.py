@@ -1,17 +1,24 @@
 """ngspice characterisation of jamgm_gm and jamgm_ptcbvg for the sizing script."""
 
 import json
+import re
 import statistics
 
 import numpy as np
 
-from . import design, spice
+from . import design, schematic, spice
 from .schematic import ROOT
 
 FITS = ROOT / "sizing" / "fits.json"
-VT_GRID = [round(0.20 + 0.02 * index, 3) for index in range(14)]
-# R2 and R2B widths in um at which the generator is characterised; report interpolates between them
-WIDTH_SAMPLES = [(wr2, wrb) for wr2 in (1.0, 2.5, 4.0, 5.5) for wrb in (0.5, 1.5, 2.5, 4.0)]
+VT_GRID = [round(0.10 + 0.02 * index, 3) for index in range(19)]
+# node and input CM of the cell, as in the gm_cell bench that gives the cell's VT targets
+CELL_CM = 0.65
+# R2 and R2B widths in um at which the generator is characterised; report interpolates between them.
+# Both stay single fingers, so 10 um is the limit.
+WIDTH_SAMPLES = [(wr2, wrb) for wr2 in (0.5, 2.0, 4.0, 7.0, 10.0) for wrb in (0.5, 2.0, 4.0, 7.0, 10.0)]
+# MZ sizes tried by the retargeting, in 4.5 um fingers
+MZ_FINGERS = (16, 32, 64, 96)
+MZ_FINGER_WIDTH = 4.5
 MISMATCH_SAMPLES = 40
 
 GM_DECK = """gm sweep of jamgm_gm with ideal tail gates at {corner}
@@ -19,10 +26,10 @@ GM_DECK = """gm sweep of jamgm_gm with ideal tail gates at {corner}
 .lib cornerCAP.lib cap_typ
 .include {netlist}/jamgm_gm.spice
 vdd vdd 0 1.2
-vip inp 0 dc 0.6 ac 0.5
-vin inn 0 dc 0.6 ac -0.5
-vop outp 0 0.6
-von outn 0 0.6
+vip inp 0 dc {cm} ac 0.5
+vin inn 0 dc {cm} ac -0.5
+vop outp 0 {cm}
+von outn 0 {cm}
 vt2 vt2 0 0.3
 vt3 vt3 0 0.3
 x1 vdd 0 inp inn outp outn vt2 vt3 jamgm_gm
@@ -54,7 +61,7 @@ GENERATOR_DECK = """operating point of jamgm_ptcbvg at {corner}
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .lib cornerHBT.lib hbt_typ
-.include {netlist}/jamgm_ptcbvg.spice
+.include {generator}
 vdd vdd 0 1.2
 ven en vdd 0
 x1 vdd 0 en vt ib jamgm_ptcbvg wr2={wr2} wrb={wrb}
@@ -98,7 +105,7 @@ def words(values):
 
 
 def gm_sweep(corner, netlist):
-    output = spice.run(GM_DECK.format(corner=corner, netlist=netlist, supplies=words(design.SUPPLIES),
+    output = spice.run(GM_DECK.format(corner=corner, netlist=netlist, cm=CELL_CM, supplies=words(design.SUPPLIES),
                                       temperatures=words(design.TEMPERATURES), grid=words(VT_GRID)),
                        f"gm_{corner}")
     table = {}
@@ -115,8 +122,23 @@ def gm_sweep(corner, netlist):
     return table
 
 
-def generator_op(corner, wr2, wrb, netlist):
-    output = spice.run(GENERATOR_DECK.format(corner=corner, netlist=netlist, wr2=wr2, wrb=wrb,
+def with_output_diode(netlist, fingers):
+    """Copy of the generator netlist with MZ at the given number of fingers, for the level search."""
+    text = (netlist / "jamgm_ptcbvg.spice").read_text()
+    width = f"{fingers * MZ_FINGER_WIDTH:g}u"
+    line = re.compile(r"^(XMZ vt vt z vss sg13_lv_nmos) w=\S+ (l=\S+) ng=\d+ m=1 .*$", re.M)
+    if len(line.findall(text)) != 1:
+        raise spice.SimulationError("generator netlist: no single MZ line to resize")
+    text = line.sub(lambda match: f"{match.group(1)} w={width} {match.group(2)} ng={fingers} m=1 "
+                    f"{schematic.junction_text(width, fingers)}", text)
+    spice.BUILD.mkdir(parents=True, exist_ok=True)
+    path = spice.BUILD / f"jamgm_ptcbvg_mz{fingers}.spice"
+    path.write_text(text)
+    return path
+
+
+def generator_op(corner, wr2, wrb, generator):
+    output = spice.run(GENERATOR_DECK.format(corner=corner, generator=generator, wr2=wr2, wrb=wrb,
                                              supplies=words(design.SUPPLIES),
                                              temperatures=words(design.TEMPERATURES)),
                        f"gen_{corner}_{wr2}_{wrb}")
@@ -138,20 +160,39 @@ def mismatch():
             "samples": MISMATCH_SAMPLES}
 
 
-def main():
-    netlist = spice.netlist()
-    fits = {"generated": "by python -m sizing characterise; do not edit", "gm": {}, "generator": []}
-    for corner in design.MOS_CORNERS:
-        print(f"gm sweep {corner}", flush=True)
-        fits["gm"][corner] = gm_sweep(corner, netlist)
+def generator_samples(generator):
+    samples = []
     for wr2, wrb in WIDTH_SAMPLES:
         sample = {"wr2": wr2, "wrb": wrb, "corners": {}}
         for corner in design.MOS_CORNERS:
-            print(f"generator wr2={wr2:g}u wrb={wrb:g}u {corner}", flush=True)
-            sample["corners"][corner] = generator_op(corner, f"{wr2:g}u", f"{wrb:g}u", netlist)
-        fits["generator"].append(sample)
+            sample["corners"][corner] = generator_op(corner, f"{wr2:g}u", f"{wrb:g}u", generator)
+        samples.append(sample)
+    return samples
+
+
+def main(levels=None):
+    """Characterise the cell and the generator; levels lists MZ finger counts to try besides the drawn one."""
+    netlist = spice.netlist()
+    drawn = schematic.output_diode_fingers()
+    fits = {"generated": "by python -m sizing characterise; do not edit", "gm": {}, "generator": [],
+            "mz_fingers": drawn, "levels": {}}
+    for corner in design.MOS_CORNERS:
+        print(f"gm sweep {corner}", flush=True)
+        fits["gm"][corner] = gm_sweep(corner, netlist)
+    for fingers in sorted(set(levels or ()) | {drawn}):
+        print(f"generator, MZ in {fingers} fingers", flush=True)
+        samples = generator_samples(with_output_diode(netlist, fingers))
+        if fingers == drawn:
+            fits["generator"] = samples
+        else:
+            fits["levels"][str(fingers)] = samples
     print("mismatch", flush=True)
     fits["mismatch"] = mismatch()
+    save(fits)
+    return fits
+
+
+def save(fits):
     # one line, so the generated note is on the first line
     FITS.write_text(json.dumps(fits) + "\n")
     print(f"wrote {FITS.relative_to(ROOT)}")
@@ -163,6 +204,9 @@ def load():
     fits = json.loads(FITS.read_text())
     if not isinstance(fits.get("generator"), list) or len(fits["generator"]) < 4:
         raise ValueError("fits hold no generator width samples: run python -m sizing characterise")
+    if fits.get("mz_fingers") != schematic.output_diode_fingers():
+        raise ValueError(f"fits were made with MZ in {fits.get('mz_fingers')} fingers, the sizes file has "
+                         f"{schematic.output_diode_fingers()}: run python -m sizing retarget")
     return fits
 
 

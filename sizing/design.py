@@ -8,6 +8,7 @@ from .schematic import PTCBVG_SYM, ROOT, to_metres
 
 AFE = ROOT / "spice" / "jamgm_afe.spice"
 GM_BENCH = ROOT / "benches" / "dr3_gm_temp.sp"
+GM_FIXTURE = ROOT / "benches" / "gm_fixture.inc"
 
 CAP_DENSITY = {"typ": 1.5e-3, "wcs": 1.1 * 1.5e-3, "bcs": 0.9 * 1.5e-3}  # F/m2
 
@@ -107,3 +108,26 @@ def integrating_caps(text=None):
         density = CAP_DENSITY[mim_corner]
         return (mim_capacitance(*sizes["XC1P"], density), mim_capacitance(*sizes["XC2P"], density))
     return capacitances
+
+
+GENERATOR_LINE = re.compile(r"^(X\w+ +\S+ +\S+ +\S+ +(vt2|vt3) +\S+ +jamgm_ptcbvg)\b.*$", re.M | re.I)
+
+
+def with_widths(text, widths):
+    """SPICE text with the vt2 and vt3 generator instances set to widths {net: (wr2 um, wrb um)}."""
+    seen = []
+
+    def replace(match):
+        net = match.group(2).lower()
+        seen.append(net)
+        wr2, wrb = widths[net]
+        return f"{match.group(1)} wr2={wr2:g}u wrb={wrb:g}u"
+    text = GENERATOR_LINE.sub(replace, text)
+    if sorted(seen) != ["vt2", "vt3"]:
+        raise ValueError(f"generator instances on {sorted(seen)}, expected one on vt2 and one on vt3")
+    return text
+
+
+def write_widths(widths):
+    for path in (AFE, GM_BENCH, GM_FIXTURE):
+        path.write_text(with_widths(path.read_text(), widths))

@@ -162,15 +162,17 @@ def grid_errors(predictor, first, second):
     return np.array([predictor.gm(*point, widths) / design.GM_TARGET - 1 for point in grid_points(predictor)])
 
 
-def place(predictor, grid=None, split_limit=SPLIT_LIMIT):
+def place(predictor, grid=None, split_limit=SPLIT_LIMIT, points=None, targets=None):
     """vt2 and vt3 widths (wr2, wrb) in um for the least worst Gm error over the whole grid.
 
-    Pairs whose vt2 and vt3 differ by more than split_limit at tt, 1.2 V and 27 C are not taken.
+    Pairs whose vt2 and vt3 differ by more than split_limit at tt, 1.2 V and 27 C are not taken. points and
+    targets, if given, replace the grid and the 400 uS target at each point.
 
     Both generators share one core, so each VT is VGS(MZ) plus the drop of its own R2 and R2B on common
     terms. The search is exhaustive over the grid for each generator, and each unordered pair is taken once.
     """
-    points = grid_points(predictor)
+    points = grid_points(predictor) if points is None else points
+    targets = np.full(len(points), design.GM_TARGET) if targets is None else np.asarray(targets)
     terms = [predictor.generator_terms(*point) for point in points]
     if grid is None:
         first, second = terms[0][1][:2]
@@ -186,7 +188,7 @@ def place(predictor, grid=None, split_limit=SPLIT_LIMIT):
     for index in range(len(knobs)):
         mean = (vt[index][None, :] + vt[index:]) / 2
         gm = np.column_stack([np.interp(mean[:, column], *curves[column]) for column in range(len(points))])
-        worst = np.max(np.abs(gm / design.GM_TARGET - 1), axis=1)
+        worst = np.max(np.abs(gm / targets - 1), axis=1)
         worst[np.abs(typical[index:] - typical[index]) > split_limit] = math.inf
         pick = int(np.argmin(worst))
         if worst[pick] < best[0]:

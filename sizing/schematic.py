@@ -1,5 +1,6 @@
 """Device table of jamgm_ptcbvg, its xschem drawing, and size readers for the xschem cells."""
 
+import json
 import re
 from pathlib import Path
 
@@ -7,6 +8,16 @@ ROOT = Path(__file__).resolve().parent.parent
 PTCBVG_SCH = ROOT / "xschem" / "jamgm_ptcbvg.sch"
 PTCBVG_SYM = ROOT / "xschem" / "jamgm_ptcbvg.sym"
 GM_SCH = ROOT / "xschem" / "jamgm_gm.sch"
+# sizes that python -m sizing retarget places
+SIZES = ROOT / "sizing" / "sizes.json"
+MZ_FINGER = 4.5  # um
+
+
+def output_diode_fingers(path=SIZES):
+    fingers = json.loads(Path(path).read_text())["mz_fingers"]
+    if not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"{path}: mz_fingers must be a positive whole number")
+    return fingers
 
 # cell parameters, defaults as in the symbol template
 PARAMETERS = {"wr2": "2u", "wrb": "2u"}
@@ -25,22 +36,24 @@ DEVICES = [
     ("MM7", "p", "rg2", "p", "vdd", "vdd", "16u", "1u", 4, "4 units into MG2, so the R2 gate load stays off the loop"),
     ("MM4", "p", "vt", "p", "vdd", "vdd", "24u", "1u", 6, "6 units into the output diode"),
     ("MM5", "p", "ib", "p", "vdd", "vdd", "4u", "1u", 1, "1 unit to the reference block"),
-    ("MM6", "p", "vb", "p", "vdd", "vdd", "4u", "1u", 1, "1 unit into the VBE diode QB"),
+    ("MM6", "p", "vb", "p", "vdd", "vdd", "16u", "1u", 4, "4 units into QB; one unit took about 10 ns longer to charge MR2B's gate at 7 um"),
     ("MMT", "p", "s", "p", "vdd", "vdd", "16u", "1u", 4, "amplifier tail, 4 units for 80 ns settling"),
 
-    ("MA1", "p", "d", "a", "s", "s", "16u", "0.5u", 1, "error amplifier pair, wide for low VSG at ss and -40 C; its offset adds to the PTAT drop"),
-    ("MA2", "p", "o", "b", "s", "s", "16u", "0.5u", 1, "error amplifier pair"),
+    ("MA1", "p", "d", "a", "s", "s", "16u", "0.5u", 2, "error amplifier pair, wide for low VSG at ss and -40 C; its offset adds to the PTAT drop"),
+    ("MA2", "p", "o", "b", "s", "s", "16u", "0.5u", 2, "error amplifier pair"),
     ("MN1", "n", "d", "d", "vss", "vss", "2u", "2u", 1, "amplifier load diode"),
     ("MN2", "n", "o", "d", "vss", "vss", "2u", "2u", 1, "amplifier load, VDS near MN1's since o sits at VGS of MNO"),
-    ("MNO", "n", "p", "o", "vss", "vss", "2u", "2u", 1, "second stage into the mirror diode, same density as MN1"),
+    ("MNO", "n", "p", "o", "no", "vss", "2u", "2u", 1, "second stage into the mirror diode, same density as MN1"),
+    ("MD4", "n", "no", "en", "vss", "vss", "2u", "0.13u", 1, "power-down; in series with MNO, which otherwise leaks against MD1 (17 nA at ff_hot)"),
 
-    ("MP1", "p", "vss", "vss", "a", "a", "20u", "0.5u", 1, "core unit, bulk at source against body effect"),
+    ("MP1", "p", "vss", "vss", "a", "a", "20u", "0.5u", 2, "core unit, bulk at source against body effect"),
     ("MP2", "p", "c", "c", "b", "b", "160u", "0.5u", 16, "core, k = 8 units; wide for weak inversion, which keeps the rg loop gain near 0.5"),
-    ("MR1", "n", "c", "rg", "vss", "vss", "1u", "5u", 1, "R1, sets about 2.5 uA; current goes as W squared, so keep it long"),
+    ("MR1", "n", "c", "rg", "vss", "vss", "1.3u", "5u", 1, "R1, sets about 2.5 uA; current goes as W squared, so keep it long"),
     ("MG", "n", "rg", "rg", "vss", "vss", "2u", "4.8u", 4, "R1 gate diode; its overdrive tracks the PTAT drop, not Vthn"),
     ("MG2", "n", "rg2", "rg2", "vss", "vss", "2u", "4.8u", 4, "copy of MG for the R2 gate"),
 
-    ("MZ", "n", "vt", "vt", "z", "vss", "144u", "0.5u", 32, "output diode at tail length; wide, so its VGS leaves room for the PTAT share that temperature needs"),
+    ("MZ", "n", "vt", "vt", "z", "vss", "mz", "0.5u", "mz",
+     "output diode at tail length; its width sets the level of VT and is placed by the sizing script"),
     ("MR2", "n", "z", "rg2", "vss", "vss", "wr2", "5u", 1, "R2 part gated like R1, PTAT share"),
     ("MR2B", "n", "z", "vb", "vss", "vss", "wrb", "5u", 1, "R2 part gated by VBE, rises at ss and at high temperature"),
 
@@ -48,7 +61,7 @@ DEVICES = [
     ("MK1", "n", "k", "vdd", "k1", "vss", "0.15u", "10u", 1, "weak pull-down, gates on vdd so the en edge does not lift k"),
     ("MK2", "n", "k1", "vdd", "vss", "vss", "0.15u", "10u", 1, "weak pull-down"),
     ("MKL", "n", "k", "enb", "vss", "vss", "0.3u", "0.13u", 1, "holds k low in power-down, so the kick starts at once"),
-    ("MKE", "p", "ke", "enb", "vdd", "vdd", "2u", "0.13u", 1, "kick supply, open in power-down"),
+    ("MKE", "p", "ke", "enb", "vdd", "vdd", "2u", "0.5u", 1, "kick supply, open in power-down; 0.5 um long to cut its leakage"),
     ("MKG", "p", "o", "k", "ke", "vdd", "0.3u", "1u", 1, "kick into the amplifier output; weak, so the amplifier takes over without a long overshoot"),
 
     ("MD1", "p", "p", "en", "vdd", "vdd", "0.5u", "0.13u", 1, "power-down, mirror off"),
@@ -59,11 +72,11 @@ DEVICES = [
 # name, symbol, pins, attributes, reason
 OTHERS = [
     ("QB", "npn13G2", {"C": "vb", "B": "vb", "E": "vss", "S": "vss"},
-     'model=npn13G2 spiceprefix=X Nx=1 selft=0\nformat="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"',
-     "VBE reference for MR2B, follows neither Vthn nor avdd. Self-heating is off: at 2 uW it is negligible, "
+     'model=npn13G2 spiceprefix=X Nx=4 selft=0\nformat="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"',
+     "VBE reference for MR2B, follows neither Vthn nor avdd. Self-heating is off: at about 10 uW it is negligible, "
      "and its thermal node stops the operating point at zero current and -40 C"),
-    ("CC", "cap_cmim", {"c0": "oc", "c1": "vss"}, "model=cap_cmim w=7u l=7u m=1 spiceprefix=X",
-     "compensation, about 75 fF; larger slows the start, smaller rings"),
+    ("CC", "cap_cmim", {"c0": "oc", "c1": "vss"}, "model=cap_cmim w=4u l=4u m=1 spiceprefix=X",
+     "compensation, about 25 fF; 75 fF rang for 98 ns at ss_cold once the core had 10 um fingers"),
     ("RZ", "rhigh", {"P": "o", "M": "oc"}, "w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1",
      "zero resistor, about 55 kohm, damps the start-up ring"),
 ]
@@ -85,6 +98,13 @@ WIRE_LOADS = [
     ("enb", "3f", ""),
     ("vt", "30f", "about 200 um of route to the four cells"),
 ]
+
+def device_table():
+    """DEVICES with MZ at the finger count of the sizes file."""
+    fingers = output_diode_fingers()
+    return [row[:6] + (f"{MZ_FINGER * fingers:g}u", row[7], fingers, row[9]) if row[0] == "MZ" else row
+            for row in DEVICES]
+
 
 Z1 = 0.34  # um, outer diffusion
 Z2 = 0.38  # um, inner diffusion
@@ -148,7 +168,7 @@ def draw():
         label += 1
         return f"C {{devices/lab_pin.sym}} {x} {y} 0 {flip} {{name=l{label} lab={net}}}"
 
-    for index, (name, kind, drain, gate, source, bulk, w, l, ng, reason) in enumerate(DEVICES):
+    for index, (name, kind, drain, gate, source, bulk, w, l, ng, reason) in enumerate(device_table()):
         x = 200 * (index % 6)
         y = 250 * (index // 6)
         model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"

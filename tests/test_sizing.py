@@ -222,3 +222,43 @@ def test_supply_spread():
     assert supply.spread([2.55e-6, 2.50e-6, 2.45e-6]) == pytest.approx((0.05e-6, 2.0))
     with pytest.raises(ValueError):
         supply.spread([2.5e-6, 2.5e-6])
+
+
+def test_with_widths_sets_both_generators():
+    text = ("Xgen2 avdd vss en_a vt2 nbias jamgm_ptcbvg wr2=1.5u wrb=3.25u\n"
+            "Xgen3 avdd vss en_a vt3 nbias jamgm_ptcbvg\n"
+            "Xgm1 avdd vss inp inn n1p n1n vt2 vt3 jamgm_gm\n")
+    written = design.with_widths(text, {"vt2": (4.0, 0.5), "vt3": (2.25, 7.0)})
+    found = design.instances(written, {"wr2": "1u", "wrb": "1u"})
+    assert found == {"vt2": {"wr2": "4u", "wrb": "0.5u"}, "vt3": {"wr2": "2.25u", "wrb": "7u"}}
+    assert "Xgm1 avdd vss inp inn n1p n1n vt2 vt3 jamgm_gm\n" in written
+
+
+def test_with_widths_needs_both_generators():
+    with pytest.raises(ValueError):
+        design.with_widths("Xgen2 avdd vss en_a vt2 nbias jamgm_ptcbvg\n", {"vt2": (1.0, 1.0), "vt3": (1.0, 1.0)})
+
+
+def test_output_diode_fingers(tmp_path):
+    path = tmp_path / "sizes.json"
+    path.write_text('{"mz_fingers": 48}')
+    assert schematic.output_diode_fingers(path) == 48
+    path.write_text('{"mz_fingers": 4.5}')
+    with pytest.raises(ValueError):
+        schematic.output_diode_fingers(path)
+    with pytest.raises(FileNotFoundError):
+        schematic.output_diode_fingers(tmp_path / "missing.json")
+
+
+def test_output_diode_follows_the_sizes_file():
+    fingers = schematic.output_diode_fingers()
+    row = next(row for row in schematic.device_table() if row[0] == "MZ")
+    assert row[8] == fingers
+    assert schematic.to_metres(row[6]) == pytest.approx(schematic.MZ_FINGER * fingers * 1e-6)
+
+
+def test_every_finger_at_most_10_um():
+    for name, _kind, _d, _g, _s, _b, w, _l, ng, _reason in schematic.device_table():
+        width = schematic.to_metres(schematic.PARAMETERS.get(w, w)) * 1e6
+        assert width / ng <= 10.0, name
+    assert max(max(pair) for pair in characterise.WIDTH_SAMPLES) <= 10.0

@@ -1,46 +1,65 @@
-# jamgm_ptcbvg: Gm over process, supply and temperature
+# jamgm_ptcbvg: Gm and cutoff over process, supply and temperature
 
 ## Failure
 
-The cutoff budget leaves Gm +-6 % of its typical value over process, supply, temperature and mismatch
-together (target 400 uS per cell). With the present generators, Gm of one cell biased by both (dr3 bench
-through `python -m sizing check`, schematic netlists, 45 points) spans 351.9 uS (fs, 1.08 V, 85 C) to
-445.5 uS (ss, 1.32 V, -40 C), -12.0 % to +11.4 %. At 1.2 V alone it spans 370.7 uS (ff, 27 C) to 423.3
-uS (ss, -40 C), -7.3 % to +5.8 %, before mismatch.
+With both generators retargeted to the drawn transconductor, the filter's cutoff is above the
+specification's 173 MHz at both fast corners. The ac bench (`signoff sim signoff/jamgm.toml ac --corner
+CORNER --samples 0`, jamgm_gm extracted in all four positions, generators and the rest schematic) gives:
+
+| Corner | Cutoff | Peaking |
+|---|---|---|
+| tt | 158.4 MHz | 0.22 dB |
+| ss_hot | 129.7 MHz | 0.03 dB |
+| ss_cold | 131.9 MHz | 0.10 dB |
+| ff_cold | 202.4 MHz | 0.72 dB |
+| ff_hot | 188.5 MHz | 0.34 dB |
+
+With `--at vdd=1.08,1.2,1.32` it reads 146.9 / 158.4 / 168.8 MHz at tt, 131.9 / 146.1 / 158.8 MHz at
+ss_cold and 168.5 / 178.9 / 188.5 MHz at ff_hot. Before the retargeting the same bench read about 298 MHz
+at tt.
+
+Gm of one cell biased by both generators (dr3 bench through `python -m sizing check`, schematic netlists
+of both blocks, node CM 0.65 V), in uS:
 
 | MOS | 1.08 V, -40 / 27 / 85 C | 1.2 V, -40 / 27 / 85 C | 1.32 V, -40 / 27 / 85 C |
 |---|---|---|---|
-| tt | 379.0 / 366.0 / 369.6 | 402.4 / 387.4 / 396.0 | 422.3 / 404.4 / 413.8 |
-| ss | 395.6 / 383.4 / 375.5 | 423.3 / 410.5 / 414.9 | 445.5 / 430.7 / 438.4 |
-| ff | 367.6 / 352.2 / 356.8 | 389.1 / 370.7 / 376.8 | 408.2 / 386.3 / 391.9 |
-| sf | 389.7 / 378.7 / 385.5 | 415.0 / 401.7 / 412.8 | 436.3 / 420.0 / 432.3 |
-| fs | 371.6 / 355.9 / 351.9 | 393.8 / 376.8 / 382.3 | 412.8 / 392.9 / 399.2 |
+| tt | 368.4 / 373.3 / 386.4 | 397.2 / 396.9 / 407.7 | 424.3 / 418.7 / 426.6 |
+| ss | 356.0 / 363.7 / 382.9 | 385.7 / 388.1 / 405.4 | 413.2 / 410.2 / 424.8 |
+| ff | 385.2 / 389.1 / 402.4 | 414.0 / 412.8 / 423.7 | 441.4 / 434.8 / 443.0 |
+| sf | 382.5 / 384.8 / 400.9 | 413.3 / 410.1 / 423.9 | 442.1 / 433.1 / 444.1 |
+| fs | 357.2 / 365.0 / 377.5 | 384.4 / 387.4 / 398.0 | 410.1 / 408.2 / 416.1 |
 
-The sizing script predicts every point within 2.2 % of these.
+Over the 75 points Gm spans 356.0 to 444.1 uS (-11.0 % to +11.0 %), and the script predicts every
+point within 1.5 %. At 1.2 V alone it spans -3.9 % to +6.0 %.
 
 ## Cause
 
-The largest term is now the supply, and it comes from the cell, not from the bias. vt2 and vt3 move by
-less than 2 mV from 1.08 to 1.32 V (dr4 bench at tt: 328.9 / 330.0 / 330.8 mV and 314.2 / 315.1 / 315.7
-mV), which is worth under 2 % of Gm, yet Gm moves 366.0 / 387.4 / 404.4 uS at the same points. That is
-the load term of jamgm_gm noted in the design review (output PMOS VSD following avdd).
+Three terms add at the project corners. The cell's Gm follows avdd by 4 to 6 % per 100 mV at a fixed
+tail gate voltage (see Transconductor Gm still follows avdd), about +-6 % over 1.08 to 1.32 V. The
+corners put ss on 1.08 V and the wcs MIM (+10 %), and ff on 1.32 V and the bcs MIM (-10 %). So ss_cold has
+Gm -11.0 % against 10 % more capacitance, and ff_cold +10.4 % against 10 % less. The generators are
+supply-independent (below 1 mV of vt over the supply range) and cannot take out the cell's term. With
+the supply held at 1.2 V the placement leaves +-4.4 % of process and temperature error (script, widths
+placed on the 1.2 V points only), against +-3.5 % in the cutoff budget.
 
-Temperature leaves a bow of about 4 % at every corner (Gm high at -40 C, lowest near 27 C), because the
-two shares of VT do not bend like 1/Kn does. Process leaves ss about 6 % above ff at 27 C.
-
-The filter itself stays in its window. The ac bench (`signoff sim signoff/jamgm.toml ac --corner CORNER
---samples 0 --at vdd=1.08,1.2,1.32`, schematic) gives 137.3 / 147.5 / 156.0 MHz at tt, 135.0 / 147.2 /
-157.3 MHz at ss_cold and 150.1 / 159.8 / 168.0 MHz at ff_hot, against 127 to 173 MHz. The first
-generator gave 125.2 to 179.9 MHz at tt and 77.4 to 137.5 MHz at ss_cold.
+The filter also sits at 158.4 MHz at tt with Gm within 0.7 % of 400 uS, so the centre is about 6 % high
+before any corner. The integrating capacitors are sized for 150 MHz with the schematic cell.
 
 ## Attempts
 
-| Change | Result |
-|---|---|
-| MZ 36 um, R2 and R2B at 2.5 um length, widths placed by hand on a 5 by 5 grid | VT off the needed value by up to 13 mV (about 12 % of Gm) at 1.2 V, ss high, ff and fs low at 85 C |
-| MZ 72 um with four or three output units | up to 17 and 25 mV, the PTAT share fell with the current |
-| MZ 144 um, R2 at 5 um, widths 2 / 2 um and 5 / 3.75 um from the script | 378.1 to 429.5 uS at 1.2 V (-5.5 % to +7.4 %), but vt2 and vt3 100 mV apart at tt |
-| Same, widths 1.5 / 3.25 um and 2.5 / 3 um, vt2 and vt3 within 30 mV (kept) | table above |
+| Change | Cutoff tt / ss_hot / ss_cold / ff_cold / ff_hot (MHz) | Worst Gm error over the grid, script |
+|---|---|---|
+| Least Gm error over the whole grid: MZ 64 fingers, vt2 0.75 / 7 um, vt3 6.75 / 0.5 um (kept) | 158.4 / 129.7 / 131.9 / 202.4 / 188.5 | 10.7 % |
+| Least cutoff error at the five project corners, with the Gm target scaled by each MIM corner: MZ 32 fingers, vt2 1.75 / 7.5 um, vt3 3.5 / 7.5 um | 154.1 / 128.9 / 129.1 / 191.8 / 181.8 | 12.4 % |
+| QB at 16 emitters, so that vb sits lower and MR2B carries a stronger process term, placed as in the second row: MZ 32 fingers, vt2 4.5 / 6.25 um, vt3 5 / 8 um | 153.7 / 126.7 / 128.3 / 192.3 / 182.2 | 12.1 % |
 
-The first three were run on throwaway decks of the generator alone against the VT that the cell's Gm
-sweep asks for, and the third with `python -m sizing check`.
+The first row is `python -m sizing retarget`. The other two called the script's placement with the five
+project corners as its points and Gm targets of 400 uS times each MIM corner's capacitance ratio, from a
+scratch script that was not kept, and the QB area was changed in the device table for that run only.
+Every cutoff is the ac bench at that corner. With the whole-grid objective the script gives 10.66 % worst for QB at
+4 emitters and 10.51 % at 16, and 22.1, 10.8, 10.7 and 10.9 % for MZ at 16, 32, 64 and 96 fingers. None
+of the three meets the row at ff_cold or ff_hot.
+
+The row is out of reach from the generator while the cell's Gm follows avdd. Once that term is near the
+1 % per 100 mV of the plan, the whole-grid placement is expected to land near +-5 % of Gm, and the
+capacitors then need to bring the tt cutoff from 158 MHz back to 150 MHz.

@@ -1,31 +1,41 @@
-# jamgm_ptcbvg: headroom of the amplifier tail at ss_cold and 1.08 V
+# jamgm_ptcbvg: headroom at the slow and fast corners
 
 ## Failure
 
-The amplifier tail MMT has VDS - Vdsat of -9 mV at ss_cold and 1.08 V, against 50 mV. Every other
-saturated device of the generator keeps at least 88 mV at every project corner and at 1.08 and 1.32 V,
-except the output diode MZ at ff_hot (-11 mV at 1.08 and 1.32 V) and MN2 (35 mV at ff_hot, 1.32 V). The
-figures come from an operating-point deck of both generators with their front-end widths, one 1 um by
-1 um diode on ib, printing vds - vdss of every MOS from PSP, run outside the project. The project's
-headroom bench was not run on this branch, because its list of devices that are not saturated still
-names MKR, which no longer exists.
+The headroom bench (`signoff sim signoff/jamgm.toml headroom --corner CORNER --samples 0`, generators
+schematic, jamgm_gm extracted) gives these least values of VDS - Vdsat among the generator's saturated
+devices, against 50 mV:
+
+| Corner | Least device | Margin | MZ |
+|---|---|---|---|
+| tt | MN2 | 144.0 mV | 80.6 mV |
+| ss_hot | MN2 | 133.9 mV | 58.5 mV |
+| ss_cold | MMT | 51.8 mV | 213.3 mV |
+| ff_cold | MN2 | 159.0 mV | 114.8 mV |
+| ff_hot | MN2 | 37.9 mV | -38.6 mV |
+
+The amplifier tail MMT, which had -9 mV at ss_cold before the core was split into 10 um fingers, now
+keeps 51.8 mV. MN2 at ff_hot (37.9 mV) and the output diode MZ at ff_hot (-38.6 mV) are below 50 mV. The
+bench prints the block's worst as MD4 (-376 to -670 mV), a power-down switch that the bench does not list
+yet.
 
 ## Cause
 
-The tail sits above the amplifier pair, whose source follows a and b at VSG(MP1) + VSG(MA1). At ss and
--40 C both PMOS gate voltages are near their highest, and 1.08 V leaves about 0.11 V for the tail. MZ is a
-diode in weak inversion at ff_hot, so its VDS equals a VGS of about 0.1 V, which PSP's vdss exceeds. As a
-diode it still sets VT as intended, and the supply spread at ff_hot (+-1.1 mV of vt) shows no loss.
+MMT gained because the split fingers of MP1 and MA1 carry more current per um, so a and the amplifier's
+source both sit lower at ss and -40 C. MZ is a diode in weak inversion at ff_hot, where the cell needs
+VT near 167 mV, so its VDS equals a VGS near 0.1 V, below PSP's vdss. As a diode it still sets VT as
+intended. MN2's VDS is the gate voltage of MNO, which carries one unit of current at ff_hot and 85 C.
 
 ## Attempts
 
-| Change | MMT at ss_cold, 1.08 V | Other effect |
-|---|---|---|
-| Amplifier pair 48 um by 0.5 um (3 fingers) | 29 mV | none on DC |
-| Amplifier pair 64 um by 0.5 um | 38 mV | settling not run on its own |
-| Same, with MN1, MN2 and MNO at 4 um by 4 um | 39 mV | settling 205 ns at ss_cold, 303 ns at tt |
-| Amplifier pair 64 um by 0.3 um | 35 mV | short pair gains less than it costs |
+| Change | Result |
+|---|---|
+| Amplifier pair 48 um by 0.5 um (3 fingers), before the finger split | MMT 29 mV at ss_cold |
+| Amplifier pair 64 um, MN1, MN2 and MNO at 4 um by 4 um, before the finger split | MMT 39 mV, settling 205 ns at ss_cold |
+| MP1 and MA1, MA2 split into 10 um and 8 um fingers, R1 1.3 um (kept) | MMT 51.8 mV at ss_cold, MN2 37.9 mV at ff_hot |
+| MNO at 1 um by 2 um, to lift o and with it MN2's VDS | vt2 at ff_hot moved from 167.5 to 159.9 mV and settled in 103 ns, so it was dropped |
 
-None reached 50 mV without breaking the settling row, which ranks above headroom, so the pair stays at
-16 um. The supply spread at ss_cold (+-1.04 % of ib, +-1.0 mV of vt) shows that the tail still holds the
-loop at 1.08 V. A lower core voltage (wider MP1 and MP2) is the next candidate.
+The last attempt ran on a scratch deck of both generators and four jamgm_gm cells at ff_hot (400 ns
+transient, en stepped), which was not kept. It shows that MNO's size also sets the amplifier's
+systematic offset, which enters VT directly. The MZ margin is set by the VT that the cell asks for at
+ff_hot, and no generator size lifts it without moving VT.

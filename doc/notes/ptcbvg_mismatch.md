@@ -28,3 +28,12 @@ All four were dropped because settling ranks above mismatch. Settling was read f
 with four cells on a throwaway deck, as in the settling note. The row is not met. Larger mirror units and
 amplifier devices need more loop bandwidth first. A larger tail alone bought back part of it, so a
 faster second stage (more current in MNO and MM0) is the next candidate.
+
+## After the retargeting
+
+The runs above were made before the core was split into 10 um fingers and the generators were retargeted
+to the drawn transconductor, and the ten-seed run was not repeated since. The script's estimate for the
+present sizes (`python -m sizing report`) is a sigma of 3.77 mV on the mean of vt2 and vt3, 3 sigma
+11.3 mV, against a tightest limit of 1.13 mV at ss_cold. The limit fell from 1.54 mV because the drawn
+cell's Gm is steeper in VT (1.78 % per mV at ss_cold). No change was tried for mismatch in this round,
+because the settling margin at ss_hot and ss_cold is small (see jamgm_ptcbvg: settling after enable).

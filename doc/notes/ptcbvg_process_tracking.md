@@ -27,3 +27,8 @@ generators at 1.2 V and 27 C is 387.4 (tt), 410.5 (ss), 370.7 (ff), 401.7 (sf) a
 `python -m sizing check` (dr3 bench, schematic netlists). The first generator gave 321, 404 and 498 uS at
 ss, tt and ff. The process spread at 27 C is now 10 % from ss to ff against 43 % before, and the skewed
 corners sit between tt and the NMOS corner they share, as an NMOS-only term should.
+
+The widths and Gm figures above belong to the first transconductor cell. Since the retargeting to the
+drawn cell, vt2 uses wr2 = 0.75 um, wrb = 7 um and vt3 wr2 = 6.75 um, wrb = 0.5 um with MZ at 64
+fingers, and Gm at 1.2 V and 27 C is 396.9 (tt), 388.1 (ss), 412.8 (ff), 410.1 (sf) and 387.4 uS (fs)
+from `python -m sizing check`. The skewed corners still sit near the NMOS corner they share.

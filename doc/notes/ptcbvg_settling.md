@@ -34,18 +34,46 @@ ss_cold / tt / ff_cold.
 | MG and its mirror four units | 82 / 72 / 68 ns with CC 0.13 pF |
 | CC 75 fF (kept) | see the table below |
 
+## After the finger split and the retargeting
+
+Splitting MP1, MA1 and MA2 into 10 um and 8 um fingers and retargeting the widths for the drawn
+transconductor left the loop underdamped: with CC at 75 fF, vt2 overshot to 0.70 V and came back within
+1 % only 98 to 100 ns after en at ss_cold (startup bench, 100.3 ns with MZ at 64 fingers and 97.9 ns at
+32). The wide MR2B of vt2 (7 um by 5 um) also loads vb, which one mirror unit charged too slowly.
+Attempts on the scratch deck (both generators, jamgm_ref for the en buffer and four jamgm_gm cells,
+400 ns transient, not kept), vt2 / vt3 in ns:
+
+| Change | ss_cold | ss_hot | Other corners |
+|---|---|---|---|
+| CC 125 fF | 116.2 / 114.0 | | |
+| CC 55 fF | 88.0 / 86.0 | | |
+| R1 1.4 um instead of 1.3 um | 90.7 / 88.4 | | |
+| CC 38 fF, with the widths of the project-corner placement | 77.6 / 76.0 | 76.2 / 73.3 | tt 60.8, ff_cold 57.8, ff_hot 72.4 |
+| CC 38 fF, kept widths (startup bench) | 84.0 / 81.5 | 91.2 / 82.7 | tt 51.1 / 62.7 |
+| Tail MMT at 6 units | | 89.4 / 79.6 | vt2 moved by 5 mV |
+| Kick device MKG 2 um long | | 88.7 / 98.9 | |
+| Kick sense MKD at 4 units | 86.1 / 84.4 | | |
+| RZ about 110 kohm | | 81.6 / 66.9 | |
+| MM6 at 4 units and QB at 4 emitters, CC 25 fF (kept) | 79.9 / 78.3 | 75.4 / 70.7 | tt 63.7 / 64.8, ff_cold 60.5 / 62.6, ff_hot 61.3 / 75.6 |
+
+MM6 and QB grow together, so vb keeps its current density and its value. The scratch deck reads up to
+9 ns less than the startup bench at ss_hot, where the bench also carries the sequencer and the filter.
+
 Kept design, startup bench (`signoff sim signoff/jamgm.toml startup --corner CORNER --samples 0`, whole
-macro, schematic netlists, 1 us record). The movement column is the range of each signal from 200 ns
-after en to the end of the record.
+macro, jamgm_gm extracted, the rest schematic, 1 us record). The movement column is the range of each
+signal from 200 ns after en to the end of the record.
 
 | Corner | vt2 final, time to 1 % | vt3 final, time to 1 % | Movement after 200 ns |
 |---|---|---|---|
-| tt | 330.0 mV, 72.9 ns | 315.1 mV, 69.3 ns | 0.1 uV |
-| ss_hot | 391.7 mV, 72.9 ns | 354.0 mV, 71.5 ns | 0.1 uV |
-| ss_cold | 410.2 mV, 66.9 ns | 400.4 mV, 61.5 ns | 0.1 uV |
-| ff_cold | 298.5 mV, 62.2 ns | 293.1 mV, 59.0 ns | 0.1 uV |
-| ff_hot | 260.1 mV, 76.1 ns | 238.4 mV, 73.0 ns | 2.5 uV |
+| tt | 244.1 mV, 63.5 ns | 266.8 mV, 64.2 ns | 116 uV |
+| ss_hot | 277.1 mV, 85.7 ns | 276.0 mV, 79.6 ns | 134 uV |
+| ss_cold | 332.4 mV, 80.7 ns | 354.4 mV, 79.1 ns | 56 uV |
+| ff_cold | 230.9 mV, 61.7 ns | 260.4 mV, 63.8 ns | 59 uV |
+| ff_hot | 167.5 mV, 58.1 ns | 186.2 mV, 76.1 ns | 142 uV |
 
-The loop has little margin left for larger devices: MN1 and MN2 at 4 um by 4 um (for offset) put the
-mirror pole at d too low and stretched settling to 107 ns at ss_cold and 251 ns at ff_hot, and the
-amplifier pair at 64 um with all three NMOS at 4 um by 4 um gave 205 ns at ss_cold and 303 ns at tt. Both were dropped.
+vt2 misses the 80 ns of the enable budget at ss_hot by 5.7 ns and at ss_cold by 0.7 ns. The locked
+bias start-up row (200 ns) is met at every corner. The movement after 200 ns is a small residual that
+decays with a time constant near 100 ns (at tt, 60 uV from 212 to 300 ns and 0.8 uV from 600 to 800 ns),
+below 0.06 % of vt, where the previous sizing left 0.1 uV.
+The next candidate is the recovery of the mirror gate p after the kick, which is slewed by MM0 alone
+against about 1 pF of mirror gates.

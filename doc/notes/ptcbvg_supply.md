@@ -24,16 +24,17 @@ node, so a supply step shifts every VSD alike. The MG loop stays, because it is 
 overdrive free of Vthn, but the errors it multiplies are now small.
 
 Figures from `python -m sizing supply` (generator alone, 1 um by 1 um diode on ib, schematic netlist,
-MOS and passive corner of each project corner):
+MOS and passive corner of each project corner), with the core in 10 um fingers, R1 at 1.3 um and the
+widths placed for the drawn transconductor:
 
 | Generator | Corner | ib at 1.08 / 1.2 / 1.32 V (uA) | ib spread | vt spread |
 |---|---|---|---|---|
-| vt2 | tt | 2.569 / 2.592 / 2.608 | +-0.74 % | +-0.94 mV |
-| vt2 | ss_cold | 3.123 / 3.164 / 3.189 | +-1.04 % | +-1.01 mV |
-| vt2 | ff_hot | 2.221 / 2.238 / 2.251 | +-0.68 % | +-1.12 mV |
-| vt3 | tt | 2.569 / 2.592 / 2.608 | +-0.74 % | +-0.75 mV |
-| vt3 | ss_cold | 3.123 / 3.164 / 3.189 | +-1.04 % | +-0.83 mV |
-| vt3 | ff_hot | 2.221 / 2.238 / 2.251 | +-0.68 % | +-0.85 mV |
+| vt2 | tt | 2.413 / 2.437 / 2.455 | +-0.85 % | +-0.66 mV |
+| vt2 | ss_cold | 2.430 / 2.460 / 2.482 | +-1.05 % | +-0.55 mV |
+| vt2 | ff_hot | 2.353 / 2.374 / 2.392 | +-0.82 % | +-0.86 mV |
+| vt3 | tt | 2.413 / 2.437 / 2.455 | +-0.85 % | +-0.44 mV |
+| vt3 | ss_cold | 2.430 / 2.460 / 2.482 | +-1.05 % | +-0.44 mV |
+| vt3 | ff_hot | 2.353 / 2.374 / 2.392 | +-0.82 % | +-0.51 mV |
 
 ## Attempts
 
