@@ -62,7 +62,7 @@ DEVICES = [
     ("MK2", "n", "k1", "vdd", "vss", "vss", "0.15u", "10u", 1, "weak pull-down"),
     ("MKL", "n", "k", "enb", "vss", "vss", "0.3u", "0.13u", 1, "holds k low in power-down, so the kick starts at once"),
     ("MKE", "p", "ke", "enb", "vdd", "vdd", "2u", "0.5u", 1, "kick supply, open in power-down; 0.5 um long to cut its leakage"),
-    ("MKG", "p", "o", "k", "ke", "vdd", "0.3u", "1u", 1, "kick into the amplifier output; weak, so the amplifier takes over without a long overshoot"),
+    ("MKG", "p", "o", "k", "ke", "vdd", "0.3u", "0.5u", 1, "kick into the amplifier output; weak, so the amplifier takes over without a long overshoot"),
 
     ("MD1", "p", "p", "en", "vdd", "vdd", "0.5u", "0.13u", 1, "power-down, mirror off"),
     ("MD2", "n", "vt", "enb", "vss", "vss", "0.5u", "0.13u", 1, "power-down, vt to vss"),
@@ -77,8 +77,8 @@ OTHERS = [
      "and its thermal node stops the operating point at zero current and -40 C"),
     ("CC", "cap_cmim", {"c0": "oc", "c1": "vss"}, "model=cap_cmim w=4u l=4u m=1 spiceprefix=X",
      "compensation, about 25 fF; 75 fF rang for 98 ns at ss_cold once the core had 10 um fingers"),
-    ("RZ", "rhigh", {"P": "o", "M": "oc"}, "w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1",
-     "zero resistor, about 55 kohm, damps the start-up ring"),
+    ("RZ", "rhigh", {"P": "o", "M": "oc"}, "w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1",
+     "zero resistor, about 80 kohm, damps the start-up ring"),
 ]
 
 # net, cap, reason

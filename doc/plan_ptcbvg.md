@@ -9,24 +9,25 @@ table in sizing/schematic.py.
 
 The core is a subthreshold PMOS pair. MP1 (one unit of two 10 um fingers, gate and drain on vss, source
 a) and MP2 (k = 8 units, sixteen 10 um fingers, diode-connected, source b) carry equal currents from the
-mirror devices MM1 and MM2. MP2's drain
-sits on the MOS resistor MR1. A two-stage error amplifier forces a = b:
+mirror devices MM1 and MM2. MP2's drain sits on the MOS resistor MR1. A two-stage error amplifier
+forces a = b:
 
 - MA1 and MA2 are a PMOS pair (two 8 um fingers each) on a tail MMT, with the NMOS mirror MN1 and MN2
   as load. Its output o drives MNO, which sinks the current of the mirror diode MM0 through the
   power-down switch MD4, and MM0's gate p drives every PMOS mirror.
 - With a = b, the drop across MR1 (1.3 um by 5 um) is VSG1 - VSG2 = n vt ln k, so the core current is
   I = n vt ln k / R1.
-- CC (about 25 fF of cap_cmim) with RZ (rhigh, about 55 kohm) in series sits on o and sets the
+- CC (about 25 fF of cap_cmim) with RZ (rhigh, about 80 kohm) in series sits on o and sets the
   loop's dominant pole and a damping zero.
 
 MR1's gate rg is the NMOS diode MG, fed by four mirror units. MG runs in strong inversion, so its
 overdrive follows sqrt(I/Kn). Because I itself is set by R1, this loop settles where the overdrive is
 proportional to n vt ln k and to a ratio of NMOS sizes, so it carries no Vthn and no Kn term. The same
-loop gives I proportional to Kn (n vt ln k)^2, which keeps ib near 2.5 uA at every corner.
+loop gives I proportional to Kn (n vt ln k)^2, which keeps ib near 2.4 uA at every corner.
 
 The output stage takes six mirror units into MZ, an NMOS diode at the tails' length (0.5 um, 64
-fingers of 4.5 um), whose source sits on z. Two MOS resistors in parallel, MR2 and MR2B, carry that current from z to vss:
+fingers of 4.5 um), whose source sits on z. Two MOS resistors in parallel, MR2 and MR2B, carry that
+current from z to vss:
 
 | Device | Gate | Role |
 |---|---|---|
@@ -79,7 +80,7 @@ left. MD4 opens the source of MNO, which would otherwise leak against MD1, and t
 
 When en rises, MKE connects the kick device MKG, whose gate k is still low, to vdd. MKG pushes a small
 current into o, MNO pulls p down and the mirror turns on. MKD, a two-unit mirror copy, then lifts k
-against the weak pull-downs MK1 and MK2 and ends the kick. The kick is kept weak (0.3 um by 1 um), so the
+against the weak pull-downs MK1 and MK2 and ends the kick. The kick is kept weak (0.3 um by 0.5 um), so the
 amplifier can take o back once the tail conducts. The zero-current state is left on every en edge
 because the kick does not depend on any node of the loop.
 
@@ -90,7 +91,7 @@ because the kick does not depend on any node of the loop.
 | vdd, vss | supply | avdd and ground |
 | en | in | high to run, from the avdd enable buffer |
 | vt | out | tail gate voltage for the four cells |
-| ib | out | one unit of the core current (about 2.6 uA at tt) for jamgm_ref's nbias line |
+| ib | out | one unit of the core current (about 2.4 uA at tt) for jamgm_ref's nbias line |
 
 | Parameter | Meaning |
 |---|---|
@@ -130,7 +131,7 @@ the headroom bench (MD4, a switch that the bench does not list yet, left out).
 | Gm at 1.2 V only | 384.4 to 423.9 uS | `python -m sizing check` |
 | Core copy ib at 1.2 V | 2.44 uA tt, 2.46 uA ss_cold, 2.37 uA ff_hot | `python -m sizing supply` |
 | ib and vt over 1.08 to 1.32 V | +-1.05 % and +-0.86 mV at worst | `python -m sizing supply` |
-| vt2, vt3 within 1 % after en | 58.1 to 85.7 ns (vt2 at ss_hot the slowest) | startup bench |
+| vt2, vt3 within 1 % after en | 48.2 to 82.2 ns (vt2 at ss_hot the slowest) | startup bench |
 | Power-down current at ff_hot, whole macro | 3.577 uA (avdd 3.350 uA), of which one generator about 42 nA | powerdown bench, scratch operating point |
 | 3 sigma of the mean VT from mismatch | 11.3 mV against 1.13 mV (script estimate, not simulated) | `python -m sizing report` |
 

@@ -49,7 +49,7 @@ before any corner. The integrating capacitors are sized for 150 MHz with the sch
 
 | Change | Cutoff tt / ss_hot / ss_cold / ff_cold / ff_hot (MHz) | Worst Gm error over the grid, script |
 |---|---|---|
-| Least Gm error over the whole grid: MZ 64 fingers, vt2 0.75 / 7 um, vt3 6.75 / 0.5 um (kept) | 158.4 / 129.7 / 131.9 / 202.4 / 188.5 | 10.7 % |
+| Least Gm error over the whole grid: MZ 64 fingers, vt2 0.75 / 7 um, vt3 6.75 / 0.5 um (kept) | 158.4 / 129.7 / 131.9 / 202.4 / 188.5 | 10.8 % |
 | Least cutoff error at the five project corners, with the Gm target scaled by each MIM corner: MZ 32 fingers, vt2 1.75 / 7.5 um, vt3 3.5 / 7.5 um | 154.1 / 128.9 / 129.1 / 191.8 / 181.8 | 12.4 % |
 | QB at 16 emitters, so that vb sits lower and MR2B carries a stronger process term, placed as in the second row: MZ 32 fingers, vt2 4.5 / 6.25 um, vt3 5 / 8 um | 153.7 / 126.7 / 128.3 / 192.3 / 182.2 | 12.1 % |
 
@@ -57,7 +57,8 @@ The first row is `python -m sizing retarget`. The other two called the script's 
 project corners as its points and Gm targets of 400 uS times each MIM corner's capacitance ratio, from a
 scratch script that was not kept, and the QB area was changed in the device table for that run only.
 Every cutoff is the ac bench at that corner. With the whole-grid objective the script gives 10.66 % worst for QB at
-4 emitters and 10.51 % at 16, and 22.1, 10.8, 10.7 and 10.9 % for MZ at 16, 32, 64 and 96 fingers. None
+4 emitters and 10.51 % at 16 (both with one mirror unit into QB), and 22.0, 10.8, 10.8 and 11.0 % for
+MZ at 16, 32, 64 and 96 fingers. None
 of the three meets the row at ff_cold or ff_hot.
 
 The row is out of reach from the generator while the cell's Gm follows avdd. Once that term is near the

@@ -54,7 +54,10 @@ Attempts on the scratch deck (both generators, jamgm_ref for the en buffer and f
 | Kick device MKG 2 um long | | 88.7 / 98.9 | |
 | Kick sense MKD at 4 units | 86.1 / 84.4 | | |
 | RZ about 110 kohm | | 81.6 / 66.9 | |
-| MM6 at 4 units and QB at 4 emitters, CC 25 fF (kept) | 79.9 / 78.3 | 75.4 / 70.7 | tt 63.7 / 64.8, ff_cold 60.5 / 62.6, ff_hot 61.3 / 75.6 |
+| MM6 at 4 units and QB at 4 emitters, CC 25 fF | 79.9 / 78.3 | 75.4 / 70.7 | tt 63.7 / 64.8, ff_cold 60.5 / 62.6, ff_hot 61.3 / 75.6 |
+| Same, startup bench | 80.7 / 79.1 | 85.7 / 79.6 | tt 63.5 / 64.2, ff_cold 61.7 / 63.8, ff_hot 58.1 / 76.1 |
+| MM0 at 2 units, for a faster pull-up of p | | 107.1 / 108.1 | vt2 moved by 7 mV |
+| Same as two rows up, MKG 0.5 um long and RZ about 80 kohm (kept) | 74.9 / 72.9 | 70.8 / 65.5 | tt 62.3 / 63.1, ff_cold 59.5 / 61.6, ff_hot 57.1 / 70.7 |
 
 MM6 and QB grow together, so vb keeps its current density and its value. The scratch deck reads up to
 9 ns less than the startup bench at ss_hot, where the bench also carries the sequencer and the filter.
@@ -65,15 +68,15 @@ signal from 200 ns after en to the end of the record.
 
 | Corner | vt2 final, time to 1 % | vt3 final, time to 1 % | Movement after 200 ns |
 |---|---|---|---|
-| tt | 244.1 mV, 63.5 ns | 266.8 mV, 64.2 ns | 116 uV |
-| ss_hot | 277.1 mV, 85.7 ns | 276.0 mV, 79.6 ns | 134 uV |
-| ss_cold | 332.4 mV, 80.7 ns | 354.4 mV, 79.1 ns | 56 uV |
-| ff_cold | 230.9 mV, 61.7 ns | 260.4 mV, 63.8 ns | 59 uV |
-| ff_hot | 167.5 mV, 58.1 ns | 186.2 mV, 76.1 ns | 142 uV |
+| tt | 244.1 mV, 62.6 ns | 266.8 mV, 63.0 ns | 118 uV |
+| ss_hot | 277.1 mV, 82.2 ns | 276.0 mV, 77.2 ns | 134 uV |
+| ss_cold | 332.4 mV, 75.8 ns | 354.4 mV, 74.0 ns | 57 uV |
+| ff_cold | 230.9 mV, 60.7 ns | 260.4 mV, 62.8 ns | 59 uV |
+| ff_hot | 167.5 mV, 48.2 ns | 186.2 mV, 70.8 ns | 143 uV |
 
-vt2 misses the 80 ns of the enable budget at ss_hot by 5.7 ns and at ss_cold by 0.7 ns. The locked
-bias start-up row (200 ns) is met at every corner. The movement after 200 ns is a small residual that
-decays with a time constant near 100 ns (at tt, 60 uV from 212 to 300 ns and 0.8 uV from 600 to 800 ns),
-below 0.06 % of vt, where the previous sizing left 0.1 uV.
-The next candidate is the recovery of the mirror gate p after the kick, which is slewed by MM0 alone
-against about 1 pF of mirror gates.
+vt2 misses the 80 ns of the enable budget at ss_hot by 2.2 ns. The locked bias start-up row (200 ns) is
+met at every corner. The movement after 200 ns is a small residual that decays with a time constant near
+100 ns (at tt, 61 uV from 212 to 300 ns and 0.8 uV from 600 to 800 ns), below 0.06 % of vt, where the
+previous sizing left 0.1 uV. A stronger kick (MKG 0.5 um wide) gave 68.9 ns at ss_hot on the scratch
+deck but 72.9 ns on vt2 at ff_hot, and was not kept. The next candidate is the recovery of the mirror
+gate p after the kick, which is slewed by MM0 alone against about 1 pF of mirror gates.
