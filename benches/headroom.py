@@ -29,6 +29,7 @@ NOT_SATURATED = {
         "xmkl": "power-down switch", "xmke": "start-up supply switch",
         "xmkg": "start-up kick, off once running",
         "xmd1": "power-down switch", "xmd2": "power-down switch", "xmd3": "power-down switch",
+        "xmd4": "power-down switch in the amplifier's second stage, triode while running",
     },
     "jamgm_cmfb": {
         "xmdp": "power-down switch", "xmdn": "power-down switch", "xmdy": "power-down switch",
