@@ -3,7 +3,8 @@
 Runs as a signoff command bench. It walks the subcircuit tree under jamgm_afe to find every kit MOS, writes
 one operating-point deck with the source CM at vcm and vcm +- 50 mV, and prints the least margin of each
 block and of the whole front end in mV. Devices that are switches, MOS resistors, inverters or start-up
-devices are listed in NOT_SATURATED with their reason and are not judged.
+devices are listed in NOT_SATURATED with their reason and are not judged. A drawn cell's extraction renames
+its devices, so a listed device is also known by its terminal nets, taken from the schematic netlist.
 """
 
 import math
@@ -18,6 +19,9 @@ MOS_MODELS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 TOP = "jamgm_afe"
 OFFSETS_MV = (-50, 0, 50)
 BLOCKS = ("jamgm_gm", "jamgm_ptcbvg", "jamgm_cmfb", "jamgm_ref", "jamgm_buf")
+# drawn variants that stand for a block
+VARIANTS = {"jamgm_ptcbvg_a": "jamgm_ptcbvg", "jamgm_ptcbvg_b": "jamgm_ptcbvg"}
+SCHEMATICS = ROOT / "build" / "netlist"
 
 # cell: {device: reason}
 NOT_SATURATED = {
@@ -92,7 +96,7 @@ def subcircuits(text):
 
 
 def devices(cells, top=TOP):
-    """[(block, path, device, model)] for every kit MOS under top, path as ngspice names it."""
+    """[(block, path, device, model, nets)] for every kit MOS under top, path as ngspice names it."""
     if top not in cells:
         raise HeadroomError(f"no subcircuit {top}")
     found = []
@@ -102,27 +106,48 @@ def devices(cells, top=TOP):
             if child in MOS_MODELS:
                 # a dummy has drain, gate and source on one net and is never biased
                 if len(set(nets[:3])) > 1:
-                    found.append((block, f"{path}.{instance}", instance, child))
+                    found.append((block, f"{path}.{instance}", instance, child, nets))
             elif child in cells:
-                walk(child, f"{path}.{instance}", child if child in BLOCKS or child == "jamgm_hold" else block)
+                inner = VARIANTS.get(child, child)
+                walk(child, f"{path}.{instance}", inner if inner in BLOCKS or inner == "jamgm_hold" else block)
     walk(top, "xdut", top)
     if not found:
         raise HeadroomError(f"no MOS under {top}")
     return found
 
 
-def judged(found):
-    """Split devices into judged ones and the rest; a stale exclusion is an error."""
-    seen = {(block, device) for block, _, device, _ in found}
+def signature(model, nets):
+    """Model, gate and the unordered drain and source, with a flattened instance prefix (x1_c) removed."""
+    plain = [re.sub(r"^x[0-9a-z]*_", "", net) for net in nets[:3]]
+    return model, plain[1], frozenset((plain[0], plain[2]))
+
+
+def excluded_signatures(schematics):
+    """{block: {signature: device}} of the NOT_SATURATED devices, from the blocks' schematic netlists."""
+    result = {}
     for block, reasons in NOT_SATURATED.items():
-        for device in reasons:
-            if device != "*" and (block, device) not in seen:
+        names = {device for device in reasons if device != "*"}
+        if not names:
+            continue
+        if block not in schematics:
+            raise HeadroomError(f"no schematic netlist of {block}")
+        known = {instance: (child, nets) for instance, child, nets in schematics[block] if child in MOS_MODELS}
+        for device in names:
+            if device not in known:
                 raise HeadroomError(f"{block}.{device} is listed as not saturated but is not in the netlist")
+            child, nets = known[device]
+            result.setdefault(block, {})[signature(child, nets)] = device
+    return result
+
+
+def judged(found, schematics):
+    """The devices to judge: every MOS but those listed as not saturated, by name or by terminal nets."""
+    signatures = excluded_signatures(schematics)
     keep = []
     for entry in found:
-        block, _, device, _ = entry
+        block, _, device, model, nets = entry
         reasons = NOT_SATURATED.get(block, {})
-        if "*" in reasons or device in reasons:
+        if "*" in reasons or device in reasons or signature(model, nets) in signatures.get(block, {}):
             continue
         if block not in BLOCKS:
             raise HeadroomError(f"{entry[1]} sits in {block}, which is not a known block")
@@ -134,7 +159,7 @@ def control(keep):
     lines = []
     for offset in OFFSETS_MV:
         lines += [f"alterparam cmoff = {offset}e-3", "reset", "op"]
-        for _, path, _, model in keep:
+        for _, path, _, model, _ in keep:
             probe = f"@n.{path}.{MOS_MODELS[model]}"
             lines.append(f"let m = {probe}[vds] - {probe}[vdss]")
             lines.append(f"let i = abs({probe}[ids])")
@@ -161,7 +186,7 @@ def parse(log, keep):
         if not (math.isfinite(margin) and math.isfinite(current)):
             raise HeadroomError(f"not a number: {line}")
         values[(int(match.group(1)), match.group(2))] = (margin, current)
-    missing = [(offset, path) for offset in OFFSETS_MV for _, path, _, _ in keep if (offset, path) not in values]
+    missing = [(offset, path) for offset in OFFSETS_MV for _, path, _, _, _ in keep if (offset, path) not in values]
     if missing:
         raise HeadroomError(f"{len(missing)} margins missing, first {missing[0]}")
     return values
@@ -188,7 +213,13 @@ def main():
         raise HeadroomError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
 
     text = Path(netlist).read_text() + "\n" + (ROOT / "spice" / "jamgm_afe.spice").read_text()
-    keep = judged(devices(subcircuits(text)))
+    schematics = {}
+    for block in NOT_SATURATED:
+        path = SCHEMATICS / f"{block}.spice"
+        if not path.is_file():
+            raise HeadroomError(f"{path} is missing: run make all")
+        schematics.update(subcircuits(path.read_text()))
+    keep = judged(devices(subcircuits(text)), schematics)
     deck = folder / "headroom.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, body=control(keep)))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

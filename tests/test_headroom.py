@@ -47,22 +47,36 @@ def test_walk_finds_every_mos_but_dummies_with_its_path(exclusions):
     assert paths == sorted([
         "xdut.xcore.xgm1.xm1", "xdut.xcore.xgm1.xmpa", "xdut.xcore.xgm2.xm1", "xdut.xcore.xgm2.xmpa",
         "xdut.xcore.xcmfb1.xmdp", "xdut.xcore.xcmfb1.xme1", "xdut.xcore.xhold1.xmswn"])
-    keep = headroom.judged(found)
+    keep = headroom.judged(found, headroom.subcircuits(NETLIST))
     assert sorted(entry[1] for entry in keep) == sorted([
         "xdut.xcore.xgm1.xm1", "xdut.xcore.xgm1.xmpa", "xdut.xcore.xgm2.xm1", "xdut.xcore.xgm2.xmpa",
         "xdut.xcore.xcmfb1.xme1"])
 
 
+def test_extracted_variant_excluded_by_its_nets(monkeypatch):
+    monkeypatch.setattr(headroom, "NOT_SATURATED", {"jamgm_ptcbvg": {"xmr1": "MOS resistor"}})
+    schematic = headroom.subcircuits(
+        ".subckt jamgm_ptcbvg vdd vss en vt ib\nXMR1 c rg vss vss sg13_lv_nmos w=1u l=5u\n"
+        "XMG rg rg vss vss sg13_lv_nmos w=2u l=4.8u\n.ends\n")
+    extracted = headroom.subcircuits(
+        ".subckt jamgm_ptcbvg_a vdd vss en vt ib\nX0 vss x1_rg x1_c vss sg13_lv_nmos w=1u l=5u\n"
+        "X1 x1_rg x1_rg vss vss sg13_lv_nmos w=2u l=4.8u\n.ends\n"
+        ".subckt jamgm_afe avdd vss\nXgen2 avdd vss en vt2 ib jamgm_ptcbvg_a\n.ends\n")
+    keep = headroom.judged(headroom.devices(extracted), schematic)
+    # the resistor, drawn with drain and source swapped, is known by its nets; the diode is judged
+    assert [(entry[0], entry[1]) for entry in keep] == [("jamgm_ptcbvg", "xdut.xgen2.x1")]
+
+
 def test_stale_exclusion_fails(monkeypatch):
     monkeypatch.setattr(headroom, "NOT_SATURATED", {"jamgm_cmfb": {"xmgone": "removed device"}})
     with pytest.raises(headroom.HeadroomError, match="xmgone"):
-        headroom.judged(headroom.devices(headroom.subcircuits(NETLIST)))
+        headroom.judged(headroom.devices(headroom.subcircuits(NETLIST)), headroom.subcircuits(NETLIST))
 
 
 def keep_and_log(exclusions, margins):
-    keep = headroom.judged(headroom.devices(headroom.subcircuits(NETLIST)))
+    keep = headroom.judged(headroom.devices(headroom.subcircuits(NETLIST)), headroom.subcircuits(NETLIST))
     lines = [f"margin {offset} {path} {margins.get((offset, path), 0.2)} 1e-05"
-             for offset in headroom.OFFSETS_MV for _, path, _, _ in keep]
+             for offset in headroom.OFFSETS_MV for _, path, _, _, _ in keep]
     return keep, "\n".join(lines)
 
 
