@@ -36,8 +36,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN := jamgm_gm jamgm_ptcbvg_a jamgm_ptcbvg_b
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-PTCBVG_VIEWS := spice/jamgm_ptcbvg_a.spice spice/jamgm_ptcbvg_b.spice build/netlist/jamgm_ptcbvg_drawn.spice \
-	build/netlist/jamgm_ptcbvg_widths.spice
+PTCBVG_VIEWS := build/netlist/jamgm_ptcbvg_drawn.spice build/netlist/jamgm_ptcbvg_widths.spice
 
 layout: $(GDS) $(PTCBVG_VIEWS)
 
@@ -45,16 +44,13 @@ build/gds/jamgm_gm.gds: layout/jamgm_gm.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/jamgm_gm.py
 
-# the two bias generators at the widths of the front end's Xgen2 (a) and Xgen3 (b), and their schematics
+# the two bias generators at the widths in their wrappers (a for vt2, b for vt3), and their schematics
 build/gds/jamgm_ptcbvg_%.gds: layout/jamgm_ptcbvg.py layout/ptcbvg_variants.py sizing/schematic.py \
-		build/netlist/jamgm_ptcbvg.spice spice/jamgm_afe.spice
+		build/netlist/jamgm_ptcbvg.spice spice/jamgm_ptcbvg_a.spice spice/jamgm_ptcbvg_b.spice
 	mkdir -p build/gds
 	$(KLAYOUT) -rd variant=$* -r layout/jamgm_ptcbvg.py
 
-spice/jamgm_ptcbvg_a.spice spice/jamgm_ptcbvg_b.spice &: layout/ptcbvg_variants.py spice/jamgm_afe.spice
-	$(PYTHON) layout/ptcbvg_variants.py
-
-build/netlist/jamgm_ptcbvg_widths.spice: layout/ptcbvg_variants.py spice/jamgm_afe.spice
+build/netlist/jamgm_ptcbvg_widths.spice: layout/ptcbvg_variants.py spice/jamgm_ptcbvg_a.spice spice/jamgm_ptcbvg_b.spice
 	mkdir -p build/netlist
 	$(PYTHON) layout/ptcbvg_variants.py $@
 

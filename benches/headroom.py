@@ -34,6 +34,8 @@ NOT_SATURATED = {
         "xmkg": "start-up kick, off once running",
         "xmd1": "power-down switch", "xmd2": "power-down switch", "xmd3": "power-down switch",
         "xmd4": "power-down switch in the amplifier's second stage, triode while running",
+        "xmz": "output diode: its gate is on its drain, so it cannot leave saturation, but in weak inversion "
+               "at ff_hot PSP's vdss reads within 10 mV of its VDS",
     },
     "jamgm_cmfb": {
         "xmdp": "power-down switch", "xmdn": "power-down switch", "xmdy": "power-down switch",

@@ -8,8 +8,8 @@
 Xref avdd vss en en_a enb_a vcm nbias pbias jamgm_ref
 
 * compensated bias generators; both source their core copy into nbias
-Xgen2 avdd vss en_a vt2 nbias jamgm_ptcbvg wr2=7u wrb=1.5u
-Xgen3 avdd vss en_a vt3 nbias jamgm_ptcbvg wr2=7.75u wrb=2u
+Xgen2 avdd vss en_a vt2 nbias jamgm_ptcbvg_a
+Xgen3 avdd vss en_a vt3 nbias jamgm_ptcbvg_b
 
 * integrator loop: C1 s v1 = Gm1 vin - Gm2 v2, C2 s v2 = Gm3 v1 - Gm4 v2
 Xgm1 avdd vss inp inn n1p n1n vt2 vt3 jamgm_gm

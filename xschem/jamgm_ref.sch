@@ -94,17 +94,17 @@ C {devices/lab_pin.sym} 920 70 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l46 lab=r1}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l47 lab=vcm}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1100 200 0 0 {name=RCM w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 200 0 0 {name=RCM w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 170 0 1 {name=l49 lab=vcm}
 C {devices/lab_pin.sym} 1100 230 0 1 {name=l50 lab=r2}
-T {The IR drop rises at ff and hot while the VGS term falls, so vcm holds 0.68 to 0.75 V over the corners. A tail current copy here swung 0.47 to 0.73 V.} 1050 250 0 0 0.2 0.2 {}
+T {80 um of rppd carries a copy of nbias and sets the level: vcm reads 0.56 to 0.73 V from ff_hot to ss_cold, inside the transconductor window at each corner. A tail current copy here swung 0.47 to 0.73 V.} 1050 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MIR l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1320 270 0 1 {name=l51 lab=r2}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l52 lab=g}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l54 lab=vss}
-T {VGS multiplier, 1 + RM1/RM2 = 1.48: vcm must follow Vthn harder than one VGS does} 1250 350 0 0 0.2 0.2 {}
+T {VGS multiplier, 1 + RM1/RM2 = 1.13: a larger factor put vcm 0.8 V at ss_cold, above the transconductor window} 1250 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 200 0 0 {name=CVCM model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 170 0 1 {name=l55 lab=vcm}
 C {devices/lab_pin.sym} 1500 230 0 1 {name=l56 lab=vss}
@@ -122,7 +122,7 @@ C {sg13g2_pr/cap_cpara.sym} 2000 200 0 0 {name=CP4 model=cparasitic C=10f spicep
 C {devices/lab_pin.sym} 2000 170 0 1 {name=l63 lab=en_a}
 C {devices/lab_pin.sym} 2000 230 0 1 {name=l64 lab=vss}
 T {en_a runs to both generators, about 60 um} 1700 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1300 500 0 0 {name=RM1 w=0.5e-6 l=72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 500 0 0 {name=RM1 w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1300 470 0 1 {name=l65 lab=r2}
 C {devices/lab_pin.sym} 1300 530 0 1 {name=l66 lab=g}
 C {sg13g2_pr/rhigh.sym} 1300 650 0 0 {name=RM2 w=0.5e-6 l=150e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
