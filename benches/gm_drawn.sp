@@ -7,7 +7,7 @@ Vop outp 0 {cm}
 Von outn 0 {cm}
 Vip inp 0 dc {cm} ac 0.5
 Vin inn 0 dc {cm} ac -0.5
-Xgm avdd 0 inp inn outp outn vt2 vt3 jamgm_gm
+Xgm avdd 0 inp inn outp outn vt2 vt3 avdd jamgm_gm
 
 .control
 ac dec 20 1e6 10e9

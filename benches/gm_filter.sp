@@ -19,7 +19,7 @@ Vtop top cellcm 0
 Vton ton cellcm 0
 Vtip tip cellcm dc 0 ac 0.5
 Vtin tin cellcm dc 0 ac -0.5
-Xtest avdd 0 tip tin top ton xdut.xcore.vt2 xdut.xcore.vt3 jamgm_gm
+Xtest avdd 0 tip tin top ton xdut.xcore.vt2 xdut.xcore.vt3 avdd jamgm_gm
 
 .control
 set low = 0.05

@@ -8,7 +8,7 @@ Vop outp 0 {cm}
 Von outn 0 {cm}
 Vip inp 0 dc {cm} ac 0.5 sin({cm} 50m 10e6)
 Vin inn 0 dc {cm} ac -0.5 sin({cm} -50m 10e6)
-Xgm avdd 0 inp inn outp outn vt2 vt3 jamgm_gm
+Xgm avdd 0 inp inn outp outn vt2 vt3 avdd jamgm_gm
 
 .control
 * tail voltage for 400 uS by bisection

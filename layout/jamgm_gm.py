@@ -29,7 +29,7 @@ VIA = 0.19
 ROW_GAP = 0.4
 
 # nets on each side of the cell
-LEFT = ["da", "sa", "vt2", "inp", "na", "outp"]
+LEFT = ["da", "sa", "vt2", "inp", "na", "outp", "en"]
 RIGHT = ["db", "sb", "vt3", "inn", "nb", "outn"]
 
 
@@ -209,11 +209,15 @@ ring_gap = 0.6
 nmos_ring = pya.DBox(x_left - ring_gap - RING, band_bottom - ring_gap - RING,
                      -x_left + ring_gap + RING, nmos_top + ring_gap + RING)
 
-load_devices = units("-rrppaabbqqss-", "pmos", "%gu" % LOAD_WIDTH, "0.18u", LOAD, "vdd")
+# power-down switches at the row's ends, outside the loads' dummies
+SWITCH = {"A": ("en", "da", "vdd"), "B": ("en", "db", "vdd")}
+load_devices = (units("A", "pmos", "0.3u", "0.13u", SWITCH, "vdd")
+                + units("-rrppaabbqqss-", "pmos", "%gu" % LOAD_WIDTH, "0.18u", LOAD, "vdd")
+                + units("B", "pmos", "0.3u", "0.13u", SWITCH, "vdd"))
 load_width = len(load_devices) * LOAD_PITCH - 0.4
-load_y = nmos_ring.top + 2.0 + NTAP + 1.2 + 3 * BUS_PITCH + 0.9
+load_y = nmos_ring.top + 2.0 + NTAP + 1.2 + 4 * BUS_PITCH + 0.9
 load_top, load_bottom = row(spread(load_devices, -load_width / 2, LOAD_PITCH), load_y,
-                            ["da", "vdd", "db"], ["na", "da", "outp", "vdd", "outn", "db", "nb"])
+                            ["da", "vdd", "db", "en"], ["na", "da", "outp", "vdd", "outn", "db", "nb"])
 # one implant over the whole PMOS row, or the devices' own pSD leave slits
 box(PSD, -load_width / 2 - 0.18, load_y - 0.3, load_width / 2 + 0.18, load_y + LOAD_WIDTH + 0.3)
 pmos_ring = pya.DBox(-load_width / 2 - 1.2 - NTAP, load_bottom - 1.2 - NTAP,
@@ -285,7 +289,7 @@ for net, ys in line_ends.items():
     low, high = min(ys), max(ys)
     high = max(high, low + 0.4)
     box(M3, cx - BUS_WIDTH / 2, low - PAD / 2, cx + BUS_WIDTH / 2, high + PAD / 2)
-    if net in ("inp", "inn", "vt2", "vt3", "outp", "outn"):
+    if net in ("inp", "inn", "vt2", "vt3", "outp", "outn", "en"):
         top.shapes(M3_TEXT).insert(pya.DText(net, pya.DTrans(pya.DVector(cx, low))))
 
 # supply labels on the rings

@@ -12,10 +12,10 @@ Xgen2 avdd vss en_a vt2 nbias jamgm_ptcbvg wr2=7u wrb=1.5u
 Xgen3 avdd vss en_a vt3 nbias jamgm_ptcbvg wr2=7.75u wrb=2u
 
 * integrator loop: C1 s v1 = Gm1 vin - Gm2 v2, C2 s v2 = Gm3 v1 - Gm4 v2
-Xgm1 avdd vss inp inn n1p n1n vt2 vt3 jamgm_gm
-Xgm2 avdd vss n2p n2n n1n n1p vt2 vt3 jamgm_gm
-Xgm3 avdd vss n1p n1n n2p n2n vt2 vt3 jamgm_gm
-Xgm4 avdd vss n2p n2n n2n n2p vt2 vt3 jamgm_gm
+Xgm1 avdd vss inp inn n1p n1n vt2 vt3 en_a jamgm_gm
+Xgm2 avdd vss n2p n2n n1n n1p vt2 vt3 en_a jamgm_gm
+Xgm3 avdd vss n1p n1n n2p n2n vt2 vt3 en_a jamgm_gm
+Xgm4 avdd vss n2p n2n n2n n2p vt2 vt3 en_a jamgm_gm
 
 * integrating capacitors, each with a series rppd whose zero cancels most of the cells' excess phase
 XC1P t1p vss cap_cmim w=19.8u l=19.8u m=1

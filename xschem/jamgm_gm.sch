@@ -13,6 +13,7 @@ C {devices/opin.sym} -400 -420 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -400 -390 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -400 -360 0 0 {name=p7 lab=vt2}
 C {devices/ipin.sym} -400 -330 0 0 {name=p8 lab=vt3}
+C {devices/ipin.sym} -400 -300 0 0 {name=p9 lab=en}
 
 T {input pairs, 1u units as drawn in the common-centroid array} -120 120 0 0 0.3 0.3 {}
 T {6:1 doublet: M1 and M4 twelve units, M2 and M3 two, skewed in opposite directions so the built-in offsets cancel and the Gm curve flattens. With 1u units 6:1 keeps one cell's HD3 near -43 dB at the cold corners, where 4:1 gave -32 dB, and 8:1 costs 20 % more current and 30 % more gate load} -160 250 0 0 0.2 0.2 {}
@@ -362,3 +363,17 @@ C {devices/lab_pin.sym} 1380 200 0 0 {name=l62 lab=nb}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l64 lab=vss}
 
+T {power-down switches} 1200 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=MDA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1320 -230 0 1 {name=l300 lab=vdd}
+C {devices/lab_pin.sym} 1280 -200 0 0 {name=l301 lab=en}
+C {devices/lab_pin.sym} 1320 -170 0 1 {name=l302 lab=da}
+C {devices/lab_pin.sym} 1320 -200 0 1 {name=l303 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=MDB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1520 -230 0 1 {name=l304 lab=vdd}
+C {devices/lab_pin.sym} 1480 -200 0 0 {name=l305 lab=en}
+C {devices/lab_pin.sym} 1520 -170 0 1 {name=l306 lab=db}
+C {devices/lab_pin.sym} 1520 -200 0 1 {name=l307 lab=vdd}
+T {en low pulls da and db to vdd, so the loads and copies stop repeating the tail leakage. Near minimum size: in operation it is off and loads da and db with well under 1 fF} 1200 -150 0 0 0.2 0.2 {}

@@ -4,7 +4,8 @@ jamgm_gm is the one transconductor used in all four filter positions. Two NMOS p
 pair A with its tail on vt2 and pair B on vt3. Each pair is unbalanced 6:1, and the two are skewed in
 opposite directions, so the cell is a multi-tanh doublet whose built-in offsets cancel. PMOS diodes
 carry I1 + I3 and I2 + I4, and PMOS copies plus NMOS mirrors give IoP = I1 + I3 - I2 - I4. There is no
-CM port. The CMFB block of each node pair sets the node CM.
+CM port. The CMFB block of each node pair sets the node CM. The en input (en_a in jamgm_afe) turns the
+loads and copies off in power-down (see Transconductor power-down switches).
 
 We judge the cell with vt2 and vt3 forced to the value that gives 400 uS at each corner, which is what a
 compensated generator pair must deliver. The generators and jamgm_ref are being resized in parallel, so
@@ -22,6 +23,7 @@ units (see Transconductor layout).
 | MTA, MTB | 6 x 4u/0.5u | tail Vdsat at ss_hot, and vt stays at 0.20 V or above at ff_hot |
 | MPA, MPB, copies | 2 x 4u/0.18u | low VSG for the input drains at ss_hot, short L for the mirror pole |
 | MNA, MNB, MNA1, MNB1 | 1.2u/0.18u | matching, same L as the PMOS copies |
+| MDA, MDB | 0.3u/0.13u | power-down switches, off in operation |
 
 The ratio was chosen on the drawn units (see Unit input devices move the transconductor's bias point).
 6:1 keeps one cell's HD3 near -43 dB at the cold corners, where 4:1 gave -32 dB. Each input side loads
@@ -76,11 +78,11 @@ positions, with vt2 = vt3 at the 400 uS value of each corner and vcm forced to 0
 
 | Corner | Gm per 100 mV of avdd | Lag at 150 MHz, schematic | Lag, extracted | Least VDS - Vdsat | HD3, one cell | Filter THD, source CM vcm - 50 mV | vcm | vcm + 50 mV | Cutoff | Peaking |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.99 % | 12.3 deg | 13.1 deg | 125 mV | -48.1 dB | -53.8 dB | -54.2 dB | -54.4 dB | 147.6 MHz | 0.18 dB |
-| ss_hot | 4.96 % | 11.3 deg | 12.1 deg | 58 mV | -49.1 dB | -53.6 dB | -53.2 dB | -52.2 dB | 128.7 MHz | 0.02 dB |
-| ss_cold | 5.94 % | 11.9 deg | 12.7 deg | 66 mV | -43.0 dB | -48.2 dB | -48.5 dB | -48.7 dB | 132.1 MHz | 0.09 dB |
-| ff_cold | 4.67 % | 13.7 deg | 14.7 deg | 183 mV | -43.4 dB | -48.4 dB | -49.2 dB | -49.8 dB | 170.6 MHz | 0.54 dB |
-| ff_hot | 3.08 % | 12.4 deg | 13.2 deg | 184 mV | -51.4 dB | -57.0 dB | -57.6 dB | -58.1 dB | 165.1 MHz | 0.29 dB |
+| tt | 3.99 % | 12.3 deg | 13.4 deg | 125 mV | -48.1 dB | -53.8 dB | -54.2 dB | -54.4 dB | 148.2 MHz | 0.19 dB |
+| ss_hot | 4.96 % | 11.4 deg | 12.4 deg | 58 mV | -49.1 dB | -53.6 dB | -53.2 dB | -52.2 dB | 129.7 MHz | 0.03 dB |
+| ss_cold | 5.94 % | 11.9 deg | 13.0 deg | 66 mV | -43.0 dB | -48.2 dB | -48.5 dB | -48.7 dB | 133.4 MHz | 0.11 dB |
+| ff_cold | 4.67 % | 13.7 deg | 15.1 deg | 183 mV | -43.4 dB | -48.4 dB | -49.2 dB | -49.8 dB | 170.9 MHz | 0.58 dB |
+| ff_hot | 3.08 % | 12.5 deg | 13.5 deg | 184 mV | -51.4 dB | -57.0 dB | -57.6 dB | -58.1 dB | 164.7 MHz | 0.30 dB |
 
 The cell columns come from gm_cell and gm_hd3 (`signoff sim signoff/jamgm.toml BENCH --corner CORNER
 --samples 0 --schematic`), the extracted lag from `signoff run signoff/jamgm_gm.toml -j 2`, the cutoff
@@ -90,6 +92,11 @@ taken with the input CM at the node CM and 50 mV either side, and gm_filter with
 the same figure over all four cells with the source CM at vcm and 50 mV either side. The extracted cell
 gives the same HD3 within 0.2 dB (gm_hd3 without `--schematic`). Every figure but the supply term meets
 its limit, and the filter THD also meets the -46 dB stretch at every corner without mismatch.
+
+The lag, cutoff and peaking columns are from the cell with its power-down switches. The HD3 and THD
+columns were taken before the switches and were not run again. The same gm_filter runs without the
+switches gave 147.5, 129.1, 132.8, 170.3 and 164.0 MHz (tt, ss_hot, ss_cold, ff_cold, ff_hot), so the
+switches raised the cutoff by about 0.4 % at every corner.
 
 Other figures, at tt unless named:
 
@@ -132,7 +139,7 @@ between 0.646 and 0.70 V at ss_hot and between 0.632 and 0.778 V at ss_cold. The
   The macro stays well inside its 2 mA limit.
 - The cutoff and THD figures above hold only once vt2, vt3 and vcm reach the stand-in values. The benches
   that run on the present generators and jamgm_ref (ac, thd, dr2, dr4, dr6) were not run with this cell.
-- The cutoff margins are small at both ends: 1.7 MHz at ss_hot and 2.4 MHz at ff_cold, before mismatch
+- The cutoff margins are small at both ends: 2.7 MHz at ss_hot and 2.1 MHz at ff_cold, before mismatch
   of the generators.
 
 ## Benches
