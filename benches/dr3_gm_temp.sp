@@ -22,11 +22,11 @@ vip inp 0 dc 0.65 ac 0.5
 vin inn 0 dc 0.65 ac -0.5
 vop outp 0 0.65
 von outn 0 0.65
-xgm vdd 0 inp inn outp outn vt2 vt3 jamgm_gm
+xgm vdd 0 inp inn outp outn vt2 vt3 vdd jamgm_gm
 vcm cm 0 0.65
-xload1 vdd 0 cm cm cm cm vt2 vt3 jamgm_gm
-xload2 vdd 0 cm cm cm cm vt2 vt3 jamgm_gm
-xload3 vdd 0 cm cm cm cm vt2 vt3 jamgm_gm
+xload1 vdd 0 cm cm cm cm vt2 vt3 vdd jamgm_gm
+xload2 vdd 0 cm cm cm cm vt2 vt3 vdd jamgm_gm
+xload3 vdd 0 cm cm cm cm vt2 vt3 vdd jamgm_gm
 
 .control
 set num_threads=1

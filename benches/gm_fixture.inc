@@ -10,9 +10,9 @@ XMload ib ib 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2
 
 Vop outp 0 {cm}
 Von outn 0 {cm}
-Xgm avdd 0 inp inn outp outn vt2 vt3 jamgm_gm
+Xgm avdd 0 inp inn outp outn vt2 vt3 avdd jamgm_gm
 
 Vcm cmnode 0 {cm}
-Xload1 avdd 0 cmnode cmnode cmnode cmnode vt2 vt3 jamgm_gm
-Xload2 avdd 0 cmnode cmnode cmnode cmnode vt2 vt3 jamgm_gm
-Xload3 avdd 0 cmnode cmnode cmnode cmnode vt2 vt3 jamgm_gm
+Xload1 avdd 0 cmnode cmnode cmnode cmnode vt2 vt3 avdd jamgm_gm
+Xload2 avdd 0 cmnode cmnode cmnode cmnode vt2 vt3 avdd jamgm_gm
+Xload3 avdd 0 cmnode cmnode cmnode cmnode vt2 vt3 avdd jamgm_gm

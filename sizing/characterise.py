@@ -32,7 +32,7 @@ vop outp 0 {cm}
 von outn 0 {cm}
 vt2 vt2 0 0.3
 vt3 vt3 0 0.3
-x1 vdd 0 inp inn outp outn vt2 vt3 jamgm_gm
+x1 vdd 0 inp inn outp outn vt2 vt3 vdd jamgm_gm
 .control
 foreach s {supplies}
   alter vdd dc = $s

@@ -41,6 +41,7 @@ def header(mos, passives, vdd, temp):
         f".param vdd={vdd} dvdd={vdd}",
     ]
     lines += [f".include {ROOT}/build/netlist/{cell}.spice" for cell in CELLS]
+    lines += [f".include {ROOT}/spice/jamgm_ptcbvg_{letter}.spice" for letter in ("a", "b")]
     return "\n".join(lines)
 
 
