@@ -9,26 +9,33 @@ the output buffer's topology) stays as the architecture states it.
 ## Transconductor (jamgm_gm)
 
 The cell keeps its two NMOS pairs with shared drains, pair A on the tail gate vt2 and pair B on vt3, and
-its PMOS diode loads with PMOS copies and NMOS mirrors to the outputs. Each pair is now unequal 4:1
-(8u and 2u at L = 0.5 um), and the two pairs lean opposite ways: M1 (inp, pair A) and M4 (inn, pair B) are
-the wide ones. This is a multi-tanh doublet. Each pair alone has a built-in offset of the same size and
-opposite sign, so the offsets cancel and the third-order terms of the two transfer curves largely cancel
-too. In strong inversion each pair's small-signal transconductance at zero input is still proportional to
-sqrt(Kn I) with I = (Kt/2)(VT - Vthn)^2, so Gm = c Kn (VT2 + VT3 - 2Vthn) keeps its form with a smaller c
-than an equal pair's 4.
+its PMOS diode loads with PMOS copies and NMOS mirrors to the outputs. Each pair is now unequal 6:1, and
+the two pairs lean opposite ways: M1 (inp, pair A) and M4 (inn, pair B) are the wide ones. This is a
+multi-tanh doublet. Each pair alone has a built-in offset of the same size and opposite sign, so the
+offsets cancel and the third-order terms of the two transfer curves largely cancel too. In strong
+inversion each pair's small-signal transconductance at zero input is still proportional to sqrt(Kn I)
+with I = (Kt/2)(VT - Vthn)^2, so Gm = c Kn (VT2 + VT3 - 2Vthn) keeps its form with a smaller c than an
+equal pair's 4.
+
+Every device is drawn as repeated units no wider than 4 um, and simulated as drawn, because the kit's
+models carry a strong width term per finger.
 
 | Device | Size | Reason |
 |---|---|---|
-| M1, M4 | 8u/0.5u | wide side of each pair |
-| M2, M3 | 2u/0.5u | narrow side |
-| MTA, MTB | 24u/0.5u | tail Vdsat at ss_hot, where the window is narrowest |
-| PMOS loads and copies | 8u/0.18u | low VSG, so the input drains keep their VDS at ss_hot |
+| M1, M4 | 12 x 1u/0.5u | wide side of each pair |
+| M2, M3 | 2 x 1u/0.5u | narrow side |
+| MTA, MTB | 6 x 4u/0.5u | tail Vdsat at ss_hot, where the window is narrowest |
+| PMOS loads and copies | 2 x 4u/0.18u | low VSG, so the input drains keep their VDS at ss_hot |
 | NMOS mirrors | 1.2u/0.18u | matching |
+| MDA, MDB | 0.3u/0.13u | pull the loads to vdd with en low, so the tails' leakage is not copied |
 
-The mirror poles stay below 5 GHz, and each cell lags 10 to 12 degrees at 150 MHz. The rppd in series
-with each integrating MIM puts a zero that cancels that lag (C1 19.6 um square, 0.98 um of rppd; C2
-12.4 um square, 2.39 um of rppd, each 2 um wide). The node CM must lie near 0.635 to 0.67 V at ss_hot and
-above 0.625 V at ss_cold for every device to keep 50 mV over Vdsat with the input CM at vcm +- 50 mV.
+The tail gate voltage for 400 uS is 0.291 V at tt, 0.322 V at ss_hot, 0.384 V at ss_cold, 0.271 V at
+ff_cold and 0.202 V at ff_hot. The mirror poles stay below 5 GHz, and the drawn cell lags 12 to 15
+degrees at 150 MHz. The rppd in series with each integrating MIM puts a zero against that lag (C1 19.8 um
+square with 0.6 um of rppd, C2 12.52 um square with 1.6 um, each 2 um wide); the lengths are chosen for
+the narrowest cutoff spread over the corners rather than for full cancellation. The node CM must lie
+between 0.646 and 0.70 V at ss_hot and between 0.632 and 0.778 V at ss_cold for every device to keep
+50 mV over Vdsat with the input CM at vcm +- 50 mV; the other corners take 0.575 to 0.775 V or more.
 
 ## Common-mode feedback (jamgm_cmfb)
 
@@ -49,7 +56,8 @@ the OTA is pulled to a rail, the tail to avdd so that the input pair is cut off,
 
 ## Reference (jamgm_ref)
 
-vcm is a VGS multiplier (an NMOS diode MIR with RM1 and RM2 of rhigh, a factor of 1.48) in series with a
-copy of the nbias current across 48 um of rppd. The multiplier follows Vthn and falls when hot, the IR
-term rises with the generators' current at ff and when hot, and vcm spans 0.68 to 0.75 V over the five
-corners. The en buffer, nbias and pbias lines are unchanged, and vcm no longer takes vt2.
+vcm is a VGS multiplier (an NMOS diode MIR with RM1 and RM2 of rhigh, a factor of 1.13) in series with a
+copy of the nbias current across 80 um of rppd. The multiplier follows Vthn, the IR term carries the
+generators' current, and vcm reads 0.651 V at tt, 0.670 V at ss_hot, 0.728 V at ss_cold, 0.615 V at
+ff_cold and 0.562 V at ff_hot, inside the transconductor's window at each corner (cm_op bench, schematic
+reference). The en buffer, nbias and pbias lines are unchanged, and vcm no longer takes vt2.

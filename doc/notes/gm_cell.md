@@ -8,8 +8,8 @@ CM port. The CMFB block of each node pair sets the node CM. The en input (en_a i
 loads and copies off in power-down (see Transconductor power-down switches).
 
 We judge the cell with vt2 and vt3 forced to the value that gives 400 uS at each corner, which is what a
-compensated generator pair must deliver. The generators and jamgm_ref are being resized in parallel, so
-every bench of ours uses stand-in sources for them (see Benches below).
+compensated generator pair must deliver, so that the cell's own errors show apart from the generators'.
+The cell benches use stand-in sources for the generators and vcm for that reason (see Benches below).
 
 ## Sizes
 

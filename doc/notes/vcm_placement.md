@@ -46,3 +46,22 @@ centre it. The low-voltage load of the transconductor is expected to open it.
 vcm follows the nbias current, so it also follows the slow tail of the bias generators (see
 ptcbvg_loop_gain.md). In the enable bench at ff_cold, vcm is still 37 mV above its final value 200 ns
 after en and the nodes track it within 6 mV. The enable row is recorded in enable_cm_settling.md.
+
+## Lowered for the drawn 6:1 transconductor
+
+Once the drawn cell and the retargeted generators were in, vcm read 0.694, 0.717, 0.798, 0.658 and
+0.582 V at tt, ss_hot, ss_cold, ff_cold and ff_hot (cm_op bench), because ib no longer rises at ss_cold.
+That put the node CM above the cell's window at ss_hot (0.646 to 0.701 V) and at ss_cold (0.632 to
+0.778 V), and the headroom bench read 25.7 mV on the CMFB input pair at ss_hot and 33.0 mV on Gm1's
+inputs at ss_cold. A smaller multiplier takes out most of vcm's fall with temperature, and a longer
+rppd restores the level. Scratch operating points of the cm_op deck over the five corners (V):
+
+| RCM, RM1 | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 48u, 72u (factor 1.48) | 0.694 | 0.717 | 0.798 | 0.658 | 0.582 |
+| 110u, 40u (1.27) | 0.772 | 0.788 | 0.848 | 0.731 | 0.674 |
+| 100u, 20u (1.13) | 0.701 | 0.719 | 0.774 | 0.662 | 0.611 |
+| 80u, 20u (1.13), kept | 0.651 | 0.670 | 0.728 | 0.615 | 0.562 |
+
+With RCM at 80 um and RM1 at 20 um, the least margin of every block is 51.8 mV or more at tt, ss_hot,
+ss_cold and ff_cold (headroom bench), and the output CM reads 0.30 to 0.32 V at every corner.
