@@ -37,6 +37,7 @@ NOT_SATURATED = {
         "xmz": "output diode: its gate is on its drain, so it cannot leave saturation, but in weak inversion "
                "at ff_hot PSP's vdss reads within 10 mV of its VDS",
     },
+    "jamgm_gm": {"xmda": "power-down switch", "xmdb": "power-down switch"},
     "jamgm_cmfb": {
         "xmdp": "power-down switch", "xmdn": "power-down switch", "xmdy": "power-down switch",
         "xmdr": "power-down switch", "xmut": "power-down switch", "xmdz": "power-down switch",

@@ -4,12 +4,18 @@ Design review
 The plan was read before any design work by reviewers who had no part in it, and each fault they could
 show with a concrete case is listed here with its fix and the run that covers it. DR1 to DR11 come from
 the first review of the plan. R2.1 to R2.5 come from a second reading of the plan and the specification,
-made after the first circuits existed. Cases R2.1 to R2.4 were run against the circuit before they were
-entered; R2.5 was worked through the RTL and the port table, and its simulation is not built yet.
+made after the first circuits existed. R3.1 to R3.6 are the faults measured on the first circuit at its
+landing (Design review of the Jamgm plan, Review of the first circuit). R4.1 to R4.6 come from a review
+of the changed transconductor, CM loop and reference, and R5.1 to R5.5 from a review of the changed bias
+generator, each by one reviewer who had only the specification and the changed plan (Jamgm plan after the
+corner work); both worked by hand calculation. R5.6 was found on the drawn generator.
 
-Every figure below is from the schematic netlists at this revision. The review runs are the make targets
-``review-dr1`` to ``review-dr6`` (``make review`` runs them all); they gate nothing, and their logs are
-left in ``build/review``. Rows of the specification are quoted from ``signoff run signoff/jamgm.toml``.
+The figures of DR1 to R2.5 are those of the first circuit, on its schematic netlists, where the row says
+so; the figures of R3.1 onwards, and the DR7 to DR10 runs, are from this revision, with jamgm_gm and both
+generators extracted from their layouts and the other blocks as schematics. The review runs are the make
+targets ``review-dr1`` to ``review-dr10``, ``review-headroom`` and ``review-crossings`` (``make review``
+runs them all); they gate nothing, and their logs are left in ``build/review``. Rows of the specification
+are quoted from ``signoff run signoff/jamgm.toml``.
 
 Findings
 --------
@@ -82,7 +88,9 @@ Findings
      - Kind models runs no DRC or LVS, so a layout fault there has nothing to fail.
      - minor
      - Each drawn cell gets its own configuration of kind analog with one row on that cell.
-     - Not built: no cell is drawn yet (pending drawn_jamgm_gm, drawn_jamgm_ptcbvg).
+     - ``signoff run signoff/jamgm_gm.toml`` and ``signoff/jamgm_ptcbvg.toml``: zero DRC errors, LVS
+       match, the cell's own row met (Gm 399.6 to 400.0 uS; vt within 13 uV of the schematic). The
+       planted fault gm_nmos_ring_untied, an NMOS ring without substrate ties, fails our own LU.b check.
    * - DR8
      - A separate hold flop powered up at 1 never clears, and a done at 1 stops the clock.
      - minor
@@ -155,6 +163,143 @@ Findings
        power-up state can stick is limited to power-up with en low.
      - Stated in Jamgm, Ports (the en row). The reset test and the forced power-up case are not
        built (pending sequencer_bench).
+   * - R3.1
+     - The first generator's bias followed the supply: core current 2.06, 2.49 and 2.92 uA at 1.08, 1.20
+       and 1.32 V at tt, vt2 104 mV/V, cutoff 125.2 to 179.9 MHz over supply at tt.
+     - serious
+     - A two-stage error amplifier holds the core sources equal, so both core mirror devices see one VSD,
+       and the level shifter whose drain swung with avdd is gone (Jamgm plan after the corner work,
+       compensated bias generator).
+     - ``python -m sizing supply``, generator alone: ib within +-1.05 % and vt within +-0.86 mV over 1.08
+       to 1.32 V at tt, ss_cold and ff_hot (met, +-2 % and +-2 mV). The cutoff still moves over supply
+       through the cell (R5.3).
+   * - R3.2
+     - VT had no process term: one cell with both generators gave 320, 404 and 498 uS at ss, tt and ff.
+     - serious
+     - MR2B, in parallel with R2, is gated by the VBE of an npn13G2, which follows neither Vthn nor avdd,
+       so its share of VT rises at ss and falls at ff. Both widths of both generators are placed by the
+       sizing script over five MOS corners, three supplies and -40 to 85 C.
+     - ``python -m sizing retarget`` and ``check``: script within 0.89 % of ngspice over 75 points; Gm
+       -11 % to +11 % over the whole grid, -3.9 % to +6.0 % at 1.2 V. The cutoff row is open (R5.2, R5.3).
+   * - R3.3
+     - The enable and startup records took their final value from a 420 ns record whose output CM still
+       moved; run to 1.2 us the tt figure was 242 ns, not 193.6 ns.
+     - serious
+     - Both records run to 1 us, and the posts fail when the last 100 ns still move by more than a tenth
+       of the settling band.
+     - The posts' tests include a slow-tail record that fails at 420 ns and is timed correctly at
+       1.5 us, and a record that rings at its end. The enable row is open (R4.3, R5.6).
+   * - R3.4
+     - The CM loops had 2 to 4 dB of DC gain; at ss_cold the node CM sat 36 mV above vcm and the output CM
+       was 0.113 V.
+     - serious
+     - The CMFB's error amplifier is a symmetric OTA with a high-impedance output and a lag-lead load, and
+       its compensation cap is precharged while hold is high.
+     - cmfb bench with ``--at cmoff=-0.05,0,0.05`` at five corners, drawn cells: DC loop gain 30.4 dB
+       (ss_hot, source CM vcm + 50 mV) to 38.6 dB (ff_cold), phase margin 90.1 to 108.9 deg over both
+       loops (met). Node CM within 0.3 to 4.4 mV of vcm at every corner (cm_op bench).
+   * - R3.5
+     - THD at ss_cold was -26.6 dB, well after settling.
+     - serious
+     - Tails and loads resized for headroom at ss, the pairs made a 6:1 doublet on the drawn units, vcm
+       placed in the cell's window, and Gm held by the retargeted generators.
+     - thd row, signoff run: -50.2 dB tt, -49.9 ss_hot, -44.5 ss_cold, -47.0 ff_cold, -52.4 ff_hot (met).
+       Over mismatch the row is open (R4.6).
+   * - R3.6
+     - Output offset 3 sigma was +-45 to 52 mV at tt, a quarter of the 200 mVpp signal.
+     - minor
+     - Larger pairs and mirrors were tried (note on the output offset); the input devices sit in one
+       common-centroid array with dummies.
+     - offset row, 20 samples at tt: -33.3 to +34.3 mV at 3 sigma (reported). The 20 mV aim is not met
+       (pending output_offset_aim).
+   * - R4.1
+     - The 4:1 doublet, worked by hand with square-law and tanh models, gave -39.6 dB THD at tt and
+       -34.2 dB at ff_cold.
+     - serious
+     - Not an equal pair, as proposed: simulation on the drawn units showed one cell at -32 dB HD3 at
+       ff_cold with 4:1 and -43.4 dB with 6:1, and the filter's cancellation adds about 6 dB. The pairs
+       are 6:1.
+     - gm_hd3 and gm_thd benches at five corners (note on the transconductor cell), and the thd row
+       (R3.5). The hand model's square-law THD did not match the simulated cell.
+   * - R4.2
+     - The series rppd, from sheet resistance alone, leads only about 4 degrees against the cells' 10 to
+       12, and its +-20 % spread moves the lead by +-3 degrees.
+     - serious
+     - The rppd lengths were set from AC runs of the extracted cell in the filter, for the narrowest
+       cutoff spread over the corners rather than full cancellation.
+     - ac bench: 0.20 dB of peaking at tt and 0.60 dB at ff_cold. The spread it leaves is part of the open
+       cutoff row.
+   * - R4.3
+     - The CM loop settles for 45 to 90 ns after hold drops once the cells' CM current differs from the
+       precharge by 1.5 uA, so the output CM can settle 199 to 239 ns after en.
+     - serious
+     - Not fixed. The precharge sets y from a replica of the correction branch; the cells' CM current is
+       not in it.
+     - enable row, signoff run: 205.3 ns at tt and 220.6 ns at ss_hot, 174 to 186 ns elsewhere (open). The
+       generators' slower extracted start-up adds to it (R5.6).
+   * - R4.4
+     - With hold high in power-down, a precharge gate left on and y pulled to avdd would pass 60 to 75 uA.
+     - serious
+     - The replica is switched by en as well as hold, and y is pulled to vss with en low.
+     - powerdown bench at ff_hot: 1.53 uA (avdd 1.30, dvdd 0.23), met.
+   * - R4.5
+     - vcm at 0.68 to 0.75 V puts the node CM above the cell's window at ss_hot (0.635 to 0.67 V).
+     - minor
+     - The VGS multiplier went from 1.48 to 1.13 and the rppd from 48 to 80 um: vcm 0.651, 0.670, 0.728,
+       0.615, 0.562 V at tt, ss_hot, ss_cold, ff_cold, ff_hot (note on vcm placement).
+     - headroom bench (``review-headroom``): 51.8 mV or more at every corner but ff_hot (R5.4).
+   * - R4.6
+     - The doublet's built-in offsets cancel only when both tails carry equal currents; 1 mV of tail
+       mismatch gives 1.45 mV of input offset, where an equal pair gives none.
+     - minor
+     - None yet: vt2 and vt3 come from independent generators, whose offsets make the tails unequal in
+       every sample.
+     - thd_mismatch row: -51.96 to -36.6 dB over 10 samples at tt (open); with vt2 and vt3 forced equal,
+       -55.3 to -45.5 dB (gm_thd bench).
+   * - R5.1
+     - The generators' VT sigma (14.1 and 12.4 mV over 10 seeds) alone moves Gm by several times the
+       cutoff budget's 2 % mismatch line, so the cutoff over mismatch fails.
+     - serious
+     - Larger devices were tried four times and each slowed start-up past 99 ns (note on VT offset from
+       mismatch).
+     - cutoff_mismatch row: 125.4 to 177.3 MHz over 10 samples at tt, 2 outside (open, met before the cell
+       was drawn); sizing script: 3 sigma of the mean VT 8.8 mV against a 1.1 mV limit (pending
+       mismatch_budget).
+   * - R5.2
+     - Gm at 1.2 V spans -7.3 to +5.8 % against the process and temperature budget of +-3.5 %, and the
+       core current's temperature trend contradicts the plan's I proportional to Kn (n vt ln k)^2.
+     - minor
+     - The generators were retargeted to the drawn cell with a fourfold MZ search; Gm at 1.2 V now spans
+       -3.9 to +6.0 %. The mechanism's wording was not changed.
+     - ``python -m sizing check`` (75 points) and the ac bench at five corners (signoff run): 112.5 to
+       190.4 MHz (open, cutoff).
+   * - R5.3
+     - The cutoff moves +-6 to 8 % over supply, mostly through the cell, against a +-0.5 % budget.
+     - minor
+     - Longer loads and both mirrors at 0.36 um were tried (note on the supply sensitivity of Gm); each
+       added lag faster than it removed supply term.
+     - ``review-dr5`` style run, ac at tt over 1.08, 1.2 and 1.32 V: 146.9, 158.4, 168.8 MHz before the
+       final capacitor set (note on Gm over process, supply and temperature). Open.
+   * - R5.4
+     - The amplifier tail MMT sits in triode at ss_cold and 1.08 V (-9 mV).
+     - minor
+     - MP1 and the amplifier pair were split into 10 um and 8 um fingers and R1 resized, which lifted MMT
+       to 51.8 mV; MN2 then reads 37.9 mV at ff_hot.
+     - headroom row, headroom bench at five corners: 37.9 mV at ff_hot (open), 51.8 mV or more elsewhere.
+   * - R5.5
+     - Power-down at ff_hot was 1.92 uA against 2 uA, with avdd over its 1.0 uA budget.
+     - minor
+     - After the cell was resized the cells' tails leaked 14 nA per unit and the loads copied it (3.39 uA
+       in all); PMOS switches now pull each cell's loads to vdd with en low.
+     - powerdown bench at ff_hot: avdd 1.30 uA, dvdd 0.23 uA, 1.53 uA in all (met). avdd stays above its
+       1.0 uA budget line.
+   * - R5.6
+     - The drawn generators' core nodes carry about 85 fF against the 4 fF estimated, and their start-up
+       to 1 % grows from 62 to 82 ns on the schematic to 84 to 137 ns extracted.
+     - serious
+     - Not fixed: the loop must be compensated again with the extracted loads (note on the drawn
+       generator's settling). Found on the layout, not by a reviewer.
+     - bias_startup row, signoff run: 83.6 to 136.9 ns (met against 200 ns); the enable row is open.
 
 Figures behind DR6
 ------------------

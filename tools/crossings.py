@@ -36,6 +36,7 @@ def header(mos, passives, vdd, temp):
         f".lib {MODELS}/models/cornerMOSlv.lib mos_{mos}",
         f".lib {MODELS}/models/cornerRES.lib res_{passives}",
         f".lib {MODELS}/models/cornerCAP.lib cap_{passives}",
+        f".lib {MODELS}/models/cornerHBT.lib hbt_{passives}",
         f".lib {MODELS}/models/cornerDIO.lib dio_{diode}",
         f".temp {temp}",
         f".param vdd={vdd} dvdd={vdd}",
