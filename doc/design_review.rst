@@ -95,22 +95,27 @@ Findings
      - A separate hold flop powered up at 1 never clears, and a done at 1 stops the clock.
      - minor
      - One state flop, done; hold is not done and ready is done; the count is compared with at-least.
-     - Built in the RTL. The Icarus case that forces each power-up state with en high and the tt run
-       that ramps both supplies with en high are not made (pending review_dr8). See also R2.5.
+     - ``review-dr8``, avdd and dvdd ramped from zero in 200 ns with en tied high, clock from 252 ns, tt:
+       ready rises at 392.5 ns, 140 ns after the first clock edge, and the record ends with vt2 296.3 mV,
+       vt3 286.2 mV, output CM 0.317 V and 82.7 mV of differential output, the same operating point as
+       after an en edge. The Icarus case that forces each power-up state is not built (pending
+       sequencer_bench). See also R2.5.
    * - DR9
      - A PMOS gated by a dvdd-level en passes 10 to 30 nA into the subthreshold core at avdd 1.32 V and
        dvdd 1.08 V.
      - minor
      - en is buffered onto avdd by an inverter pair in jamgm_ref, and hold by one in each jamgm_hold.
-     - Built. The crossing run at ff_hot with avdd 1.32 V and dvdd 1.08 V is not made (pending
-       review_dr9).
+     - ``review-dr9``, ff_hot with dvdd at 1.08 V: bias start-up 121.3 ns (121.2 ns with dvdd at 1.32 V)
+       and cutoff 178.45 MHz (178.45 MHz), so the low dvdd moves neither.
    * - DR10
      - With en inside an edge's recovery window, hold drops at 150 ns, not 140 ns.
      - minor
      - The enable budget reads 130 to 150 ns for hold.
      - At transistor level, tt, hold falls 138.8 and 143.8 ns after en for en in either clock phase
-       (sequencer netlist run). The enable bench raises en 300 ps after a clock edge. The 1 ns step sweep
-       at ss_cold is not made (pending review_dr10).
+       (sequencer netlist run). The enable bench raises en 300 ps after a clock edge. ``review-dr10``, enable
+       at ss_cold with en at 12.3 to 21.3 ns in 1 ns steps: 179.6 to 192.7 ns, the worst with en at
+       17.3 ns, just after the clock's falling edge at 17.1 ns (met at ss_cold; the row misses at tt and
+       ss_hot, R4.3).
    * - DR11
      - A vcm that follows Vthn moves 60 to 110 mV over corners, and the CMFB sense resistors must stay
        above 250 kohm to keep the node load within 1 % of Gm.
