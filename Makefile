@@ -86,7 +86,7 @@ test: all seq-sim layout-rules
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 characterise: all
-	for bench in ac thd noise supply powerdown enable startup cmfb function offset; do \
+	for bench in ac thd noise supply powerdown enable startup cmfb function offset headroom; do \
 		signoff sim signoff/jamgm.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 

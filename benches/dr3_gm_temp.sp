@@ -15,6 +15,8 @@ ven en 0 {avdd}
 
 xbias_a vdd 0 en vt2 iba jamgm_ptcbvg wr2=7u wrb=1.5u
 xbias_b vdd 0 en vt3 ibb jamgm_ptcbvg wr2=7.75u wrb=2u
+* tail line, as in jamgm_afe
+vtie vt2 vt3 0
 xla iba iba 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlb ibb ibb 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

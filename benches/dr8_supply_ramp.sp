@@ -22,13 +22,12 @@ Xdut avdd dvdd 0 en clk inp inn vcm outp outn ready jamgm
 .option method=gear reltol=1e-4
 
 .control
-save outp outn ready xdut.xafe.xcore.vt2 xdut.xafe.xcore.vt3
+save outp outn ready xdut.xafe.xcore.vt
 tran 100p 1u 0 100p
 let ocm = (v(outp) + v(outn)) / 2
 let odm = v(outp) - v(outn)
 meas tran ready_ns when v(ready)=0.6 rise=1
-meas tran vt2_v avg v(xdut.xafe.xcore.vt2) from=900n to=1u
-meas tran vt3_v avg v(xdut.xafe.xcore.vt3) from=900n to=1u
+meas tran vt_v avg v(xdut.xafe.xcore.vt) from=900n to=1u
 meas tran ocm_v avg ocm from=900n to=1u
 meas tran odm_v avg odm from=900n to=1u
 meas tran ready_end find v(ready) at=1u
@@ -36,8 +35,7 @@ let ready_ns = ready_ns * 1e9
 let odm_mv = odm_v * 1e3
 echo "ready_ns = $&ready_ns"
 echo "ready_end_v = $&ready_end"
-echo "vt2_v = $&vt2_v"
-echo "vt3_v = $&vt3_v"
+echo "vt_v = $&vt_v"
 echo "ocm_v = $&ocm_v"
 echo "odm_mv = $&odm_mv"
 .endc

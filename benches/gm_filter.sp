@@ -1,4 +1,4 @@
-* Jamgm gm_filter: filter response with vt2 and vt3 forced to the values that give one cell 400 uS, vcm forced to cm
+* Jamgm gm_filter: filter response with the tail line forced to the value that gives one cell 400 uS, vcm forced to cm
 .include $ROOT/spice/jamgm_afe.spice
 .include $ROOT/benches/harness_static.inc
 
@@ -6,12 +6,10 @@ Vsp sp cmsrc dc 0 ac 0.5
 Vsn sn cmsrc dc 0 ac -0.5
 Xdut avdd 0 en hold inp inn vcm outp outn jamgm_afe
 
-* Stand-ins for compensated generators and a centred vcm: the sources overdrive the block outputs inside
-* the core, because jamgm_ref and both generators are still being resized for the 32u tails.
+* Stand-ins for the generators and a centred vcm: the sources overdrive the block outputs inside the core
 .param cm=0.65
 Vforcecm vcm 0 dc {cm}
-Vforce2 xdut.xcore.vt2 0 dc 0.3
-Vforce3 xdut.xcore.vt3 0 dc 0.3
+Vforce xdut.xcore.vt 0 dc 0.3
 
 * test cell at the node CM, outputs held
 Ecell cellcm 0 vcm 0 1
@@ -19,15 +17,14 @@ Vtop top cellcm 0
 Vton ton cellcm 0
 Vtip tip cellcm dc 0 ac 0.5
 Vtin tin cellcm dc 0 ac -0.5
-Xtest avdd 0 tip tin top ton xdut.xcore.vt2 xdut.xcore.vt3 avdd jamgm_gm
+Xtest avdd 0 tip tin top ton xdut.xcore.vt xdut.xcore.vt avdd jamgm_gm
 
 .control
 set low = 0.05
 set high = 0.9
 repeat 18
   let mid = ($low + $high) / 2
-  alter vforce2 dc = $&mid
-  alter vforce3 dc = $&mid
+  alter vforce dc = $&mid
   ac lin 1 10e6 10e6
   let gm_try = 2 * abs(i(vtop))
   if gm_try > 400e-6
@@ -39,8 +36,7 @@ repeat 18
 end
 let vt_v = ($low + $high) / 2
 echo "vt_v = $&vt_v"
-alter vforce2 dc = $&vt_v
-alter vforce3 dc = $&vt_v
+alter vforce dc = $&vt_v
 
 * response from the source to the ADC input
 ac dec 40 1e6 3e9

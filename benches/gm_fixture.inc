@@ -1,11 +1,13 @@
 * One transconductor biased by both generators, its outputs held at the CM to read the short-circuit
-* current, and three more cells loading vt2 and vt3 as in the filter. The bench drives inp and inn.
+* current, and three more cells loading the tail line as in the filter. The bench drives inp and inn.
+* Vtie joins the generators' outputs into the tail line, as jamgm_afe does, and reads the current between them.
 .param cm=0.65
 Vavdd avdd 0 {vdd}
 Ven en 0 {vdd}
 
 Xgen2 avdd 0 en vt2 ib jamgm_ptcbvg wr2=7u wrb=1.5u
 Xgen3 avdd 0 en vt3 ib jamgm_ptcbvg wr2=7.75u wrb=2u
+Vtie vt2 vt3 0
 XMload ib ib 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 Vop outp 0 {cm}

@@ -1,4 +1,4 @@
-* Jamgm gm_thd: 10 MHz, 200 mVpp differential, whole macro, vt2 and vt3 forced to vt and vcm to cm
+* Jamgm gm_thd: 10 MHz, 200 mVpp differential, whole macro, the tail line forced to vt and vcm to cm
 .include $ROOT/spice/jamgm.spice
 .include $ROOT/build/synth/jamgm_seq.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -9,11 +9,10 @@ Vsp sp cmsrc SIN(0 50m 10e6)
 Vsn sn cmsrc SIN(0 -50m 10e6)
 
 * Stand-ins for compensated generators and a centred vcm, which overdrive the block outputs. Take vt for
-* each corner from gm_filter (the tail gate voltage that gives one cell 400 uS); skew lifts vt3 alone.
-.param vt=0.252 skew=0 cm=0.65
+* each corner from gm_filter (the tail gate voltage that gives one cell 400 uS).
+.param vt=0.252 cm=0.65
 Vforcecm vcm 0 dc {cm}
-Vforce2 xdut.xafe.xcore.vt2 0 dc {vt}
-Vforce3 xdut.xafe.xcore.vt3 0 dc {vt+skew}
+Vforce xdut.xafe.xcore.vt 0 dc {vt}
 
 * A 1 Tohm shunt on every node lets the operating point converge at ss_cold with the source CM 50 mV
 * above vcm, where gmin and source stepping both fail. It moves nothing that the bench measures.

@@ -1,4 +1,4 @@
-* Jamgm startup: vt2 and vt3 from en rising, start-up branches acting
+* Jamgm startup: the tail line vt from en rising, start-up branches acting
 .include $ROOT/spice/jamgm.spice
 .include $ROOT/build/synth/jamgm_seq.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -11,10 +11,12 @@ Vsn sn cmsrc 0
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.xafe.xcore.vt2 xdut.xafe.xcore.vt3 en
+save xdut.xafe.xcore.vt en
 tran 100p 1u 0 100p
-let vt2 = v(xdut.xafe.xcore.vt2)
-let vt3 = v(xdut.xafe.xcore.vt3)
+
+* Both generators drive the one line vt, so the post's vt2 and vt3 columns both carry it
+let vt2 = v(xdut.xafe.xcore.vt)
+let vt3 = v(xdut.xafe.xcore.vt)
 let en = v(en)
 wrdata startup.txt vt2 vt3 en
 .endc

@@ -8,11 +8,14 @@ made after the first circuits existed. R3.1 to R3.6 are the faults measured on t
 landing (Design review of the Jamgm plan, Review of the first circuit). R4.1 to R4.6 come from a review
 of the changed transconductor, CM loop and reference, and R5.1 to R5.5 from a review of the changed bias
 generator, each by one reviewer who had only the specification and the changed plan (Jamgm plan after the
-corner work); both worked by hand calculation. R5.6 was found on the drawn generator.
+corner work); both worked by hand calculation. R5.6 was found on the drawn generator. R6.1 to R6.3 come
+from a review of the tail line that both generators now drive, by one reviewer who had only the
+specification and the changed plan, and who worked by hand and with ngspice runs of its own.
 
 The figures of DR1 to R2.5 are those of the first circuit, on its schematic netlists, where the row says
 so; the figures of R3.1 onwards, and the DR7 to DR10 runs, are from this revision, with jamgm_gm and both
-generators extracted from their layouts and the other blocks as schematics. The review runs are the make
+generators extracted from their layouts and the other blocks as schematics, except where a row says that
+its run was made before the tail line was tied. The review runs are the make
 targets ``review-dr1`` to ``review-dr10``, ``review-headroom`` and ``review-crossings`` (``make review``
 runs them all); they gate nothing, and their logs are left in ``build/review``. Rows of the specification
 are quoted from ``signoff run signoff/jamgm.toml``.
@@ -96,17 +99,17 @@ Findings
      - minor
      - One state flop, done; hold is not done and ready is done; the count is compared with at-least.
      - ``review-dr8``, avdd and dvdd ramped from zero in 200 ns with en tied high, clock from 252 ns, tt:
-       ready rises at 392.5 ns, 140 ns after the first clock edge, and the record ends with vt2 296.3 mV,
-       vt3 286.2 mV, output CM 0.317 V and 82.7 mV of differential output, the same operating point as
-       after an en edge. The Icarus case that forces each power-up state is not built (pending
+       ready rises at 392.5 ns, 140 ns after the first clock edge, and the record ends with the tail
+       line at 290.9 mV, output CM 0.317 V and 83.0 mV of differential output, the same operating point
+       as after an en edge. The Icarus case that forces each power-up state is not built (pending
        sequencer_bench). See also R2.5.
    * - DR9
      - A PMOS gated by a dvdd-level en passes 10 to 30 nA into the subthreshold core at avdd 1.32 V and
        dvdd 1.08 V.
      - minor
      - en is buffered onto avdd by an inverter pair in jamgm_ref, and hold by one in each jamgm_hold.
-     - ``review-dr9``, ff_hot with dvdd at 1.08 V: bias start-up 121.3 ns (121.2 ns with dvdd at 1.32 V)
-       and cutoff 178.45 MHz (178.45 MHz), so the low dvdd moves neither.
+     - ``review-dr9``, ff_hot with dvdd at 1.08 V: bias start-up 121.1 ns (121.0 ns with dvdd at 1.32 V,
+       signoff run) and cutoff 177.36 MHz (177.36 MHz), so the low dvdd moves neither.
    * - DR10
      - With en inside an edge's recovery window, hold drops at 150 ns, not 140 ns.
      - minor
@@ -131,19 +134,20 @@ Findings
      - serious
      - The script's process objective is constant Gm at every MOS corner, and it prints ss MOS with bcs
        caps and ff MOS with wcs caps.
-     - ``review-crossings``, ac bench: ss MOS with bcs passives at 1.08 V 95.2 MHz (-40 C) and 109.3 MHz
-       (85 C); ff MOS with wcs passives at 1.32 V 216.3 MHz (-40 C) and 172.0 MHz (85 C). Gm does not
-       cancel the MIM corner; these miss for the reasons of the cutoff row (pending cutoff). The other
-       blocks' crossing runs are not made (pending crossings).
+     - ``review-crossings``, ac bench on the schematic netlists of this revision: ss MOS with bcs
+       passives at 1.08 V 145.9 MHz (-40 C) and 141.7 MHz (85 C); ff MOS with wcs passives at 1.32 V
+       160.8 MHz (-40 C) and 149.6 MHz (85 C), all inside 127 to 173 MHz. The first circuit gave 95.2,
+       109.3, 216.3 and 172.0 MHz there. The other benches at the crossings are in Crossed corners below.
    * - R2.2
      - A PMOS threshold shift that corrects NMOS process error doubles the error at skewed corners: fast
        NMOS with slow PMOS gives Gm 14 % high.
      - serious
      - VT is referenced to an NMOS diode at the tail's length, so the PMOS core only sets the PTAT term;
        sf and fs are in the script's objective.
-     - Sizing script: Gm +1.9 % at sf and +0.4 % at fs against tt, predicted. ``review-crossings``, ac
-       bench at 1.2 V, 27 C, typical passives: 156.2 MHz at sf and 149.5 MHz at fs, against 152.7 MHz at
-       tt (met).
+     - Sizing script: Gm +1.9 % at sf and +0.4 % at fs against tt, predicted (first circuit).
+       ``review-crossings``, ac bench at 1.2 V, 27 C, typical passives, schematic netlists of this
+       revision: 155.2 MHz at sf and 151.3 MHz at fs (first circuit: 156.2 and 149.5 MHz against 152.7 MHz
+       at tt); inside 127 to 173 MHz.
    * - R2.3
      - The cutoff budget has no mismatch line; with m near 16 a common 1 mV VT error moves Gm by 1.6 %.
      - serious
@@ -184,7 +188,8 @@ Findings
      - MR2B, in parallel with R2, is gated by the VBE of an npn13G2, which follows neither Vthn nor avdd,
        so its share of VT rises at ss and falls at ff. Both widths of both generators are placed by the
        sizing script over five MOS corners, three supplies and -40 to 85 C.
-     - ``python -m sizing retarget`` and ``check``: script within 0.89 % of ngspice over 75 points; Gm
+     - ``python -m sizing retarget`` and ``check``, before the tail line was tied: script within 0.89 %
+       of ngspice over 75 points; Gm
        -11 % to +11 % over the whole grid, -3.9 % to +6.0 % at 1.2 V. The cutoff row is open (R5.2, R5.3).
    * - R3.3
      - The enable and startup records took their final value from a 420 ns record whose output CM still
@@ -200,22 +205,24 @@ Findings
      - serious
      - The CMFB's error amplifier is a symmetric OTA with a high-impedance output and a lag-lead load, and
        its compensation cap is precharged while hold is high.
-     - cmfb bench with ``--at cmoff=-0.05,0,0.05`` at five corners, drawn cells: DC loop gain 30.4 dB
-       (ss_hot, source CM vcm + 50 mV) to 38.6 dB (ff_cold), phase margin 90.1 to 108.9 deg over both
-       loops (met). Node CM within 0.3 to 4.4 mV of vcm at every corner (cm_op bench).
+     - cmfb bench with ``--at cmoff=-0.05,0,0.05`` at five corners, drawn cells, before the tail line
+       was tied: DC loop gain 30.4 dB (ss_hot, source CM vcm + 50 mV) to 38.6 dB (ff_cold), phase
+       margin 90.1 to 108.9 deg over both loops (met). Node CM within 0.3 to 4.4 mV of vcm at every
+       corner (cm_op bench). With the tie, source CM at vcm, signoff run: 30.5 to 38.5 dB and 90.5 to
+       108.9 deg.
    * - R3.5
      - THD at ss_cold was -26.6 dB, well after settling.
      - serious
      - Tails and loads resized for headroom at ss, the pairs made a 6:1 doublet on the drawn units, vcm
        placed in the cell's window, and Gm held by the retargeted generators.
-     - thd row, signoff run: -50.2 dB tt, -49.9 ss_hot, -44.5 ss_cold, -47.0 ff_cold, -52.4 ff_hot (met).
-       Over mismatch the row is open (R4.6).
+     - thd row, signoff run: -54.8 dB tt, -53.2 ss_hot, -47.7 ss_cold, -51.1 ff_cold, -56.8 ff_hot (met).
+       Over mismatch the row is met too (R4.6).
    * - R3.6
      - Output offset 3 sigma was +-45 to 52 mV at tt, a quarter of the 200 mVpp signal.
      - minor
      - Larger pairs and mirrors were tried (note on the output offset); the input devices sit in one
        common-centroid array with dummies.
-     - offset row, 20 samples at tt: -33.3 to +34.3 mV at 3 sigma (reported). The 20 mV aim is not met
+     - offset row, 20 samples at tt: -44.4 to +33.9 mV at 3 sigma (reported). The 20 mV aim is not met
        (pending output_offset_aim).
    * - R4.1
      - The 4:1 doublet, worked by hand with square-law and tanh models, gave -39.6 dB THD at tt and
@@ -232,15 +239,15 @@ Findings
      - serious
      - The rppd lengths were set from AC runs of the extracted cell in the filter, for the narrowest
        cutoff spread over the corners rather than full cancellation.
-     - ac bench: 0.20 dB of peaking at tt and 0.60 dB at ff_cold. The spread it leaves is part of the open
-       cutoff row.
+     - ac bench, signoff run: 0.19 dB of peaking at tt and 0.58 dB at ff_cold. The spread it leaves is
+       part of the open cutoff row.
    * - R4.3
      - The CM loop settles for 45 to 90 ns after hold drops once the cells' CM current differs from the
        precharge by 1.5 uA, so the output CM can settle 199 to 239 ns after en.
      - serious
      - Not fixed. The precharge sets y from a replica of the correction branch; the cells' CM current is
        not in it.
-     - enable row, signoff run: 205.3 ns at tt and 220.6 ns at ss_hot, 174 to 186 ns elsewhere (open). The
+     - enable row, signoff run: 212.7 ns at tt and 236.8 ns at ss_hot, 175.7 to 189.8 ns elsewhere (open). The
        generators' slower extracted start-up adds to it (R5.6).
    * - R4.4
      - With hold high in power-down, a precharge gate left on and y pulled to avdd would pass 60 to 75 uA.
@@ -257,17 +264,17 @@ Findings
      - The doublet's built-in offsets cancel only when both tails carry equal currents; 1 mV of tail
        mismatch gives 1.45 mV of input offset, where an equal pair gives none.
      - minor
-     - None yet: vt2 and vt3 come from independent generators, whose offsets make the tails unequal in
-       every sample.
-     - thd_mismatch row: -51.96 to -36.6 dB over 10 samples at tt (open); with vt2 and vt3 forced equal,
-       -55.3 to -45.5 dB (gm_thd bench).
+     - Both generators now drive one tail line, so that both tails of every cell see one voltage
+       (note on filter THD over mismatch, with the two changes tried).
+     - thd_mismatch row, signoff run: -54.4 to -45.3 dB over 10 samples at tt (met, -53.3 to -36.5 dB
+       with separate lines).
    * - R5.1
      - The generators' VT sigma (14.1 and 12.4 mV over 10 seeds) alone moves Gm by several times the
        cutoff budget's 2 % mismatch line, so the cutoff over mismatch fails.
      - serious
      - Larger devices were tried four times and each slowed start-up past 99 ns (note on VT offset from
        mismatch).
-     - cutoff_mismatch row: 125.4 to 177.3 MHz over 10 samples at tt, 2 outside (open, met before the cell
+     - cutoff_mismatch row: 106.8 to 166.2 MHz over 10 samples at tt, 2 outside (open, met before the cell
        was drawn); sizing script: 3 sigma of the mean VT 8.8 mV against a 1.1 mV limit (pending
        mismatch_budget).
    * - R5.2
@@ -276,8 +283,8 @@ Findings
      - minor
      - The generators were retargeted to the drawn cell with a fourfold MZ search; Gm at 1.2 V now spans
        -3.9 to +6.0 %. The mechanism's wording was not changed.
-     - ``python -m sizing check`` (75 points) and the ac bench at five corners (signoff run): 112.5 to
-       190.4 MHz (open, cutoff).
+     - ``python -m sizing check`` (75 points) and the ac bench at five corners (signoff run): 112.1 to
+       190.1 MHz (open, cutoff).
    * - R5.3
      - The cutoff moves +-6 to 8 % over supply, mostly through the cell, against a +-0.5 % budget.
      - minor
@@ -304,7 +311,41 @@ Findings
      - serious
      - Not fixed: the loop must be compensated again with the extracted loads (note on the drawn
        generator's settling). Found on the layout, not by a reviewer.
-     - bias_startup row, signoff run: 83.6 to 136.9 ns (met against 200 ns); the enable row is open.
+     - bias_startup row, signoff run: 83.1 to 137.0 ns (met against 200 ns); the enable row is open.
+   * - R6.1
+     - The corners alone use up the cutoff window: with the tail line tied, one cell's Gm is 333.0 uS at
+       ss_cold and 453.9 uS at ff_cold (ratio 1.363 against the row's 173/127 = 1.362), because the line
+       sits 10.5 to 15.6 mV low at the ss corners and 7.4 to 11.4 mV high at the ff corners.
+     - serious
+     - Not fixed by the tie, which moves Gm by 0.4 to 0.6 %. This is the open cutoff row, with its
+       attempts in the notes on the supply sensitivity of Gm and on Gm over process, supply and
+       temperature.
+     - cutoff row, signoff run: 112.1 MHz at ss_hot to 190.1 MHz at ff_cold (open, pending cutoff).
+   * - R6.2
+     - The changed plan gave each generator an offset sigma of 12 to 14 mV (a ten-seed run made before
+       the core was split into 10 um fingers), and the generator plan's table 11.3 mV at 3 sigma on the
+       mean VT (script estimate); the reviewer's 40 fixed-seed samples give 7.0 to 8.6 mV per generator
+       and 14.4 to 14.9 mV at 3 sigma on the tied line.
+     - minor
+     - The plan now quotes the reviewer's per-generator figure. The pending mismatch_budget row keeps
+       the script's estimate (8.8 mV at 3 sigma) with the simulated figure beside it.
+     - Reviewer's ngspice runs, tt and ff_hot, 40 samples each; signoff/pending (mismatch_budget).
+   * - R6.3
+     - The plan gave MZ 64 fingers of 4.5 um, the netlist has 16.
+     - minor
+     - The plan was stale: the retargeting kept 16 fingers (sizing/sizes.json), and the plan now says so.
+     - Plan text against sizing/sizes.json and build/netlist/jamgm_ptcbvg.spice.
+
+The reviewer of the tail line also worked these cases and found no fault, all on its own ngspice decks
+with the generators and one cell as schematics. About 0.7 uA flows between the two output stages
+(2.9 uA in the worst of 40 samples), and the line sits 0.2 to 0.4 mV below the plain mean of the two
+open-circuit outputs. Every output mirror device keeps at least 0.55 V over Vdsat, and MZ stays saturated
+(4.4 mV at worst over 40 samples at ff_hot). The sigma of the two tails' imbalance at tt falls from 21.3 %
+with separate lines to 3.7 % tied. The line's own noise is common to both tails and cancels in the
+doublet, so one cell reads 36.8 nV/rtHz at 10 MHz on the tied line, as on an ideal source, against
+391 nV/rtHz on separate lines. The line settles within 1 % in 61 to 70 ns at ss_hot, ss_cold and ff_hot,
+and still does 51 to 64 ns after a generator that starts 50 ns late. With en low both MD2 pull the line
+below 10 mV in 2.3 to 4.0 ns.
 
 Figures behind DR6
 ------------------
@@ -340,5 +381,100 @@ tt, ss_hot and ff_hot thd figures are from ``signoff run``; the same bench gave 
 ``review-dr6`` at ff_cold and ss_cold. ff_cold, which the plan named as the binding corner, meets the thd
 row (limit -40 dB), and its cell alone is at -35.1 dB, so the filter's cancellation between Gm1 and Gm2 is
 worth about 11 dB there. The ss corners miss: Gm and the tails are low there and the input cell's tails
-leave saturation (DR2), so the cell alone is at -26.0 dB at ss_cold and no cancellation can save it
-(pending thd).
+leave saturation (DR2), so the cell alone is at -26.0 dB at ss_cold and no cancellation can save it.
+That was the first circuit; the changed cell meets the thd row at every corner (R3.5).
+
+Crossed corners
+---------------
+
+The sign-off corners pair slow MOS with wcs passives and 1.08 V, and fast MOS with bcs passives and
+1.32 V. ``review-crossings`` runs each block's shortest bench once at the pairs that they leave out: slow
+and cold at 1.32 V, fast and hot at 1.08 V, the passives' corners crossed against the MOS corners, and
+the skewed MOS corners sf and fs. Every run is plain ngspice on the schematic netlists of this revision,
+with the tail line tied (tools.crossings). The cutoff is the ac bench, Gm is one cell biased by both
+generators (dr4_gm bench), the start-up time is the tail line within 1 % of final (startup bench), the
+output CM is the operating point of the offset bench, and the CM loops' phase margin and DC loop gain
+are the cmfb bench for the first and second loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS, passives, avdd, T
+     - Cutoff (MHz)
+     - Gm (uS)
+     - Start-up (ns)
+     - Output CM (V)
+     - CM phase margin (deg)
+     - CM DC loop gain (dB)
+   * - ss_cold_1v32
+     - ss, wcs, 1.32 V, -40 C
+     - 141.2
+     - 385.6
+     - 63.6
+     - 0.347
+     - 93.5, 90.5
+     - 37.5, 37.4
+   * - ff_hot_1v08
+     - ff, bcs, 1.08 V, 85 C
+     - 163.9
+     - 410.7
+     - 75.1
+     - 0.285
+     - 93.6, 97.8
+     - 31.5, 31.7
+   * - ss_bcs_cold
+     - ss, bcs, 1.08 V, -40 C
+     - 144.6
+     - 334.7
+     - 69.4
+     - 0.265
+     - 91.9, 102.4
+     - 37.8, 37.9
+   * - ss_bcs_hot
+     - ss, bcs, 1.08 V, 85 C
+     - 140.5
+     - 343.2
+     - 71.4
+     - 0.272
+     - 92.4, 97.4
+     - 31.7, 31.9
+   * - ff_wcs_cold
+     - ff, wcs, 1.32 V, -40 C
+     - 159.5
+     - 452.2
+     - 63.3
+     - 0.344
+     - 95.5, 92.1
+     - 36.4, 36.3
+   * - ff_wcs_hot
+     - ff, wcs, 1.32 V, 85 C
+     - 148.5
+     - 446.1
+     - 70.7
+     - 0.364
+     - 102.5, 106.9
+     - 30.6, 30.7
+   * - sf_typ
+     - sf, typical, 1.2 V, 27 C
+     - 153.9
+     - 399.8
+     - 51.0
+     - 0.324
+     - 101.9, 110.1
+     - 34.1, 34.2
+   * - fs_typ
+     - fs, typical, 1.2 V, 27 C
+     - 150.1
+     - 402.2
+     - 65.5
+     - 0.309
+     - 101.5, 109.9
+     - 34.2, 34.3
+
+No block stops working at a crossing, and every figure that a row of the specification judges is inside
+its limit there: the cutoff within 127 to 173 MHz, the start-up within 200 ns, the output CM within 0.2
+to 0.5 V and both CM loops above 45 degrees and 30 dB. So no crossing was added as a row. Gm itself spans
+334.7 to 452.2 uS (-16 % to +13 %) over the crossings, and the cutoff stays inside only because the MIM
+corner runs against it at these pairs. At the sign-off corners the two add, which is the open cutoff row
+(R6.1).

@@ -8,14 +8,16 @@
 Xref avdd vss en en_a enb_a vcm nbias pbias jamgm_ref
 
 * compensated bias generators; both source their core copy into nbias
-Xgen2 avdd vss en_a vt2 nbias jamgm_ptcbvg_a
-Xgen3 avdd vss en_a vt3 nbias jamgm_ptcbvg_b
+* Both drive the one tail line vt, so that the two pairs of every cell run at one tail voltage whatever
+* the generators' offsets. The line sits at the mean of their open-circuit outputs.
+Xgen2 avdd vss en_a vt nbias jamgm_ptcbvg_a
+Xgen3 avdd vss en_a vt nbias jamgm_ptcbvg_b
 
 * integrator loop: C1 s v1 = Gm1 vin - Gm2 v2, C2 s v2 = Gm3 v1 - Gm4 v2
-Xgm1 avdd vss inp inn n1p n1n vt2 vt3 en_a jamgm_gm
-Xgm2 avdd vss n2p n2n n1n n1p vt2 vt3 en_a jamgm_gm
-Xgm3 avdd vss n1p n1n n2p n2n vt2 vt3 en_a jamgm_gm
-Xgm4 avdd vss n2p n2n n2n n2p vt2 vt3 en_a jamgm_gm
+Xgm1 avdd vss inp inn n1p n1n vt vt en_a jamgm_gm
+Xgm2 avdd vss n2p n2n n1n n1p vt vt en_a jamgm_gm
+Xgm3 avdd vss n1p n1n n2p n2n vt vt en_a jamgm_gm
+Xgm4 avdd vss n2p n2n n2n n2p vt vt en_a jamgm_gm
 
 * integrating capacitors, each with a series rppd whose zero cancels most of the cells' excess phase
 XC1P t1p vss cap_cmim w=19.8u l=19.8u m=1
@@ -43,8 +45,7 @@ XW1 n1p vss cparasitic C=12f
 XW2 n1n vss cparasitic C=12f
 XW3 n2p vss cparasitic C=15f
 XW4 n2n vss cparasitic C=15f
-XW5 vt2 vss cparasitic C=20f
-XW6 vt3 vss cparasitic C=20f
+XW5 vt vss cparasitic C=40f
 XW7 nbias vss cparasitic C=20f
 XW8 pbias vss cparasitic C=8f
 XW9 vcm vss cparasitic C=15f

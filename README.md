@@ -7,16 +7,19 @@ all four are biased from two process and temperature compensated bias generators
 cutoff holds without trim. Between bursts the macro powers down to leakage, and a small sequencer holds the
 integrator states shorted after enable until the bias has settled.
 
-This is the first transistor-level cut. Every block exists and the whole circuit does its job at the typical
-corner; the corners, mismatch and layout are the next work, and the open rows are listed below.
+The circuit has been taken through its corners and drawn in part: the transconductor and both bias
+generators are laid out by script, DRC-clean and LVS-matched, and every bench simulates their extracted
+netlists in all their positions. Rows still open are listed below and in `signoff/pending`. The
+circuits as they now stand are described in `doc/plan.md` (the transconductor, the CM loop and the
+reference) and `doc/plan_ptcbvg.md` (the bias generators).
 
 ## Block diagram
 
 ```
   en ──► jamgm_ref: en buffer on avdd, bias lines, vcm replica ──► vcm (to the TIA)
-            │ en_a                       ▲ ib
-            ├──► jamgm_ptcbvg ──► vt2 ───┤
-            └──► jamgm_ptcbvg ──► vt3 ───┘   (tails of all four cells)
+            │ en_a                 ▲ ib from both
+            ├──► jamgm_ptcbvg_a ───┤──► vt ──► both tails of all four cells
+            └──► jamgm_ptcbvg_b ───┘    (the two outputs tied into one line)
 
   inp/inn ─200 Ω─► Gm1 ──► node 1 ──► Gm3 ──► node 2 ──► jamgm_buf ──► outp/outn (250 fF each)
                     ▲        C1, hold,          │ C2, hold, cmfb2, Gm4 (node 2 into node 2)
@@ -29,35 +32,49 @@ corner; the corners, mismatch and layout are the next work, and the open rows ar
 Node 1 integrates Gm1·vin − Gm2·v2 on C1 and node 2 integrates Gm3·v1 − Gm4·v2 on C2, so with four equal
 cells w0 = Gm/sqrt(C1·C2), Q = sqrt(C2/C1) and the DC gain is one. C1 = 2·C2 gives the Butterworth
 response. Each integrating MIM has a small rppd in series whose zero cancels the cells' excess phase.
+Both generators drive the one tail line, so that the two input pairs of every cell always run at the
+same tail voltage and their third-order terms cancel over mismatch.
 
 ## Results
 
-All figures are from the schematic netlists (with junction areas and estimated wire loads), simulated in
-ngspice by `signoff run signoff/jamgm.toml` at this revision, except where another run is named. Nothing here
-is from an extracted layout or from the model yet.
+All figures are from `signoff run signoff/jamgm.toml` at this revision, run by `.ci/run`, with jamgm_gm
+extracted from its layout in all four positions, both generators extracted from theirs, and jamgm_cmfb,
+jamgm_ref, jamgm_buf, jamgm_hold and the sequencer as schematics (junction areas and estimated wire loads).
+Nothing here comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB cutoff (MHz) | 127 to 173 | 152.7 | 89.0 | 77.4 | 270.8 | 214.8 | open |
-| THD, 10 MHz, 200 mVpp (dB) | at most -40 | -43.1 | -39.2 | -28.2 | -46.6 | -49.4 | open |
-| Input noise at 10 MHz (nV/rtHz) | at most 80 | 39.9 | 52.5 | 41.6 | 29.4 | 44.3 | met |
-| Supply current (mA) | at most 2 at tt | 0.890 | | | | | met |
-| Power-down current (uA) | at most 2 at ff_hot | | | | | 1.881 | met |
-| Enable to settled output (ns) | at most 200 | 193.6 | 159.7 | 321.0 | 252.1 | 145.0 | open |
-| Output CM after enable (V), own row | 0.2 to 0.5 | 0.254 | 0.213 | 0.124 | 0.306 | 0.371 | open |
-| CMFB phase margin, both loops (deg) | at least 45 | 107.6 | 119.9 | 98.5 | 95.8 | 137.4 | met |
-| Bias start-up, vt2 and vt3 within 1 % (ns) | at most 200 | 148.2 | 89.2 | 170.0 | 164.8 | 100.9 | met |
-| 10 MHz gain, whole macro with sequencer (dB) | -3 to 1 | -1.45 | -2.02 | -2.59 | -1.16 | -1.36 | met |
-| Cutoff over 10 mismatch samples at tt (MHz) | 127 to 173 | 131.3 to 169.6 | | | | | met |
-| THD over 10 mismatch samples at tt (dB) | at most -40 | -43.9 to -35.4 | | | | | open |
-| Output offset, 3 sigma of 20 samples at tt (mV) | reported | -44.7 to 51.6 | | | | | reported |
+| cutoff (MHz) | 127 to 173 | 148.2 | 112.1 | 115.5 | 190.1 | 177.4 | open |
+| thd (dB) | at most -40 | -54.8 | -53.2 | -47.7 | -51.1 | -56.8 | met |
+| noise (nV/rtHz, 10 MHz) | at most 80 | 49.3 | 59.0 | 44.4 | 40.0 | 54.0 | met |
+| supply_current (mA) | at most 2, tt | 0.968 | | | | | met |
+| powerdown_current (uA) | at most 2, ff_hot | | | | | 1.526 | met |
+| enable_settling (ns) | at most 200 | 212.7 | 236.8 | 189.8 | 175.7 | 178.0 | open |
+| output_cm (V) | 0.2 to 0.5 | 0.317 | 0.315 | 0.304 | 0.301 | 0.316 | met |
+| bias_startup (ns) | at most 200 | 84.4 | 137.0 | 111.1 | 83.1 | 121.0 | met |
+| function, function_tt (dB) | -3 to 1 | -1.62 | -1.93 | -1.64 | -1.42 | -1.74 | met |
+| headroom (mV) | at least 50 | 123.5 | 64.4 | 51.8 | 145.4 | 37.9 | open |
+| cmfb_phase_margin (deg) | at least 45 | 90.5 to 108.9 over both loops and all five corners | | | | | met |
+| cutoff_mismatch (MHz) | 127 to 173, 10 samples at tt | 106.8 to 166.2, 2 outside | | | | | open |
+| thd_mismatch (dB) | at most -40, 10 samples at tt | -54.4 to -45.3 | | | | | met |
+| output_offset (mV) | reported, 3 sigma of 20 samples at tt | -44.4 to +33.9 | | | | | reported |
+| model_agreement, logic_bench, logic_reset, flow rows | | not built | | | | | open |
 
-The stretch rows (cutoff within 138 to 162 MHz, THD at most -46 dB) are printed by the same run and are not
-met.
+The same run prints the stretch rows: THD at most -46 dB is met at every corner, and the cutoff within 138
+to 162 MHz is not. The drawn cells are signed off on their own by `signoff run signoff/jamgm_gm.toml` (Gm of the
+extracted cell with its tail gates forced, 399.6 to 400.0 uS) and `signoff/jamgm_ptcbvg.toml` (vt of each
+extracted generator within 13 uV of its schematic), each with zero DRC errors and an LVS match; `make
+layout-rules` measures LU.b and the space beside wide metal on every drawn cell with our own script.
 
 Open rows, with their best figure and the reason, are in `signoff/pending`, which CI prints. The design
 review findings, the runs that cover them and their figures are in the design review table (Design review,
-Findings). Design failures met on the way, each with its cause and fix, are short notes in `doc/notes/`.
+Findings), with the crossed-corner runs. Design failures met on the way, each with its cause and fix, are
+short notes in `doc/notes/`.
+
+| Layout | Size |
+|---|---|
+| jamgm_gm (`doc/jamgm_gm_layout.png`) | 38.4 x 56.2 um |
+| jamgm_ptcbvg_a and _b (`doc/jamgm_ptcbvg_layout.png`) | about 89 x 139 um each |
 
 ## Ports
 
@@ -80,7 +97,8 @@ power-up, every state of the sequencer ends in done after the count.
 
 The project needs, on the machine: `signoff`, the project's sign-off command (read `signoff help`); ngspice
 45; xschem; Yosys with read_slang; Icarus Verilog; GNU make; Python 3.11 with venv; and the IHP SG13G2 kit
-under `PDK_ROOT` (default `/opt/pdk`). numpy, scipy and pytest come from PyPI into `.venv`.
+under `PDK_ROOT` (default `/opt/pdk`), and KLayout for the layouts. numpy, scipy, pytest and the klayout module come
+from PyPI into `.venv`.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -93,18 +111,24 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 that failed is on the pending list, and `SIGNOFF FAIL` fails CI. `.ci/run` installs what it uses, runs
 `make test` and prints `signoff/pending`.
 
-The design review runs are `make review` (or `review-dr1` to `review-dr6`). The sizing script is
-`.venv/bin/python -m sizing report` (and `characterise`, `check`, `dr3`).
+`make layout` draws the three cells into build/gds (KLayout with the kit's PCells), and `make plots`
+remakes the committed layout pictures. The design review runs are `make review` (or `review-dr1` to
+`review-dr10`, `review-headroom`, `review-crossings`). The sizing script is `.venv/bin/python -m sizing
+report` (and `characterise`, `check`, `dr3`, `supply`); after a change of the transconductor, `python -m
+sizing retarget` characterises the cell again, places both generators' widths and writes them (about six
+minutes).
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: jamgm_gm, jamgm_ptcbvg, jamgm_cmfb, jamgm_ref, jamgm_buf, jamgm_hold |
-| `spice/` | jamgm_afe (all the analog) and jamgm (afe and sequencer), hand-written |
+| `spice/` | jamgm_afe (all the analog) and jamgm (afe and sequencer), hand-written; jamgm_ptcbvg_a and _b, the generators at their widths, written by `python -m sizing retarget` |
 | `rtl/`, `synth/` | the sequencer and its synthesis to sg13g2_stdcell and to a transistor-level netlist |
 | `benches/` | ngspice decks, one for each bench of the sign-off and of the design review |
 | `meas/` | measurement code (numpy, scipy) that the benches' posts call |
 | `sizing/` | the sizing script of the generators and the transconductor |
+| `layout/` | KLayout scripts of the drawn cells and their pictures |
+| `tools/` | the crossing runner and our own measurement of two layout rules |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests and the sequencer's Icarus testbench |
+| `tests/` | pytest tests, the sequencer's Icarus testbench and the planted faults (tests/faults) |

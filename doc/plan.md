@@ -17,6 +17,17 @@ inversion each pair's small-signal transconductance at zero input is still propo
 with I = (Kt/2)(VT - Vthn)^2, so Gm = c Kn (VT2 + VT3 - 2Vthn) keeps its form with a smaller c than an
 equal pair's 4.
 
+The doublet cancels only while the two tails carry equal currents. In the front end, both tail gates of
+every cell are therefore tied to one tail line, vt, which both generators drive. Each generator's output
+is a diode (MZ) fed by a mirror current, so the tied line settles at the mean of the two generators'
+open-circuit voltages, weighted by their output conductances (0.2 to 0.4 mV below the plain mean), and
+about 0.7 uA flows from one output stage into the other, 2.9 uA in the worst of 40 mismatch samples. The
+cell keeps its two tail ports. With separate lines, the generators' independent offsets (sigma 7 to 9 mV
+each, design review R6.2) made the tails unequal in every mismatch sample and took the filter's THD to
+-36.5 dB in one of ten (design review R4.6). Gm = c Kn (VT2 + VT3 - 2Vthn) becomes 2c Kn (VT - Vthn) with
+VT the line's voltage, which is what the sizing script places when the two outputs' conductances are
+equal.
+
 Every device is drawn as repeated units no wider than 4 um, and simulated as drawn, because the kit's
 models carry a strong width term per finger.
 

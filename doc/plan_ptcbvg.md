@@ -1,8 +1,11 @@
 # Compensated bias generator (jamgm_ptcbvg)
 
-Each transconductor takes its two tail gate voltages, vt2 and vt3, from two copies of jamgm_ptcbvg. The
-copies share one topology and differ only in the widths of their output resistors, which gives the two
-knobs that place the cutoff over temperature and process. The cell drawing is generated from the device
+The four transconductors take their tail gate voltage from two copies of jamgm_ptcbvg whose outputs
+are tied into one tail line, vt, so that the two pairs of every cell see the same tail voltage (Jamgm
+plan after the corner work, Transconductor). The copies share one topology and differ only in the widths
+of their output resistors, which gives the two knobs that place the cutoff over temperature and process.
+Their open-circuit outputs are still called vt2 and vt3, and the line sits at their mean weighted by the
+output conductances. The cell drawing is generated from the device
 table in sizing/schematic.py.
 
 ## Circuit
@@ -25,8 +28,8 @@ overdrive follows sqrt(I/Kn). Because I itself is set by R1, this loop settles w
 proportional to n vt ln k and to a ratio of NMOS sizes, so it carries no Vthn and no Kn term. The same
 loop gives I proportional to Kn (n vt ln k)^2, which keeps ib near 2.4 uA at every corner.
 
-The output stage takes six mirror units into MZ, an NMOS diode at the tails' length (0.5 um, 64
-fingers of 4.5 um), whose source sits on z. Two MOS resistors in parallel, MR2 and MR2B, carry that
+The output stage takes six mirror units into MZ, an NMOS diode at the tails' length (0.5 um, 16
+fingers of 4.5 um, the count kept by `python -m sizing retarget` in sizing/sizes.json), whose source sits on z. Two MOS resistors in parallel, MR2 and MR2B, carry that
 current from z to vss:
 
 | Device | Gate | Role |
@@ -98,18 +101,20 @@ because the kick does not depend on any node of the loop.
 | wr2 | width of MR2 (L = 5 um) |
 | wrb | width of MR2B (L = 5 um) |
 
-The front end uses wr2 = 0.75 um, wrb = 7 um for vt2 and wr2 = 6.75 um, wrb = 0.5 um for vt3.
+The front end uses wr2 = 7 um, wrb = 1.5 um for vt2 (jamgm_ptcbvg_a) and wr2 = 7.75 um, wrb = 2 um for
+vt3 (jamgm_ptcbvg_b), as written by `python -m sizing retarget` into spice/jamgm_ptcbvg_a.spice and
+_b.spice.
 
 ## Devices that are not saturated
 
 The headroom check judges every MOS except these, which are switches, MOS resistors, the enable inverter
 and the start-up devices: MEP, MEN, MR1, MR2, MR2B, MK1, MK2, MKD, MKL, MKE, MKG, MD1, MD2, MD3 and MD4.
-The headroom bench does not list MD4 yet, so it reports MD4 (about -0.4 to -0.67 V) as the block's worst
-device until it does.
 
-## Measured
+## Measured before the layout
 
-Every figure below comes from this branch, with the generators, jamgm_ref, jamgm_cmfb, jamgm_buf and
+These figures were taken before the generators were drawn and retargeted to the drawn transconductor, at
+the widths of that time, with separate vt2 and vt3 lines. The figures of the circuit as it now stands
+are in the README (Results). Every figure below was taken with the generators, jamgm_ref, jamgm_cmfb, jamgm_buf and
 jamgm_hold as schematics and jamgm_gm extracted in all four positions wherever the whole filter runs.
 The cell's VT for 400 uS is the gm_cell bench's figure for the drawn cell at node CM 0.65 V.
 
@@ -122,7 +127,7 @@ The cell's VT for 400 uS is the gm_cell bench's figure for the drawn cell at nod
 | ff_hot | 167.5 / 186.2 mV | 176.9 mV | 166.7 mV | 188.5 MHz | 38 mV (MN2), MZ -39 mV |
 
 vt2 and vt3 are the final values of the startup bench, the cutoff is the ac bench, and the margins are
-the headroom bench (MD4, a switch that the bench does not list yet, left out).
+the headroom bench.
 
 | Figure | Value | Run |
 |---|---|---|

@@ -41,3 +41,24 @@ The 8:1 replica was halved because it leaked in power-down (0.47 uA per CMFB at 
 gated by en), and the 2 uA limit has little room. What is left is set by vcm following the generators,
 which a CMFB change can't remove. The fix belongs in the bias generators' settling, or in a vcm that does
 not take its current from nbias, which needs another process-tracking current.
+
+## After the tail line was tied
+
+Tying both generators into one tail line (note on filter THD over mismatch) made the enable row worse at
+every corner. From the signoff run before the change to the one after it, with the drawn cells extracted:
+
+| Corner | Before (ns) | After (ns) |
+|---|---|---|
+| tt | 205.3 | 212.7 |
+| ss_hot | 220.0 | 236.8 |
+| ss_cold | 186.2 | 189.8 |
+| ff_cold | 174.5 | 175.7 |
+| ff_hot | 173.6 | 178.0 |
+
+The bias start-up did not change (137.0 ns at ss_hot against 137.1), so the extra time is in the CM loop
+after hold drops. At ss_hot the output CM reads 295.6 mV at 150 ns, 304.6 mV at 240 ns and 313.7 mV at 500
+ns against 315.3 mV final, a tail whose time constant is close to the CM loop's crossover there (1.4 MHz).
+A likely part of it is that the tied tails carry a little less current than two separate ones (with
+overdrives a and b, (a + b)^2 / 2 against a^2 + b^2), so the cells' CM current moves further from the one
+that the precharge replica assumes (design review R4.3). No run has separated this yet. The tie was kept,
+because it meets the thd_mismatch row by 5 dB and the enable row was missed before it too.
