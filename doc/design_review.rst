@@ -116,7 +116,7 @@ Findings
      - The enable budget reads 130 to 150 ns for hold.
      - At transistor level, tt, hold falls 138.8 and 143.8 ns after en for en in either clock phase
        (sequencer netlist run). The enable bench raises en 300 ps after a clock edge. ``review-dr10``, enable
-       at ss_cold with en at 12.3 to 21.3 ns in 1 ns steps: 179.6 to 192.7 ns, the worst with en at
+       at ss_cold with en at 12.3 to 21.3 ns in 1 ns steps: 183.5 to 196.3 ns, the worst with en at
        17.3 ns, just after the clock's falling edge at 17.1 ns (met at ss_cold; the row misses at tt and
        ss_hot, R4.3).
    * - DR11
