@@ -1,6 +1,6 @@
 * One transconductor biased by both generators, its outputs held at the CM to read the short-circuit
 * current, and three more cells loading the tail line as in the filter. The bench drives inp and inn.
-* Vtie joins the generators' outputs into the tail line, as jamgm_afe does, and reads the current between them.
+* Vtie joins the generators' outputs into the tail line, as jamgm_afe does.
 .param cm=0.65
 Vavdd avdd 0 {vdd}
 Ven en 0 {vdd}
