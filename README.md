@@ -8,8 +8,8 @@ cutoff holds without trim. Between bursts the macro powers down to leakage, and 
 integrator states shorted after enable until the bias has settled.
 
 The circuit has been taken through its corners and drawn in part: the transconductor and both bias
-generators are laid out by script, DRC-clean and LVS-matched, and every bench simulates their extracted
-netlists in all their positions. Rows still open are listed below and in `signoff/pending`. The
+generators are laid out by script, DRC-clean and LVS-matched, and every bench of the sign-off
+configuration simulates their extracted netlists in all their positions. Rows still open are listed below and in `signoff/pending`. The
 circuits as they now stand are described in `doc/plan.md` (the transconductor, the CM loop and the
 reference) and `doc/plan_ptcbvg.md` (the bias generators).
 
@@ -71,10 +71,13 @@ review findings, the runs that cover them and their figures are in the design re
 Findings), with the crossed-corner runs. Design failures met on the way, each with its cause and fix, are
 short notes in `doc/notes/`.
 
+The drawn cells' sizes, as `make layout` prints them:
+
 | Layout | Size |
 |---|---|
 | jamgm_gm (`doc/jamgm_gm_layout.png`) | 38.4 x 56.2 um |
-| jamgm_ptcbvg_a and _b (`doc/jamgm_ptcbvg_layout.png`) | about 89 x 139 um each |
+| jamgm_ptcbvg_a (`doc/jamgm_ptcbvg_layout.png`) | 89.3 x 130.0 um |
+| jamgm_ptcbvg_b | 89.3 x 130.8 um |
 
 ## Ports
 

@@ -1,12 +1,11 @@
 # Compensated bias generator (jamgm_ptcbvg)
 
-The four transconductors take their tail gate voltage from two copies of jamgm_ptcbvg whose outputs
-are tied into one tail line, vt, so that the two pairs of every cell see the same tail voltage (Jamgm
-plan after the corner work, Transconductor). The copies share one topology and differ only in the widths
-of their output resistors, which gives the two knobs that place the cutoff over temperature and process.
+The four transconductors take their tail gate voltage from two copies of jamgm_ptcbvg whose outputs are
+tied into one tail line, vt, so that the two pairs of every cell see the same tail voltage (Jamgm plan
+after the corner work, Transconductor). The copies share one topology and differ only in the widths of
+their output resistors, which gives the two knobs that place the cutoff over temperature and process.
 Their open-circuit outputs are still called vt2 and vt3, and the line sits at their mean weighted by the
-output conductances. The cell drawing is generated from the device
-table in sizing/schematic.py.
+output conductances. The cell drawing is generated from the device table in sizing/schematic.py.
 
 ## Circuit
 
@@ -28,9 +27,9 @@ overdrive follows sqrt(I/Kn). Because I itself is set by R1, this loop settles w
 proportional to n vt ln k and to a ratio of NMOS sizes, so it carries no Vthn and no Kn term. The same
 loop gives I proportional to Kn (n vt ln k)^2, which keeps ib near 2.4 uA at every corner.
 
-The output stage takes six mirror units into MZ, an NMOS diode at the tails' length (0.5 um, 16
-fingers of 4.5 um, the count kept by `python -m sizing retarget` in sizing/sizes.json), whose source sits on z. Two MOS resistors in parallel, MR2 and MR2B, carry that
-current from z to vss:
+The output stage takes six mirror units into MZ, an NMOS diode at the tails' length (0.5 um, 16 fingers of
+4.5 um, the count kept by `python -m sizing retarget` in sizing/sizes.json), whose source sits on z. Two
+MOS resistors in parallel, MR2 and MR2B, carry that current from z to vss:
 
 | Device | Gate | Role |
 |---|---|---|
@@ -113,10 +112,10 @@ and the start-up devices: MEP, MEN, MR1, MR2, MR2B, MK1, MK2, MKD, MKL, MKE, MKG
 ## Measured before the layout
 
 These figures were taken before the generators were drawn and retargeted to the drawn transconductor, at
-the widths of that time, with separate vt2 and vt3 lines. The figures of the circuit as it now stands
-are in the README (Results). Every figure below was taken with the generators, jamgm_ref, jamgm_cmfb, jamgm_buf and
-jamgm_hold as schematics and jamgm_gm extracted in all four positions wherever the whole filter runs.
-The cell's VT for 400 uS is the gm_cell bench's figure for the drawn cell at node CM 0.65 V.
+the widths of that time, with separate vt2 and vt3 lines. The figures of the circuit as it now stands are
+in the README (Results). Every figure below was taken with the generators, jamgm_ref, jamgm_cmfb,
+jamgm_buf and jamgm_hold as schematics and jamgm_gm extracted in all four positions wherever the whole
+filter runs. The cell's VT for 400 uS is the gm_cell bench's figure for the drawn cell at node CM 0.65 V.
 
 | Corner | vt2 / vt3 | Mean | VT for 400 uS | Cutoff | Least VDS - Vdsat (device) |
 |---|---|---|---|---|---|
