@@ -3,8 +3,9 @@
 The first transistor-level circuit missed its cutoff, THD, enable and output CM rows at the slow and fast
 corners (Design review, Review of the first circuit). This chapter gives the circuits that replace the
 transconductor's sizing, the common-mode path and the bias generators, with the equations that the
-corners rest on. What it does not change (the two-integrator loop, the hold switches, the sequencer and
-the output buffer's topology) stays as the architecture states it.
+corners rest on. What it does not change (the two-integrator loop, the hold switches and the output buffer's topology)
+stays as the architecture states it. The sequencer keeps its clock gate and its hold count, and gains a
+later ready (last section).
 
 ## Transconductor (jamgm_gm)
 
@@ -72,3 +73,26 @@ copy of the nbias current across 80 um of rppd. The multiplier follows Vthn, the
 generators' current, and vcm reads 0.651 V at tt, 0.670 V at ss_hot, 0.728 V at ss_cold, 0.615 V at
 ff_cold and 0.562 V at ff_hot, inside the transconductor's window at each corner (cm_op bench, schematic
 reference). The en buffer, nbias and pbias lines are unchanged, and vcm no longer takes vt2.
+
+## Sequencer (jamgm_seq)
+
+ready tells the ADC that the output is valid, so it must not rise before the output has settled (output CM
+within 10 mV and differential output within 1 % of final). hold drops 140 to 150 ns after en, and the output
+CM settles 65 to 90 ns later (enable bench, 212.7 ns at tt and 236.8 ns at ss_hot), so a ready that follows
+hold straight away would be early at every corner. A fixed count after hold is the simplest way to bound it,
+because the settling after hold depends on the corner much less than the bias start-up does.
+
+The sequencer therefore keeps counting after done. en low still resets every flop and stops clk at the kit
+and2 whose other input is en. After en rises, two flops synchronise it, and a saturating counter counts the
+gated clock. done is set on the edge after the count reaches at least HOLD_CYCLES (12), and hold is not done,
+as before. A second flop, late, is loaded on every gated edge with done and a count of at least
+READY_CYCLES (22), so ready rises 10 clock periods (100 ns) after hold falls, 250 to 260 ns after en. ready
+is done and late together, and the clock stops once ready is high. The count is still compared with
+at-least and late is reloaded on every edge, so a late flop that powers up set with done clear shows no
+ready and clears on the next edge, and no power-up state stops the clock before ready.
+
+The margin is 13 ns at ss_hot and about 35 ns at tt against the settled output of the enable bench, which
+prints the time from the settled output to ready and must never print a negative one. ready then misses
+the 200 ns from en that the enable row asks of the output, by the same cause as that open row: the output
+does not settle in 200 ns, and a ready before it would be false.
+
