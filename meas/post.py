@@ -36,7 +36,8 @@ def post_function(record, options):
 
 def post_enable(record, options):
     return settle.enable_figures(
-        record.scale, record.real("outp"), record.real("outn"), record.real("en"), final=options.final)
+        record.scale, record.real("outp"), record.real("outn"), record.real("en"), final=options.final,
+        ready=record.real("ready"))
 
 
 def post_startup(record, options):

@@ -96,8 +96,29 @@ def _after_enable(crossing, t0, name):
     return (crossing - t0) * 1e9
 
 
-def enable_figures(time, outp, outn, en, final=20e-9, cm_band=0.01, dm_share=0.01):
-    time, (outp, outn, en) = _check_record(time, outp, outn, en)
+def ready_time(time, ready, t0, since):
+    """Time of the single rise of ready through half its final value, after en rises at t0."""
+    level = window_mean(time, ready, since) / 2
+    if not level > 0:
+        raise MeasureError("ready does not end high")
+    above = ready > level
+    if above[np.searchsorted(time, t0)]:
+        raise MeasureError("ready is already high when en rises")
+    after = time >= t0
+    edges = np.nonzero(np.diff(above[after].astype(int)))[0]
+    if edges.size != 1:
+        raise MeasureError(f"ready crosses half its final value {edges.size} times after en, expected one rise")
+    index = np.nonzero(after)[0][0] + edges[0]
+    crossing = float(np.interp(level, ready[index:index + 2], time[index:index + 2]))
+    if crossing >= since:
+        raise MeasureError("ready rises inside the final window")
+    return crossing
+
+
+def enable_figures(time, outp, outn, en, final=20e-9, cm_band=0.01, dm_share=0.01, ready=None):
+    signals = (outp, outn, en) if ready is None else (outp, outn, en, ready)
+    time, signals = _check_record(time, *signals)
+    outp, outn, en = signals[:3]
     since = window_start(time, final)
     t0 = enable_time(time, en, since)
 
@@ -112,13 +133,20 @@ def enable_figures(time, outp, outn, en, final=20e-9, cm_band=0.01, dm_share=0.0
     cm_ns = _after_enable(exit_time(time, common, common_final, cm_band, since, "CM"), t0, "CM")
     dm_ns = _after_enable(exit_time(time, differential, differential_final, dm_band, since, "DM"), t0, "DM")
 
-    return {
+    figures = {
         "settle_ns": max(cm_ns, dm_ns),
         "cm_settle_ns": cm_ns,
         "dm_settle_ns": dm_ns,
         "ocm_v": common_final,
         "odm_mv": differential_final * 1e3,
     }
+
+    # ready must not rise before the output has settled
+    if ready is not None:
+        ready_ns = (ready_time(time, signals[3], t0, since) - t0) * 1e9
+        figures["ready_ns"] = ready_ns
+        figures["ready_after_settle_ns"] = ready_ns - figures["settle_ns"]
+    return figures
 
 
 def startup_figures(time, vt2, vt3, en, final=20e-9, share=0.01):

@@ -8,7 +8,7 @@ import pytest
 
 from meas.wrdata import write_wrdata
 from test_meas_loop import FREQUENCIES, analytic_margin, cmfb_loop, tian_runs
-from test_meas_settle import enable_case, startup_case
+from test_meas_settle import T0, enable_case, ready_step, startup_case
 from test_meas_tone import AMPLITUDES, PHASES, distorted, expected_db, two_tone, uneven_grid
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -96,9 +96,11 @@ def test_function(tmp_path):
 
 def test_enable(tmp_path):
     time, outp, outn, en = enable_case(8e-9, 15e-9)
-    write_wrdata(tmp_path / "enable.txt", "time", time, {"outp": outp, "outn": outn, "en": en})
+    ready = ready_step(time, 100e-9)
+    write_wrdata(tmp_path / "enable.txt", "time", time, {"outp": outp, "outn": outn, "en": en, "ready": ready})
     values = figures(post(tmp_path, "enable", "--final", "20e-9"))
     assert values["settle_ns"] == pytest.approx(15 * np.log(100), abs=0.01)
+    assert values["ready_ns"] == pytest.approx(100e-9 * 1e9 - T0 * 1e9, abs=0.01)
     assert values["ocm_v"] == pytest.approx(0.33, abs=1e-5)
     assert values["odm_mv"] == pytest.approx(100, abs=1e-2)
 

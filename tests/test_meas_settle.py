@@ -149,3 +149,43 @@ def test_startup_slow_tail_fails():
     vt3 = vt3 + approach(time, 0.0, -0.0096, 200e-9) + 0.0096
     with pytest.raises(MeasureError, match="vt3 still moves"):
         startup_figures(time, vt2, vt3, en)
+
+
+def ready_step(time, at, level=1.2):
+    """ready rising through its half level at the time given, 100 ps edge."""
+    return level * np.clip((time - at) / 100e-12 + 0.5, 0, 1)
+
+
+@pytest.mark.parametrize("cm_tau, dm_tau", [(15e-9, 8e-9), (8e-9, 15e-9)])
+def test_ready_after_settling(cm_tau, dm_tau):
+    time, outp, outn, en = enable_case(cm_tau, dm_tau)
+    figures = enable_figures(time, outp, outn, en, ready=ready_step(time, 150e-9))
+    settle_ns = max(cm_tau * np.log(0.33 / 0.01), dm_tau * np.log(100)) * 1e9
+    assert figures["ready_ns"] == pytest.approx(150 - T0 * 1e9, abs=0.05)
+    assert figures["ready_after_settle_ns"] == pytest.approx(150 - T0 * 1e9 - settle_ns, abs=0.05)
+
+
+def test_ready_before_settling_is_negative():
+    time, outp, outn, en = enable_case(15e-9, 8e-9)
+    figures = enable_figures(time, outp, outn, en, ready=ready_step(time, 40e-9))
+    assert figures["ready_after_settle_ns"] == pytest.approx(40 - T0 * 1e9 - 15 * np.log(33), abs=0.05)
+    assert figures["ready_after_settle_ns"] < 0
+
+
+def test_ready_high_at_en_fails():
+    time, outp, outn, en = enable_case(15e-9, 8e-9)
+    with pytest.raises(MeasureError, match="already high"):
+        enable_figures(time, outp, outn, en, ready=np.full_like(time, 1.2))
+
+
+def test_ready_never_rising_fails():
+    time, outp, outn, en = enable_case(15e-9, 8e-9)
+    with pytest.raises(MeasureError, match="does not end high"):
+        enable_figures(time, outp, outn, en, ready=np.zeros_like(time))
+
+
+def test_ready_rising_twice_fails():
+    time, outp, outn, en = enable_case(15e-9, 8e-9)
+    ready = ready_step(time, 100e-9) - ready_step(time, 120e-9) + ready_step(time, 150e-9)
+    with pytest.raises(MeasureError, match="2 times|3 times"):
+        enable_figures(time, outp, outn, en, ready=ready)

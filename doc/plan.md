@@ -78,21 +78,30 @@ reference). The en buffer, nbias and pbias lines are unchanged, and vcm no longe
 
 ready tells the ADC that the output is valid, so it must not rise before the output has settled (output CM
 within 10 mV and differential output within 1 % of final). hold drops 140 to 150 ns after en, and the output
-CM settles 65 to 90 ns later (enable bench, 212.7 ns at tt and 236.8 ns at ss_hot), so a ready that follows
-hold straight away would be early at every corner. A fixed count after hold is the simplest way to bound it,
-because the settling after hold depends on the corner much less than the bias start-up does.
+settles 26 to 87 ns after that (enable bench, 212.7 ns from en at tt, 236.8 ns at ss_hot and 175.7 to
+189.8 ns at the other corners), so a ready that follows hold straight away would be early at every corner.
+The sequencer has no view of the analog nodes, so ready is a fixed count set by the slowest corner.
 
 The sequencer therefore keeps counting after done. en low still resets every flop and stops clk at the kit
 and2 whose other input is en. After en rises, two flops synchronise it, and a saturating counter counts the
 gated clock. done is set on the edge after the count reaches at least HOLD_CYCLES (12), and hold is not done,
 as before. A second flop, late, is loaded on every gated edge with done and a count of at least
-READY_CYCLES (22), so ready rises 10 clock periods (100 ns) after hold falls, 250 to 260 ns after en. ready
-is done and late together, and the clock stops once ready is high. The count is still compared with
-at-least and late is reloaded on every edge, so a late flop that powers up set with done clear shows no
-ready and clears on the next edge, and no power-up state stops the clock before ready.
+READY_CYCLES (23), so ready rises 11 clock periods (110 ns) after hold falls, 250 to 260 ns after en. ready
+is done and late together, and the clock stops once ready is high. The counter is 5 bits wide, set by
+READY_CYCLES. The count is still compared with at-least and late is reloaded on every edge, so a late flop
+that powers up set with done clear shows no ready and clears on the next edge.
 
-The margin is 13 ns at ss_hot and about 35 ns at tt against the settled output of the enable bench, which
-prints the time from the settled output to ready and must never print a negative one. ready then misses
-the 200 ns from en that the enable row asks of the output, by the same cause as that open row: the output
-does not settle in 200 ns, and a ready before it would be false.
+hold falls 140 to 150 ns after en, depending on the phase of en against clk, and the enable bench raises en
+in the phase that gives the latest release. Part of the output CM settling is timed from en rather than
+from hold (vcm, the bias and the CC precharge all start at en), so in the earliest phase the output can
+settle as late as in the bench while ready comes 9 ns sooner. With 23 counts the margin is about 14 ns at
+ss_hot in that phase and 23 ns in the bench's, where 22 counts would leave under 4 ns. The enable bench
+prints the time from the settled output to ready, which must never be negative. ready then misses the
+200 ns from en that the enable row asks of the output, by the same cause as that open row: the output does
+not settle in 200 ns, and a ready before it would be false.
 
+Only en low resets the sequencer. If the supplies ramp with en high, done and late can power up set with
+the clock stopped, and ready is then high with an unsettled output until en next falls. en must be low while
+avdd and dvdd ramp, and ready means a valid output only after a rising edge of en. Adding the count to
+ready would not cure this, because a combinational term on the count glitches as the count steps and
+would give the clock-stop gate a spurious edge.
