@@ -11,9 +11,10 @@ Vsn sn cmsrc -50m
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn en
+save outp outn en ready
 tran 100p 1u 0 100p
 let en = v(en)
-wrdata enable.txt outp outn en
+let ready = v(ready)
+wrdata enable.txt outp outn en ready
 .endc
 .end

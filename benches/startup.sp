@@ -12,7 +12,7 @@ Vsn sn cmsrc 0
 set wr_singlescale
 set wr_vecnames
 save xdut.xafe.xcore.vt en
-tran 100p 1u 0 100p
+tran 100p 400n 0 100p
 
 * Both generators drive the one line vt, so the post's vt2 and vt3 columns both carry it
 let vt2 = v(xdut.xafe.xcore.vt)
