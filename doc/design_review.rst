@@ -10,7 +10,9 @@ of the changed transconductor, CM loop and reference, and R5.1 to R5.5 from a re
 generator, each by one reviewer who had only the specification and the changed plan (Jamgm plan after the
 corner work); both worked by hand calculation. R5.6 was found on the drawn generator. R6.1 to R6.3 come
 from a review of the tail line that both generators now drive, by one reviewer who had only the
-specification and the changed plan, and who worked by hand and with ngspice runs of its own.
+specification and the changed plan, and who worked by hand and with ngspice runs of its own. R7.1 to
+R7.3 come from a review of the later ready (Jamgm plan after the corner work, Sequencer), by one
+reviewer who had only the specification and the changed plan and worked by hand.
 
 The figures of DR1 to R2.5 are those of the first circuit, on its schematic netlists, where the row says
 so; the figures of R3.1 onwards, and the DR7 to DR10 runs, are from this revision, with jamgm_gm and both
@@ -97,7 +99,8 @@ Findings
    * - DR8
      - A separate hold flop powered up at 1 never clears, and a done at 1 stops the clock.
      - minor
-     - One state flop, done; hold is not done and ready is done; the count is compared with at-least.
+     - One state flop, done, behind hold; the count is compared with at-least. ready, once done,
+       now waits for a second flop (R7.1).
      - ``review-dr8``, avdd and dvdd ramped from zero in 200 ns with en tied high, clock from 252 ns, tt:
        ready rises at 392.5 ns, 140 ns after the first clock edge, and the record ends with the tail
        line at 290.9 mV, output CM 0.317 V and 83.0 mV of differential output, the same operating point
@@ -335,6 +338,32 @@ Findings
      - minor
      - The plan was stale: the retargeting kept 16 fingers (sizing/sizes.json), and the plan now says so.
      - Plan text against sizing/sizes.json and build/netlist/jamgm_ptcbvg.spice.
+   * - R7.1
+     - The changed plan put ready at 22 counts and 250 to 260 ns after en. hold falls 140.5 ns after
+       en in the earliest phase of en against clk and 149.7 ns in the latest, which the enable bench
+       uses, so ready comes at 240.5 to 249.7 ns. Part of the output CM settling runs from en, so at
+       ss_hot (236.8 ns) the earliest phase leaves a margin of 3.7 ns.
+     - serious
+     - READY_CYCLES is 23, so ready rises 110 ns after hold, 250.5 to 259.7 ns after en, and the plan
+       gives the phase range.
+     - ready_valid row (enable bench, time from the settled output to ready, at least 0 ns at every
+       corner); the logic bench times hold and ready against its cycle model for en in every phase.
+   * - R7.2
+     - With en high while the supplies ramp, done and late can power up set with the clock stopped, and
+       ready is high with the output unsettled until en falls. A power-up count of 12 gives a hold of
+       10 ns and ready after 110 ns, before the bias has settled.
+     - serious
+     - No logic can tell a random power-up state from a finished sequence. The ports table says that en
+       must be low while avdd and dvdd ramp and that ready means a valid output only after a rising edge
+       of en. Adding the count to ready was turned down, because a combinational term on the count
+       glitches as it steps and would give the clock-stop gate a spurious edge.
+     - The logic bench's forced power-up states with en high, which count and print the states that
+       power up with ready high.
+   * - R7.3
+     - The port table, the sequencer text and DR8's fix still said that ready is done.
+     - minor
+     - The ports table, the plan and this table now give the new ready.
+     - README, Ports; Jamgm plan after the corner work, Sequencer.
 
 The reviewer of the tail line also worked these cases and found no fault, all on its own ngspice decks
 with the generators and one cell as schematics. About 0.7 uA flows between the two output stages
@@ -346,6 +375,15 @@ doublet, so one cell reads 36.8 nV/rtHz at 10 MHz on the tied line, as on an ide
 391 nV/rtHz on separate lines. The line settles within 1 % in 61 to 70 ns at ss_hot, ss_cold and ff_hot,
 and still does 51 to 64 ns after a generator that starts 50 ns late. With en low both MD2 pull the line
 below 10 mV in 2.3 to 4.0 ns.
+
+The reviewer of the later ready also worked these cases by hand and found no fault. An en glitch shorter
+than one or two clock periods sets at most the synchroniser and a count of 1, and en low clears them with
+no change at the outputs. en falling during the count or after ready clears done and late at once, and
+the clock-stop gate sees no glitch. When late rises it cuts the gated clock's high phase short, and only
+the counter bits, which no longer matter, can miss that pulse. A late flop that powers up set with done
+clear shows no ready and clears on the next edge. A clock stopped and restarted only delays the count.
+The 5-bit counter holds 23 and saturates without wrapping. With en low nothing toggles, so DR1 is
+unchanged.
 
 Figures behind DR6
 ------------------

@@ -89,12 +89,13 @@ The drawn cells' sizes, as `make layout` prints them:
 | outp, outn | out | to the ADC, 250 fF per side, CM 0.2 to 0.5 V |
 | en | in | high to run, asynchronous to clk |
 | clk | in | 100 MHz |
-| ready | out | high once hold has dropped |
+| ready | out | high once the output has settled, 250 to 260 ns after en |
 
 en must be held low until avdd and dvdd are both valid. The sequencer has no power-on reset, and en low is
-its only reset: with en high while the supplies rise, the done flop can power up set, which leaves the
-integrators unshorted and ready high while the bias is still starting, until en next falls. With en low at
-power-up, every state of the sequencer ends in done after the count.
+its only reset: with en high while the supplies rise, the done and late flops can power up set, which leaves
+the integrators unshorted and ready high while the bias is still starting, until en next falls. ready
+therefore means a valid output only after a rising edge of en. With en low at power-up, every state of the
+sequencer ends in ready after the count.
 
 ## Set-up and use
 
