@@ -13,7 +13,7 @@ CELLS := jamgm_gm jamgm_ptcbvg jamgm_cmfb jamgm_ref jamgm_buf jamgm_hold
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist venv test characterise clean layout layout-rules plots
+.PHONY: all netlist venv test characterise clean layout layout-rules plots datasheet-temperature datasheet-plots
 
 all: venv netlist synth layout
 
@@ -64,6 +64,24 @@ layout-rules: $(GDS)
 
 # committed pictures, remade by hand after a layout change
 plots: doc/jamgm_gm_layout.png doc/jamgm_ptcbvg_layout.png
+
+# Datasheet curves, from the last signoff run of jamgm.toml (build/signoff/jamgm), the cutoff over
+# temperature at the three MOS corners, and the model's THD record; remade by hand and committed
+DATASHEET := build/datasheet
+DATASHEET_RUN ?= signoff run signoff/jamgm.toml
+
+datasheet-temperature: all
+	rm -rf $(DATASHEET)/temperature
+	mkdir -p $(DATASHEET)/temperature
+	for corner in tt ss_hot ff_hot; do \
+		signoff sim signoff/jamgm.toml ac --corner $$corner --samples 0 --at temp=-40,-15,10,27,55,85 \
+			> $(DATASHEET)/temperature_$$corner.log 2>&1; \
+		cp -r build/signoff/jamgm.sim.ac/spec/ac/$${corner}_temp_* $(DATASHEET)/temperature/ || exit 1; \
+	done
+
+datasheet-plots:
+	$(PYTHON) -m tools.datasheet_plots --spec build/signoff/jamgm/spec --temperature $(DATASHEET)/temperature \
+		--model-thd build/model_runs/thd_amplitude.csv --run "$(DATASHEET_RUN)"
 
 doc/jamgm_gm_layout.png: build/gds/jamgm_gm.gds layout/jamgm_gm_png.py
 	$(KLAYOUT) -r layout/jamgm_gm_png.py
