@@ -1,14 +1,13 @@
 // Power-up sequencer of Jamgm.
 //
-// While en is low every flop is held in reset and the clock is stopped at one kit gate, so the block
-// draws only leakage. When en rises, we synchronise it in two flops and count HOLD_CYCLES gated clock
-// edges, then set done, which drops hold, raises ready and stops the clock again. done is the only
-// state behind the outputs, and the count is compared with at-least, so once en is low every flop is
-// cleared and no power-up state can stick. en low is the only reset: if the supplies rise with en high,
-// done can power up set and hold drops at once, so en must be held low until avdd and dvdd are valid.
+// en low resets every flop and stops clk at one kit gate, so the block draws only leakage. After en rises,
+// two flops synchronise it and a saturating counter counts the gated clock. done drops hold on the edge after the count reaches HOLD_CYCLES, late raises ready
+// on the edge after it reaches READY_CYCLES, and the clock stops while ready is high. en low is the only
+// reset, so en must be held low while avdd and dvdd ramp.
 
 module jamgm_seq #(
-    parameter int HOLD_CYCLES = 12
+    parameter int HOLD_CYCLES  = 12,
+    parameter int READY_CYCLES = 23
 ) (
     input  logic clk,
     input  logic en,
@@ -16,19 +15,21 @@ module jamgm_seq #(
     output logic ready
 );
 
-  localparam int CountWidth = $clog2(HOLD_CYCLES + 1);
+  localparam int CountWidth = $clog2(READY_CYCLES + 1);
 
   logic                  clk_enabled;
+  logic                  running;
   logic                  gated_clk;
   logic                  sync_first;
   logic                  sync_second;
   logic [CountWidth-1:0] count;
   logic [CountWidth-1:0] count_next;
   logic                  done;
+  logic                  late;
 
   // Clock gates
-  // The gates are kit cells so that synthesis keeps them and puts no buffer on clk. clk goes on B,
-  // the NMOS next to VSS, so that with en low the toggling clock never reaches the output stage.
+  // The gates are kit cells so that synthesis keeps them and puts no buffer on clk. clk goes on B, the
+  // NMOS next to VSS, so that with en low the toggling clock never reaches the output stage.
   sg13g2_and2_1 u_clk_enable (
       .A(en),
       .B(clk),
@@ -36,10 +37,12 @@ module jamgm_seq #(
   );
 
   sg13g2_and2_1 u_clk_stop (
-      .A(hold),
+      .A(running),
       .B(clk_enabled),
       .X(gated_clk)
   );
+
+  assign running = ~ready;
 
   // Enable synchroniser
   always_ff @(posedge gated_clk or negedge en) begin
@@ -63,18 +66,20 @@ module jamgm_seq #(
     end
   end
 
-  // Done flag
-  // Setting done ends the high phase of gated_clk early. Only the counter can miss that short pulse,
-  // and the counter is no longer used once done is set.
+  // Hold and ready flags
+  // Raising ready ends the high phase of gated_clk early. The flops have already taken that edge, and
+  // none of them is clocked again until en falls.
   always_ff @(posedge gated_clk or negedge en) begin
     if (!en) begin
       done <= 1'b0;
-    end else if (count >= HOLD_CYCLES) begin
-      done <= 1'b1;
+      late <= 1'b0;
+    end else begin
+      if (count >= HOLD_CYCLES) done <= 1'b1;
+      late <= done && count >= READY_CYCLES;
     end
   end
 
   assign hold  = ~done;
-  assign ready = done;
+  assign ready = done & late;
 
 endmodule
