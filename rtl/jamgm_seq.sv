@@ -1,7 +1,8 @@
 // Power-up sequencer of Jamgm.
 //
 // en low resets every flop and stops clk at one kit gate, so the block draws only leakage. After en rises,
-// two flops synchronise it and a saturating counter counts the gated clock. done drops hold on the edge after the count reaches HOLD_CYCLES, late raises ready
+// two flops synchronise it and a saturating counter counts the gated clock, which the flops take on the
+// falling edge of clk. done drops hold on the edge after the count reaches HOLD_CYCLES, late raises ready
 // on the edge after it reaches READY_CYCLES, and the clock stops while ready is high. en low is the only
 // reset, so en must be held low while avdd and dvdd ramp.
 
@@ -17,7 +18,7 @@ module jamgm_seq #(
 
   localparam int CountWidth = $clog2(READY_CYCLES + 1);
 
-  logic                  clk_enabled;
+  logic                  clk_enabled_n;
   logic                  running;
   logic                  gated_clk;
   logic                  sync_first;
@@ -29,16 +30,18 @@ module jamgm_seq #(
 
   // Clock gates
   // The gates are kit cells so that synthesis keeps them and puts no buffer on clk. clk goes on B, the
-  // NMOS next to VSS, so that with en low the toggling clock never reaches the output stage.
-  sg13g2_and2_1 u_clk_enable (
+  // NMOS next to VSS, so that with en low the toggling clock never reaches the output. The first gate is
+  // a nand so that the flops see a rising edge only when clk falls: with an and, en rising while clk is
+  // high clocked the flops at once and dropped hold up to 5 ns before the 140 ns minimum.
+  sg13g2_nand2_1 u_clk_enable (
       .A(en),
       .B(clk),
-      .X(clk_enabled)
+      .Y(clk_enabled_n)
   );
 
   sg13g2_and2_1 u_clk_stop (
       .A(running),
-      .B(clk_enabled),
+      .B(clk_enabled_n),
       .X(gated_clk)
   );
 
