@@ -81,7 +81,8 @@ venv: .venv/bin/python
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-test: all seq-sim layout-rules
+# the sequencer's logic bench runs under signoff run, so seq-sim is left out here
+test: all layout-rules
 	$(PYTHON) -m pytest -q
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

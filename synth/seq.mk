@@ -25,13 +25,7 @@ $(SEQ_BUILD)/jamgm_seq.json $(SEQ_BUILD)/jamgm_seq.v &: rtl/jamgm_seq.sv synth/j
 $(SEQ_BUILD)/jamgm_seq.spice: $(SEQ_BUILD)/jamgm_seq.json synth/seq_spice.py
 	$(PYTHON) synth/seq_spice.py $< $(SEQ_CELL_SPICE) $@
 
-# RTL simulation
-# The kit's cell models draw one iverilog note for every ifnone path in their specify blocks,
-# which iverilog skips anyway, so those notes are dropped from the log.
-seq-sim:
-	mkdir -p $(SEQ_SIM_BUILD)
-	iverilog -g2012 -o $(SEQ_SIM_BUILD)/jamgm_seq_tb.vvp -s jamgm_seq_tb \
-		tests/logic/jamgm_seq_tb.sv rtl/jamgm_seq.sv -l $(SEQ_CELL_VERILOG) \
-		2> $(SEQ_SIM_BUILD)/iverilog.log; status=$$?; \
-		grep -v 'ifnone with an edge-sensitive path' $(SEQ_SIM_BUILD)/iverilog.log; exit $$status
-	vvp -n $(SEQ_SIM_BUILD)/jamgm_seq_tb.vvp
+# Logic benches in Icarus, on the RTL and the mapped netlist
+# make test leaves these runs to signoff run, whose logic bench runs the same script.
+seq-sim: $(SEQ_BUILD)/jamgm_seq.v
+	$(PYTHON) tools/logic_bench.py --work $(SEQ_SIM_BUILD)

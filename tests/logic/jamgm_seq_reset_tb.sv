@@ -121,8 +121,8 @@ module jamgm_seq_reset_tb;
   end
 
   initial begin
-    int ready_at_power_up = 0;
-    string power_up_list = "";
+    static int ready_at_power_up = 0;
+    static string power_up_list = "";
 
     // Unknown start: every flop, en and clk unknown
     #2.0 en = 1'b0;

@@ -83,7 +83,8 @@ settles 26 to 87 ns after that (enable bench, 212.7 ns from en at tt, 236.8 ns a
 The sequencer has no view of the analog nodes, so ready is a fixed count set by the slowest corner.
 
 The sequencer therefore keeps counting after done. en low still resets every flop and stops clk at the kit
-and2 whose other input is en. After en rises, two flops synchronise it, and a saturating counter counts the
+nand2 whose other input is en. With it the flops act on the falling edge of clk, so the rise of en never
+clocks them itself. After en rises, two flops synchronise it, and a saturating counter counts the
 gated clock. done is set on the edge after the count reaches at least HOLD_CYCLES (12), and hold is not done,
 as before. A second flop, late, is loaded on every gated edge with done and a count of at least
 READY_CYCLES (23), so ready rises 11 clock periods (110 ns) after hold falls, 250 to 260 ns after en. ready
