@@ -1,8 +1,8 @@
-* Jamgm enable: 100 mV DC differential input, en rising 300 ps after a clock edge
+* Jamgm enable: 100 mV DC differential input, en rising 100 ps before clk falls, the latest release
 .include $ROOT/spice/jamgm.spice
 .include $ROOT/build/synth/jamgm_seq.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param ten=12.3n
+.param ten=16.9n
 .include $ROOT/benches/harness_tran.inc
 
 Vsp sp cmsrc 50m

@@ -2,7 +2,7 @@
 .include $ROOT/spice/jamgm.spice
 .include $ROOT/build/synth/jamgm_seq.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param ten=12.3n
+.param ten=16.9n
 .include $ROOT/benches/harness_tran.inc
 
 Vsp sp cmsrc 0
