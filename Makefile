@@ -13,7 +13,7 @@ CELLS := jamgm_gm jamgm_ptcbvg jamgm_cmfb jamgm_ref jamgm_buf jamgm_hold
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist venv test characterise clean layout layout-rules plots
+.PHONY: all netlist venv test characterise clean layout layout-rules plots flow
 
 all: venv netlist synth layout
 
@@ -72,6 +72,12 @@ doc/jamgm_ptcbvg_layout.png: build/gds/jamgm_ptcbvg_a.gds layout/jamgm_ptcbvg_pn
 	$(KLAYOUT) -r layout/jamgm_ptcbvg_png.py
 
 include synth/seq.mk
+
+# Sequencer place and route through the stock OpenROAD flow, and its figures
+flow:
+	flow/run.sh build/flow
+	$(PYTHON) -m meas.flow build/flow
+
 include review.mk
 
 venv: .venv/bin/python
