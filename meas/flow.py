@@ -128,7 +128,8 @@ def netlist_instances(text, path="netlist"):
             continue
         if statement.startswith("assign"):
             target, _, source = statement[len("assign"):].partition("=")
-            instances.append(("assign", statement, {"target": net_name(target), "source": net_name(source)}))
+            target, source = net_name(target), net_name(source)
+            instances.append(("assign", f"assign to {target}", {"target": target, "source": source}))
             continue
         match = INSTANCE.fullmatch(statement)
         if not match:
