@@ -12,7 +12,7 @@ from .wrdata import MeasureError
 CORNERS = ("slow", "fast")
 CLOCK_PORT = "clk"
 CLOCK_GATE = "u_clk_enable"
-CLOCK_GATE_CELL = re.compile(r"sg13g2_and2_\d+$")
+CLOCK_GATE_CELL = re.compile(r"sg13g2_n?and2_\d+$")
 DERATE = 0.05
 
 # OpenSTA prints 1e30 for a corner with no constrained path

@@ -135,6 +135,23 @@ def test_unconnected_clk_fails(case):
     assert figures(result)["clk_loads"] == 0
 
 
+def test_nand_gate_on_clk_passes(case):
+    netlist = case / "results/6_final.v"
+    text = netlist.read_text().replace("sg13g2_and2_1 u_clk_enable", "sg13g2_nand2_1 u_clk_enable")
+    netlist.write_text(text.replace(".X(clk_enabled));", ".Y(clk_enabled));", 1))
+    result = run(case)
+    assert result.returncode == 0, result.stderr
+    assert "clk load: u_clk_enable (sg13g2_nand2_1) pin B" in result.stdout
+
+
+def test_other_gate_named_u_clk_enable_fails(case):
+    netlist = case / "results/6_final.v"
+    netlist.write_text(netlist.read_text().replace("sg13g2_and2_1 u_clk_enable", "sg13g2_dlhq_1 u_clk_enable"))
+    result = run(case)
+    assert result.returncode != 0
+    assert figures(result)["clk_foreign_loads"] == 1
+
+
 # Missing and garbled inputs
 
 @pytest.mark.parametrize("name", [
