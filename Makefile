@@ -63,7 +63,7 @@ layout-rules: $(GDS)
 	$(PYTHON) -m tools.layout_rules $(GDS)
 
 # committed pictures, remade by hand after a layout change
-plots: doc/jamgm_gm_layout.png doc/jamgm_ptcbvg_layout.png
+plots: doc/jamgm_gm_layout.png doc/jamgm_ptcbvg_layout.png doc/jamgm_seq_layout.png
 
 # Datasheet curves, from the last signoff run of jamgm.toml (build/signoff/jamgm), the cutoff over
 # temperature at the three MOS corners, and the model's THD record; remade by hand and committed
@@ -88,6 +88,9 @@ doc/jamgm_gm_layout.png: build/gds/jamgm_gm.gds layout/jamgm_gm_png.py
 
 doc/jamgm_ptcbvg_layout.png: build/gds/jamgm_ptcbvg_a.gds layout/jamgm_ptcbvg_png.py
 	$(KLAYOUT) -r layout/jamgm_ptcbvg_png.py
+
+doc/jamgm_seq_layout.png: build/flow/results/6_final.gds flow/layout_png.py
+	klayout -zz -r flow/layout_png.py
 
 include synth/seq.mk
 

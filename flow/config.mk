@@ -37,5 +37,5 @@ export FASTROUTE_TCL = $(abspath $(FLOW_DIR)fastroute.tcl)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
 # Final report
-# Slack of each corner, final DRC and antennas
+# Worst slack of each corner, and no pictures
 export POST_FINAL_REPORT_TCL = $(abspath $(FLOW_DIR)final_checks.tcl)

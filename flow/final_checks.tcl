@@ -1,8 +1,7 @@
-# Sign-off figures of the final layout, read back by meas.flow
+# Worst slack of each corner after extraction, read back by meas.flow
 
 set checks [open $::env(REPORTS_DIR)/6_final_checks.rpt w]
 
-# Worst slack of each corner, after extraction
 foreach corner $::env(CORNERS) {
   foreach {check min_max} {setup -max hold -min} {
     puts $checks [format "slack %s %s %.4f" $corner $check [sta::worst_slack $min_max -corner $corner]]

@@ -58,13 +58,18 @@ Nothing here comes from the model, which is not built yet.
 | cutoff_mismatch (MHz) | 127 to 173, 10 samples at tt | 106.8 to 166.2, 2 outside | | | | | open |
 | thd_mismatch (dB) | at most -40, 10 samples at tt | -54.4 to -45.3 | | | | | met |
 | output_offset (mV) | reported, 3 sigma of 20 samples at tt | -44.4 to +33.9 | | | | | reported |
-| model_agreement, logic_bench, logic_reset, flow rows | | not built | | | | | open |
+| model_agreement, logic_bench, logic_reset | | not built | | | | | open |
 
 The same run prints the stretch rows: THD at most -46 dB is met at every corner, and the cutoff within 138
 to 162 MHz is not. The drawn cells are signed off on their own by `signoff run signoff/jamgm_gm.toml` (Gm of the
 extracted cell with its tail gates forced, 399.6 to 400.0 uS) and `signoff/jamgm_ptcbvg.toml` (vt of each
 extracted generator within 13 uV of its schematic), each with zero DRC errors and an LVS match; `make
 layout-rules` measures LU.b and the space beside wide metal on every drawn cell with our own script.
+
+The three flow rows are met at this revision by `signoff sim signoff/jamgm.toml flow --corner tt`, run on its
+own: 0 routing and antenna violations, and a worst slack of 1.683 ns (setup) and 0.098 ns (hold) over the slow
+and fast corners with a 5 % derate. clk drives u_clk_enable alone. The floorplan, constraints and figures are
+in Sequencer place and route (doc folder).
 
 Open rows, with their best figure and the reason, are in `signoff/pending`, which CI prints. The design
 review findings, the runs that cover them and their figures are in the design review table (Design review,
@@ -129,6 +134,7 @@ minutes).
 | `xschem/` | leaf cells: jamgm_gm, jamgm_ptcbvg, jamgm_cmfb, jamgm_ref, jamgm_buf, jamgm_hold |
 | `spice/` | jamgm_afe (all the analog) and jamgm (afe and sequencer), hand-written; jamgm_ptcbvg_a and _b, the generators at their widths, written by `python -m sizing retarget` |
 | `rtl/`, `synth/` | the sequencer and its synthesis to sg13g2_stdcell and to a transistor-level netlist |
+| `flow/` | the sequencer's place and route: the stock OpenROAD flow's configuration, constraints and hooks, `make flow` |
 | `benches/` | ngspice decks, one for each bench of the sign-off and of the design review |
 | `meas/` | measurement code (numpy, scipy) that the benches' posts call |
 | `sizing/` | the sizing script of the generators and the transconductor |
