@@ -98,5 +98,5 @@ constrained path (OpenSTA gives such a corner a slack of 1e30).
 
 Two parts of the flow's last stage are bypassed. The flow's own pictures hang the final report session on
 the clock tree's dummy load, so they are skipped, and the rule check runs in an openroad session of its own
-because inside the final report session it reported faults that are not in the layout. The notes on the
-flow's final pictures and on the final rule check have the details.
+because inside the final report session it reported faults that are not in the layout. The notes "Flow's final
+report hangs on its pictures" and "Rule check inside the final report session" have the details.
