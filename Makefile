@@ -13,7 +13,7 @@ CELLS := jamgm_gm jamgm_ptcbvg jamgm_cmfb jamgm_ref jamgm_buf jamgm_hold
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist venv test characterise clean layout layout-rules plots datasheet-temperature datasheet-plots
+.PHONY: all netlist venv test characterise clean layout layout-rules plots datasheet-temperature datasheet-plots flow
 
 all: venv netlist synth layout
 
@@ -63,7 +63,7 @@ layout-rules: $(GDS)
 	$(PYTHON) -m tools.layout_rules $(GDS)
 
 # committed pictures, remade by hand after a layout change
-plots: doc/jamgm_gm_layout.png doc/jamgm_ptcbvg_layout.png
+plots: doc/jamgm_gm_layout.png doc/jamgm_ptcbvg_layout.png doc/jamgm_seq_layout.png
 
 # Datasheet curves, from the last signoff run of jamgm.toml (build/signoff/jamgm), the cutoff over
 # temperature at the three MOS corners, and the model's THD record; remade by hand and committed
@@ -89,7 +89,16 @@ doc/jamgm_gm_layout.png: build/gds/jamgm_gm.gds layout/jamgm_gm_png.py
 doc/jamgm_ptcbvg_layout.png: build/gds/jamgm_ptcbvg_a.gds layout/jamgm_ptcbvg_png.py
 	$(KLAYOUT) -r layout/jamgm_ptcbvg_png.py
 
+doc/jamgm_seq_layout.png: build/flow/results/6_final.gds flow/layout_png.py
+	klayout -zz -r flow/layout_png.py
+
 include synth/seq.mk
+
+# Sequencer place and route through the stock OpenROAD flow, and its figures
+flow:
+	flow/run.sh build/flow
+	$(PYTHON) -m meas.flow build/flow
+
 include review.mk
 
 venv: .venv/bin/python
