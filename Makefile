@@ -13,9 +13,9 @@ CELLS := jamgm_gm jamgm_ptcbvg jamgm_cmfb jamgm_ref jamgm_buf jamgm_hold
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist venv test characterise clean layout layout-rules plots
+.PHONY: all netlist venv test characterise clean layout layout-rules plots model
 
-all: venv netlist synth layout
+all: venv netlist synth layout model
 
 netlist: $(NETLISTS)
 
@@ -30,6 +30,12 @@ build/netlist/jamgm_ptcbvg.spice: xschem/jamgm_ptcbvg.sch xschem/jamgm_ptcbvg.sy
 	$(XSCHEM) -o build/netlist $< > build/netlist/jamgm_ptcbvg.log 2>&1
 	test -s $@
 	$(PYTHON) tools/sym_params.py xschem/jamgm_ptcbvg.sym $@
+
+model: build/model/jamgm_filter.osdi
+
+build/model/jamgm_filter.osdi: model/jamgm_filter.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
