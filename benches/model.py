@@ -59,9 +59,11 @@ Vgon gon cm 0
 Xgm avdd 0 gip gin gop gon vt vt en_a jamgm_gm
 
 * transconductor, outputs driven and inputs held
+Vrip rip cm 0
+Vrin rin cm 0
 Vrop rop cm dc 0 ac 0.5
 Vron ron cm dc 0 ac -0.5
-Xgmo avdd 0 cm cm rop ron vt vt en_a jamgm_gm
+Xgmo avdd 0 rip rin rop ron vt vt en_a jamgm_gm
 
 * two more cells on the tail line, as in the filter
 Xgml1 avdd 0 cm cm cm cm vt vt en_a jamgm_gm
@@ -125,6 +127,7 @@ ac dec 20 1e6 1e9
 let gm = i(Vgop) - i(Vgon)
 let yin = -2 * i(Vgip)
 let yout = -2 * i(Vrop)
+let yrev = -2 * i(Vrip)
 let hbuf = v(bop) - v(bon)
 let ybin = -2 * i(Vbip)
 let ybout = 1 / v(zop) / 2
@@ -135,7 +138,7 @@ let yc1 = -i(Vc1)
 let yc2 = -i(Vc2)
 let yw1 = -i(Vw1)
 let yw2 = -i(Vw2)
-wrdata blocks_ac.txt gm yin yout hbuf ybin ybout ybgs ycmfb yhold yc1 yc2 yw1 yw2
+wrdata blocks_ac.txt gm yin yout yrev hbuf ybin ybout ybgs ycmfb yhold yc1 yc2 yw1 yw2
 .endc
 .end
 """

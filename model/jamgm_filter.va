@@ -3,18 +3,14 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// One transconductor: the doublet's odd transfer curve, two equal mirror poles on its output current,
-// and its input and output admittances. Current gm/2 * v flows into op and out of on.
-`define TRANSCONDUCTOR(ip, in, op, on, mirror, out) \
-    I(mirror) <+ V(mirror) - curve(V(ip, in), gm, g3, g5) / gm; \
-    I(mirror) <+ ddt(tau_mirror * V(mirror)); \
-    I(out) <+ V(out) - V(mirror); \
-    I(out) <+ ddt(tau_mirror * V(out)); \
-    I(on, op) <+ 0.5 * gm * V(out); \
-    I(op) <+ gout * V(op) + ddt(cout * V(op)); \
-    I(on) <+ gout * V(on) + ddt(cout * V(on)); \
-    I(ip) <+ ddt(cin * V(ip)); \
-    I(in) <+ ddt(cin * V(in));
+// One transconductor's transfer: the doublet's odd curve, then two equal mirror poles on its output
+// current, which flows into output_p and out of output_n (gm/2 per volt of differential input)
+`define TRANSCONDUCTOR(input_p, input_n, output_p, output_n, first, second) \
+    I(first) <+ V(first) - curve(V(input_p, input_n), gm, g3, g5) / gm; \
+    I(first) <+ ddt(tau_mirror * V(first)); \
+    I(second) <+ V(second) - V(first); \
+    I(second) <+ ddt(tau_mirror * V(second)); \
+    I(output_n, output_p) <+ 0.5 * gm * V(second);
 
 module jamgm_filter(inp, inn, outp, outn);
     inout inp, inn, outp, outn;
@@ -55,7 +51,7 @@ module jamgm_filter(inp, inn, outp, outn);
     parameter real cout_buf = 0 from [0:inf);
     parameter real cload = 250e-15 from [0:inf);
 
-    real tau_mirror;
+    real tau_mirror, g_node1, c_node1, g_node2, c_node2;
 
     analog function real curve;
         input v, gm, g3, g5;
@@ -65,6 +61,14 @@ module jamgm_filter(inp, inn, outp, outn);
 
     analog begin
         tau_mirror = 1 / (2 * `M_PI * f_mirror);
+
+        // Node 1 carries the outputs of Gm1 and Gm2 and the input of Gm3. Node 2 carries the outputs of
+        // Gm3 and Gm4, the inputs of Gm2 and Gm4 and the buffer's gate. Each node's loads are summed into
+        // one term because OpenVAF counted two equal ddt() terms from two cells on one node only once.
+        g_node1 = 2 * gout + gcmfb;
+        c_node1 = 2 * cout + cin + cwire1 + ccmfb + chold;
+        g_node2 = 2 * gout + gcmfb;
+        c_node2 = 2 * cout + 2 * cin + cwire2 + ccmfb + chold + cgd_buf;
 
         // Gm1 input, Gm2 feedback into node 1, Gm3 node 1 to node 2, Gm4 damping
         `TRANSCONDUCTOR(inp, inn, n1p, n1n, m1, o1)
@@ -83,17 +87,17 @@ module jamgm_filter(inp, inn, outp, outn);
         I(t2n) <+ ddt(c2 * V(t2n));
 
         // node loads
-        I(n1p) <+ gcmfb * V(n1p) + ddt((cwire1 + ccmfb + chold) * V(n1p));
-        I(n1n) <+ gcmfb * V(n1n) + ddt((cwire1 + ccmfb + chold) * V(n1n));
-        I(n2p) <+ gcmfb * V(n2p) + ddt((cwire2 + ccmfb + chold) * V(n2p));
-        I(n2n) <+ gcmfb * V(n2n) + ddt((cwire2 + ccmfb + chold) * V(n2n));
+        I(inp) <+ ddt(cin * V(inp));
+        I(inn) <+ ddt(cin * V(inn));
+        I(n1p) <+ g_node1 * V(n1p) + ddt(c_node1 * V(n1p));
+        I(n1n) <+ g_node1 * V(n1n) + ddt(c_node1 * V(n1n));
+        I(n2p) <+ g_node2 * V(n2p) + ddt(c_node2 * V(n2p));
+        I(n2n) <+ g_node2 * V(n2n) + ddt(c_node2 * V(n2n));
 
         // output buffer and load
         I(outp) <+ gbuf * (V(outp) - abuf * V(n2p)) + ddt((cout_buf + cload) * V(outp));
         I(outn) <+ gbuf * (V(outn) - abuf * V(n2n)) + ddt((cout_buf + cload) * V(outn));
         I(n2p, outp) <+ ddt(cgs_buf * V(n2p, outp));
         I(n2n, outn) <+ ddt(cgs_buf * V(n2n, outn));
-        I(n2p) <+ ddt(cgd_buf * V(n2p));
-        I(n2n) <+ ddt(cgd_buf * V(n2n));
     end
 endmodule
