@@ -13,7 +13,7 @@ CELLS := jamgm_gm jamgm_ptcbvg jamgm_cmfb jamgm_ref jamgm_buf jamgm_hold
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist venv test characterise clean layout layout-rules plots model
+.PHONY: all netlist venv test characterise clean layout layout-rules plots model model-records
 
 all: venv netlist synth layout model
 
@@ -36,6 +36,23 @@ model: build/model/jamgm_filter.osdi
 build/model/jamgm_filter.osdi: model/jamgm_filter.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# Long linearity records of the model, not in CI. Each corner's parameters come from its model bench run,
+# and a corner whose bench fails leaves failed rows in the CSV rather than none.
+MODEL_RUNS := build/model_runs
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+
+model-records: all
+	rm -rf $(MODEL_RUNS)
+	mkdir -p $(MODEL_RUNS)
+	for corner in $(MODEL_CORNERS); do \
+		rm -f build/signoff/jamgm.sim.model/spec/model/$$corner/jamgm_filter.model; \
+		signoff sim signoff/jamgm.toml model --corner $$corner --samples 0 > $(MODEL_RUNS)/model_$$corner.log 2>&1; \
+		cp build/signoff/jamgm.sim.model/spec/model/$$corner/jamgm_filter.model $(MODEL_RUNS)/jamgm_filter_$$corner.model; \
+		OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/model_records.py --corner $$corner \
+			--params $(MODEL_RUNS)/jamgm_filter_$$corner.model --out $(MODEL_RUNS) > $(MODEL_RUNS)/records_$$corner.log 2>&1; \
+	done
+	cat $(MODEL_RUNS)/records_*.log
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 

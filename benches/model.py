@@ -31,8 +31,9 @@ DESIGN = {
     "cwire2": "cparasitic C=15f",
 }
 
-# Small-signal figures are read where the cells' own poles are still far off; the lag where the
-# cutoff is formed
+# Small-signal figures are read where the cells' own poles are still far off, and the lag where the
+# cutoff is formed. The ac analysis steps from one to the other in two equal steps, so both are points
+# of it (ngspice gives a single point for two).
 LOW = 1e6
 CUTOFF = 150e6
 # Differential input span of the curvature sweep, wider than any node swing of the long records
@@ -59,19 +60,17 @@ Vgon gon cm 0
 Xgm avdd 0 gip gin gop gon vt vt en_a jamgm_gm
 
 * transconductor, outputs driven and inputs held
-Vrip rip cm 0
-Vrin rin cm 0
 Vrop rop cm dc 0 ac 0.5
 Vron ron cm dc 0 ac -0.5
-Xgmo avdd 0 rip rin rop ron vt vt en_a jamgm_gm
+Xgmo avdd 0 cm cm rop ron vt vt en_a jamgm_gm
 
 * two more cells on the tail line, as in the filter
 Xgml1 avdd 0 cm cm cm cm vt vt en_a jamgm_gm
 Xgml2 avdd 0 cm cm cm cm vt vt en_a jamgm_gm
 
-* buffer with its ADC load, driven at the input
-Vbip bip cm dc 0 ac 0.5
-Vbin bin cm dc 0 ac -0.5
+* buffer with its ADC load, driven at the input along with the transconductor
+Ebip bip cm gip cm 1
+Ebin bin cm gip cm -1
 Xbuf avdd 0 bip bin bop bon nbias jamgm_buf
 Cbp bop 0 250f
 Cbn bon 0 250f
@@ -120,16 +119,16 @@ echo "op cmfb_cm_v = $&cmfb_cm_v"
 * the sweep drives each input by half the differential voltage
 dc Vgip {half_low} {half_high} {half_step}
 let iod = i(Vgop) - i(Vgon)
-wrdata blocks_dc.txt iod
+let vbod = v(bop) - v(bon)
+wrdata blocks_dc.txt iod vbod
 destroy all
 
-ac dec 20 1e6 1e9
+ac lin 3 {low} {cutoff}
 let gm = i(Vgop) - i(Vgon)
 let yin = -2 * i(Vgip)
 let yout = -2 * i(Vrop)
-let yrev = -2 * i(Vrip)
 let hbuf = v(bop) - v(bon)
-let ybin = -2 * i(Vbip)
+let ybin = -2 * i(Ebip)
 let ybout = 1 / v(zop) / 2
 let ybgs = i(Vzip) / v(zop)
 let ycmfb = -2 * i(Vnp)
@@ -138,7 +137,7 @@ let yc1 = -i(Vc1)
 let yc2 = -i(Vc2)
 let yw1 = -i(Vw1)
 let yw2 = -i(Vw2)
-wrdata blocks_ac.txt gm yin yout yrev hbuf ybin ybout ybgs ycmfb yhold yc1 yc2 yw1 yw2
+wrdata blocks_ac.txt gm yin yout hbuf ybin ybout ybgs ycmfb yhold yc1 yc2 yw1 yw2
 .endc
 .end
 """
@@ -152,6 +151,7 @@ Vsp sp 0 dc 0 ac 0.5
 Vsn sn 0 dc 0 ac -0.5
 
 .control
+pre_set num_threads=1
 pre_osdi {osdi}
 set wr_singlescale
 set wr_vecnames
@@ -217,6 +217,11 @@ def parameters(ac, dc):
         (f, ac.complex("hbuf")), (f, ac.complex("ybout")), (f, ac.complex("ybgs")), (f, ac.complex("ybin")), LOW))
     values["cload"] = 250e-15
 
+    # each side of the buffer follows its own node, so a side's curve is the differential one at twice the voltage
+    buffer_curve = blocks.odd_curve(dc.scale * 2, dc.real("vbod"))
+    values["abuf3"] = 4 * buffer_curve[1]
+    values["abuf5"] = 16 * buffer_curve[2]
+
     for name, value in values.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is not finite")
@@ -235,7 +240,7 @@ UNITS = {
     "c1": ("c1_ff", 1e15), "r1": ("r1_ohm", 1), "c2": ("c2_ff", 1e15), "r2": ("r2_ohm", 1),
     "cwire1": ("cwire1_ff", 1e15), "cwire2": ("cwire2_ff", 1e15),
     "gcmfb": ("gcmfb_us", 1e6), "ccmfb": ("ccmfb_ff", 1e15), "chold": ("chold_ff", 1e15),
-    "abuf": ("abuf", 1), "gbuf": ("gbuf_us", 1e6), "cgs_buf": ("cgs_buf_ff", 1e15),
+    "abuf": ("abuf", 1), "abuf3": ("abuf3_per_v2", 1), "abuf5": ("abuf5_per_v4", 1), "gbuf": ("gbuf_us", 1e6), "cgs_buf": ("cgs_buf_ff", 1e15),
     "cgd_buf": ("cgd_buf_ff", 1e15), "cout_buf": ("cout_buf_ff", 1e15), "cload": ("cload_ff", 1e15),
 }
 
@@ -265,7 +270,8 @@ def main():
     # block runs
     half = SWEEP / 2
     output = run(folder, "blocks.sp", BLOCKS.format(
-        header=header, netlist=netlist, half_low=-half, half_high=half, half_step=half / 40, **DESIGN))
+        header=header, netlist=netlist, half_low=-half, half_high=half, half_step=half / 40,
+        low=LOW, cutoff=CUTOFF, **DESIGN))
     bias = operating_point(output)
     ac = read_wrdata(folder / "blocks_ac.txt", scale="frequency", min_rows=3)
     dc = read_wrdata(folder / "blocks_dc.txt", scale="v-sweep", min_rows=3)

@@ -7,18 +7,18 @@ from .wrdata import MeasureError
 
 
 def at_frequency(frequency, values, at):
-    """A complex response at one frequency, interpolated in log frequency (real and imaginary apart)."""
-    frequency = check_sweep(frequency)
+    """A complex response at one frequency of the sweep. No interpolation: an admittance that rises
+    with frequency would be misread between points."""
+    frequency = check_sweep(frequency, count=1)
     values = np.asarray(values)
     if values.shape != frequency.shape:
         raise MeasureError("response and frequency differ in length")
     if not np.all(np.isfinite(values)):
         raise MeasureError("response is not finite at some frequency")
-    if not frequency[0] <= at <= frequency[-1]:
-        raise MeasureError(f"{at:.4g} Hz lies outside the sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
-    axis = np.log10(frequency)
-    where = np.log10(at)
-    return complex(np.interp(where, axis, values.real) + 1j * np.interp(where, axis, values.imag))
+    index = int(np.argmin(np.abs(frequency - at)))
+    if abs(frequency[index] - at) > 1e-6 * at:
+        raise MeasureError(f"{at:.4g} Hz is not a point of the sweep")
+    return complex(values[index])
 
 
 def shunt(frequency, admittance, at):

@@ -118,3 +118,32 @@ def tone_gains_db(time, output, source, frequencies, start, min_periods=2, min_s
     if np.any(output_amplitude <= 0):
         raise MeasureError("output tone fits to exactly zero")
     return [float(value) for value in 20 * np.log10(output_amplitude / source_amplitude)]
+
+
+def intermodulation_dbc(time, signal, first, second, start, min_periods=2):
+    """Third-order intermodulation of two tones, in dB against the weaker tone.
+
+    The larger of the products at 2*first - second and 2*second - first is taken. The window is whole
+    periods of the tone spacing, so both tones must be whole multiples of it.
+    """
+    spacing = abs(second - first)
+    if not spacing > 0:
+        raise MeasureError("the two tones are at one frequency")
+    for frequency in (first, second):
+        ratio = frequency / spacing
+        if abs(ratio - round(ratio)) > 1e-6:
+            raise MeasureError(f"{frequency:.6g} Hz is not a whole multiple of the spacing {spacing:.6g} Hz")
+    products = [2 * first - second, 2 * second - first]
+    if min(products) <= 0:
+        raise MeasureError("a third-order product falls at or below zero frequency")
+
+    phasors, residual_rms = fit_tones(time, signal, [first, second, *products], start, 1 / spacing, min_periods)
+    _steady(phasors, residual_rms, "output")
+    amplitude = np.abs(phasors)
+    tone = min(amplitude[0], amplitude[1])
+    if not tone > 0.01 * max(amplitude[0], amplitude[1]):
+        raise MeasureError("one of the two tones is missing from the output")
+    product = max(amplitude[2], amplitude[3])
+    if not product > 0:
+        raise MeasureError("third-order products fit to exactly zero, IM3 cannot be given")
+    return float(20 * np.log10(product / tone))

@@ -45,6 +45,8 @@ module jamgm_filter(inp, inn, outp, outn);
 
     // source follower, per side, and the ADC input
     parameter real abuf = 0.94 from (0:inf);
+    parameter real abuf3 = 0;
+    parameter real abuf5 = 0;
     parameter real gbuf = 1.6e-3 from (0:inf);
     parameter real cgs_buf = 0 from [0:inf);
     parameter real cgd_buf = 0 from [0:inf);
@@ -53,10 +55,11 @@ module jamgm_filter(inp, inn, outp, outn);
 
     real tau_mirror, g_node1, c_node1, g_node2, c_node2;
 
+    // odd transfer curve to fifth order
     analog function real curve;
-        input v, gm, g3, g5;
-        real v, gm, g3, g5;
-        curve = gm * v + g3 * pow(v, 3) + g5 * pow(v, 5);
+        input v, a1, a3, a5;
+        real v, a1, a3, a5;
+        curve = a1 * v + a3 * pow(v, 3) + a5 * pow(v, 5);
     endfunction
 
     analog begin
@@ -95,8 +98,8 @@ module jamgm_filter(inp, inn, outp, outn);
         I(n2n) <+ g_node2 * V(n2n) + ddt(c_node2 * V(n2n));
 
         // output buffer and load
-        I(outp) <+ gbuf * (V(outp) - abuf * V(n2p)) + ddt((cout_buf + cload) * V(outp));
-        I(outn) <+ gbuf * (V(outn) - abuf * V(n2n)) + ddt((cout_buf + cload) * V(outn));
+        I(outp) <+ gbuf * (V(outp) - curve(V(n2p), abuf, abuf3, abuf5)) + ddt((cout_buf + cload) * V(outp));
+        I(outn) <+ gbuf * (V(outn) - curve(V(n2n), abuf, abuf3, abuf5)) + ddt((cout_buf + cload) * V(outn));
         I(n2p, outp) <+ ddt(cgs_buf * V(n2p, outp));
         I(n2n, outn) <+ ddt(cgs_buf * V(n2n, outn));
     end

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.tone import fit_tones, harmonic_distortion_db, tone_gains_db
+from meas.tone import fit_tones, harmonic_distortion_db, intermodulation_dbc, tone_gains_db
 from meas.wrdata import MeasureError
 
 F0 = 10e6
@@ -121,3 +121,34 @@ def test_tone_gains_missing_source_tone_fails():
     output = two_tone(time, (0.09, 0.0), (0.005, 0.0))
     with pytest.raises(MeasureError, match="no tone at 4.5e\\+08"):
         tone_gains_db(time, output, source, [F1, F2], start=100e-9)
+
+
+def two_tone_intermod(time, first, second, tone, products):
+    low, high = products
+    signal = 0.2 + tone * (np.cos(2 * np.pi * first * time) + 0.8 * np.cos(2 * np.pi * second * time + 0.4))
+    signal += low * np.cos(2 * np.pi * (2 * first - second) * time + 1.0)
+    signal += high * np.cos(2 * np.pi * (2 * second - first) * time - 0.7)
+    return signal
+
+
+@pytest.mark.parametrize("products", [(1e-4, 3e-4), (3e-4, 1e-4)])
+def test_intermodulation_takes_the_larger_product(products):
+    time = uneven_grid(900e-9, 20e-12, 60e-12, seed=11)
+    signal = two_tone_intermod(time, 140e6, 145e6, 0.05, products)
+    value = intermodulation_dbc(time, signal, 140e6, 145e6, start=100e-9)
+    # against the weaker tone, 0.8 of 0.05
+    assert value == pytest.approx(20 * np.log10(3e-4 / 0.04), abs=0.02)
+
+
+def test_intermodulation_needs_tones_on_the_spacing_grid():
+    time = uneven_grid(900e-9, 20e-12, 60e-12, seed=12)
+    signal = two_tone_intermod(time, 140e6, 145e6, 0.05, (1e-4, 1e-4))
+    with pytest.raises(MeasureError, match="whole multiple"):
+        intermodulation_dbc(time, signal, 140e6, 143e6 + 1.7e6, start=100e-9)
+
+
+def test_intermodulation_missing_tone_fails():
+    time = uneven_grid(900e-9, 20e-12, 60e-12, seed=13)
+    signal = 0.05 * np.cos(2 * np.pi * 140e6 * time)
+    with pytest.raises(MeasureError, match="missing"):
+        intermodulation_dbc(time, signal, 140e6, 145e6, start=100e-9)
