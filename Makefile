@@ -48,6 +48,7 @@ model-records: all
 	for corner in $(MODEL_CORNERS); do \
 		rm -f build/signoff/jamgm.sim.model/spec/model/$$corner/jamgm_filter.model; \
 		signoff sim signoff/jamgm.toml model --corner $$corner --samples 0 > $(MODEL_RUNS)/model_$$corner.log 2>&1; \
+		cp -r build/signoff/jamgm.sim.model/spec/model/$$corner $(MODEL_RUNS)/bench_$$corner; \
 		cp build/signoff/jamgm.sim.model/spec/model/$$corner/jamgm_filter.model $(MODEL_RUNS)/jamgm_filter_$$corner.model; \
 		OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/model_records.py --corner $$corner \
 			--params $(MODEL_RUNS)/jamgm_filter_$$corner.model --out $(MODEL_RUNS) > $(MODEL_RUNS)/records_$$corner.log 2>&1; \

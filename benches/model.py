@@ -36,8 +36,11 @@ DESIGN = {
 # of it (ngspice gives a single point for two).
 LOW = 1e6
 CUTOFF = 150e6
-# Differential input span of the curvature sweep, wider than any node swing of the long records
-SWEEP = 0.4
+# The curves are fitted to fifth order up to the differential peak of the largest long record (400 mVpp).
+# The doublet's curve has higher terms, and a wider fit folds them into g3 and g5: fitted out to 0.4 V
+# the model's THD at 200 mVpp missed the transistors' by up to 9 dB (ff_cold, ff_hot).
+PEAK = 0.2
+ORDER = 5
 
 BLOCKS = """* Jamgm model: block characterisation
 .include {header}
@@ -199,7 +202,7 @@ def parameters(ac, dc):
     lag = blocks.lag_deg(f, ac.complex("gm"), CUTOFF)
     if abs(blocks.lag_deg(f, ac.complex("gm"), LOW)) > 5:
         raise ModelError("transconductor phase is off at low frequency: wrong sign or bias")
-    coefficients = blocks.odd_curve(dc.scale * 2, dc.real("iod"))
+    coefficients = blocks.odd_curve(dc.scale * 2, dc.real("iod"), order=ORDER)
 
     values = {"gm": abs(gm_low), "g3": coefficients[1], "g5": coefficients[2],
               "f_mirror": blocks.twin_pole(lag, CUTOFF)}
@@ -218,7 +221,7 @@ def parameters(ac, dc):
     values["cload"] = 250e-15
 
     # each side of the buffer follows its own node, so a side's curve is the differential one at twice the voltage
-    buffer_curve = blocks.odd_curve(dc.scale * 2, dc.real("vbod"))
+    buffer_curve = blocks.odd_curve(dc.scale * 2, dc.real("vbod"), order=ORDER)
     values["abuf3"] = 4 * buffer_curve[1]
     values["abuf5"] = 16 * buffer_curve[2]
 
@@ -267,10 +270,10 @@ def main():
     if not OSDI.is_file():
         raise ModelError(f"{OSDI} is missing: run make all")
 
-    # block runs
-    half = SWEEP / 2
+    # block runs, the sweep source carrying half the differential voltage
+    half = PEAK / 2
     output = run(folder, "blocks.sp", BLOCKS.format(
-        header=header, netlist=netlist, half_low=-half, half_high=half, half_step=half / 40,
+        header=header, netlist=netlist, half_low=-half, half_high=half, half_step=half / 20,
         low=LOW, cutoff=CUTOFF, **DESIGN))
     bias = operating_point(output)
     ac = read_wrdata(folder / "blocks_ac.txt", scale="frequency", min_rows=3)
