@@ -32,9 +32,9 @@ module jamgm_filter(inp, inn, outp, outn);
 
     // integrating capacitors and their series rppd, per side
     parameter real c1 = 590e-15 from (0:inf);
-    parameter real r1 = 110 from [0:inf);
+    parameter real r1 = 110 from (0:inf);
     parameter real c2 = 240e-15 from (0:inf);
-    parameter real r2 = 240 from [0:inf);
+    parameter real r2 = 240 from (0:inf);
 
     // other loads on each node side: wire, CMFB sense and correction, hold switch off
     parameter real cwire1 = 12e-15 from [0:inf);
