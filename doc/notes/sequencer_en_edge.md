@@ -31,3 +31,10 @@ netlist reads 0.26 uA from dvdd and 1.56 uA in all, against 2 uA.
 
 The enable bench raises en 0.3 ns after a rising edge of clk. With the nand2 this releases hold about 5 ns
 later than with the and2, and it is no longer the latest phase, which is en just before clk falls.
+
+With the nand2, the gated clock sits high while en holds the flops in reset, where the and2 held it low. The
+enable bench at ss_hot then failed its operating point ("Transient op failed, timestep too small") after
+gmin and source stepping, although a lone flop in reset with its clock high converges. The same deck with
+the and2 netlist, or with the gated clock held low by hand, converged in under two minutes. We set the
+sequencer's reset state as a nodeset in the transient harness (hold at dvdd, ready at 0), with which the
+operating point converges with the nand2 as well.
