@@ -105,7 +105,7 @@ datasheet-temperature: all
 
 datasheet-plots:
 	$(PYTHON) -m tools.datasheet_plots --spec build/signoff/jamgm/spec --temperature $(DATASHEET)/temperature \
-		--model-thd build/model_runs/thd_amplitude.csv --run "$(DATASHEET_RUN)"
+		--model-thd build/model_runs/model_records.csv --run "$(DATASHEET_RUN)"
 
 doc/jamgm_gm_layout.png: build/gds/jamgm_gm.gds layout/jamgm_gm_png.py
 	$(KLAYOUT) -r layout/jamgm_gm_png.py

@@ -87,13 +87,15 @@ def plot_temperature(temperature_dir, out, run):
 # THD against amplitude from the model
 def plot_model_thd(csv_path, out, run):
     with open(csv_path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
+        rows = [row for row in csv.DictReader(handle) if row.get("record") == "thd_amplitude"]
     if not rows:
-        raise MeasureError(f"{csv_path} has no rows")
+        raise MeasureError(f"{csv_path} has no thd_amplitude rows")
     curves = {}
     for row in rows:
+        if row.get("status") != "ok":
+            raise MeasureError(f"{csv_path}: failed point {row}")
         try:
-            amplitude, thd = float(row["amplitude_mvpp"]), float(row["thd_db"])
+            amplitude, thd = float(row["vin_mvpp"]), float(row["thd_db"])
         except (KeyError, ValueError) as error:
             raise MeasureError(f"{csv_path}: unreadable row {row}") from error
         curves.setdefault(row["corner"], []).append((amplitude, thd))
@@ -145,7 +147,7 @@ def main(argv=None):
         plot_ac(options.spec, options.out, options.run)
         plot_enable(options.spec / "enable" / "tt" / "enable.txt", options.out, options.run)
         plot_temperature(options.temperature, options.out, "signoff sim ac at three corners, temperature swept")
-        plot_model_thd(options.model_thd, options.out, "the model's THD record (make model-thd-amplitude)")
+        plot_model_thd(options.model_thd, options.out, "the model's long records (make model-records), model")
     except (MeasureError, OSError) as error:
         sys.exit(f"datasheet_plots: {error}")
 
