@@ -347,7 +347,10 @@ Findings
      - READY_CYCLES is 23, so ready rises 110 ns after hold, 250.5 to 259.7 ns after en, and the plan
        gives the phase range.
      - ready_valid row (enable bench, time from the settled output to ready, at least 0 ns at every
-       corner); the logic bench times hold and ready against its cycle model for en in every phase.
+       corner). ``signoff sim`` of the enable bench at ss_hot with en 500 ps and 100 ps before clk falls:
+       the output settles 237.9 and 247.3 ns after en and ready follows by 13.4 and 13.6 ns, so the
+       settling follows hold and the earliest phase costs no margin. The logic bench times hold and
+       ready against its cycle model for en in every phase.
    * - R7.2
      - With en high while the supplies ramp, done and late can power up set with the clock stopped, and
        ready is high with the output unsettled until en falls. A power-up count of 12 gives a hold of

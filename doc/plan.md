@@ -78,8 +78,8 @@ reference). The en buffer, nbias and pbias lines are unchanged, and vcm no longe
 
 ready tells the ADC that the output is valid, so it must not rise before the output has settled (output CM
 within 10 mV and differential output within 1 % of final). hold drops 140 to 150 ns after en, and the output
-settles 26 to 87 ns after that (enable bench, 212.7 ns from en at tt, 236.8 ns at ss_hot and 175.7 to
-189.8 ns at the other corners), so a ready that follows hold straight away would be early at every corner.
+settled 26 to 87 ns after that in the enable bench before this change (212.7 ns from en at tt, 236.8 ns at
+ss_hot and 175.7 to 189.8 ns at the other corners), so a ready that follows hold straight away would be early at every corner.
 The sequencer has no view of the analog nodes, so ready is a fixed count set by the slowest corner.
 
 The sequencer therefore keeps counting after done. en low still resets every flop and stops clk at the kit
@@ -93,13 +93,15 @@ READY_CYCLES. The count is still compared with at-least and late is reloaded on 
 that powers up set with done clear shows no ready and clears on the next edge.
 
 hold falls 140 to 150 ns after en, depending on the phase of en against clk, and the enable bench raises en
-in the phase that gives the latest release. Part of the output CM settling is timed from en rather than
-from hold (vcm, the bias and the CC precharge all start at en), so in the earliest phase the output can
-settle as late as in the bench while ready comes 9 ns sooner. With 23 counts the margin is about 14 ns at
-ss_hot in that phase and 23 ns in the bench's, where 22 counts would leave under 4 ns. The enable bench
-prints the time from the settled output to ready, which must never be negative. ready then misses the
-200 ns from en that the enable row asks of the output, by the same cause as that open row: the output does
-not settle in 200 ns, and a ready before it would be false.
+100 ps before clk falls, the phase that gives the latest release. We first expected part of the output CM
+settling to run from en rather than from hold, which would have left 22 counts with under 4 ns of margin in
+the earliest phase. At ss_hot the enable bench shows the settling following hold instead: with en 500 ps
+before clk falls, so that the fall is caught, hold and ready come 9.6 ns sooner, the output settles 237.9 ns
+after en against 247.3 ns, and ready follows it by 13.4 ns against 13.6 ns (signoff sim of the enable
+bench at ss_hot, at both values of ten). The enable bench prints the time from the settled output to
+ready, which must never be negative. ready then misses the 200 ns from en that the enable row asks of the
+output, by the same cause as that open row: the output does not settle in 200 ns, and a ready before it
+would be false.
 
 Only en low resets the sequencer. If the supplies ramp with en high, done and late can power up set with
 the clock stopped, and ready is then high with an unsettled output until en next falls. en must be low while
