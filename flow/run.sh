@@ -5,8 +5,10 @@ set -euo pipefail
 flow_dir="$(cd "$(dirname "$0")" && pwd)"
 mkdir -p "${1:-build/flow}"
 build="$(cd "${1:-build/flow}" && pwd)"
-if [ -z "${FLOW_HOME:-}" ]; then
-    echo "FLOW_HOME is not set" >&2
+# OpenROAD-flow-scripts where the machine image puts it, unless FLOW_HOME says otherwise
+FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+if [ ! -f "$FLOW_HOME/Makefile" ]; then
+    echo "no OpenROAD-flow-scripts Makefile under FLOW_HOME ($FLOW_HOME)" >&2
     exit 1
 fi
 
