@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from meas.freq import lowpass_figures  # noqa: E402
+from meas.settle import enable_figures, enable_time, window_start  # noqa: E402
 from meas.wrdata import MeasureError, read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
@@ -129,6 +130,15 @@ def plot_enable(record_path, out, run):
         values = record.real(name)
         bottom.plot(time, values / max(np.max(values), 1e-3) + 1.5 * offset, label=name)
     bottom.set(xlabel="time (ns)", yticks=[0.5, 2.0, 3.5], yticklabels=["en", "hold", "ready"])
+
+    # settled output and ready, as the enable post finds them
+    figures = enable_figures(record.scale, outp, outn, record.real("en"), ready=record.real("ready"))
+    start = enable_time(record.scale, record.real("en"), window_start(record.scale, 20e-9)) * 1e9
+    for axis in (top, bottom):
+        axis.axvline(start + figures["settle_ns"], color="k", lw=0.7, ls="--")
+        axis.axvline(start + figures["ready_ns"], color="g", lw=0.7, ls=":")
+    top.set_title(f"settled {figures['settle_ns']:.1f} ns and ready {figures['ready_ns']:.1f} ns after en",
+                  fontsize=8)
     bottom.grid(True, lw=0.3)
     top.set_xlim(0, 400)
     save(figure, out / "datasheet_enable.png", run)

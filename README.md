@@ -105,9 +105,10 @@ sequencer ends in ready after the count.
 ## Set-up and use
 
 The project needs, on the machine: `signoff`, the project's sign-off command (read `signoff help`); ngspice
-45; xschem; Yosys with read_slang; Icarus Verilog; GNU make; Python 3.11 with venv; and the IHP SG13G2 kit
-under `PDK_ROOT` (default `/opt/pdk`), and KLayout for the layouts. numpy, scipy, pytest and the klayout module come
-from PyPI into `.venv`.
+45; xschem; Yosys with read_slang; Icarus Verilog; OpenVAF for the filter model; OpenROAD-flow-scripts with
+OpenROAD under `FLOW_HOME` (default `/opt/orfs/flow`) for the sequencer's layout; GNU make; Python 3.11 with
+venv; the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`); and KLayout for the layouts. numpy, scipy,
+pytest, matplotlib and the klayout module come from PyPI into `.venv`.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -121,7 +122,10 @@ that failed is on the pending list, and `SIGNOFF FAIL` fails CI. `.ci/run` insta
 `make test` and prints `signoff/pending`.
 
 `make layout` draws the three cells into build/gds (KLayout with the kit's PCells), and `make plots`
-remakes the committed layout pictures. The design review runs are `make review` (or `review-dr1` to
+remakes the committed layout pictures. `make flow` places and routes the sequencer, and `make
+model-records` runs the model's long THD and IM3 records at the five corners (doc/model.md). The
+datasheet's curves are remade by `make datasheet-temperature` and `make datasheet-plots`, after a `signoff
+run` of jamgm.toml and `make model-records`. The design review runs are `make review` (or `review-dr1` to
 `review-dr10`, `review-headroom`, `review-crossings`). The sizing script is `.venv/bin/python -m sizing
 report` (and `characterise`, `check`, `dr3`, `supply`); after a change of the transconductor, `python -m
 sizing retarget` characterises the cell again, places both generators' widths and writes them (about six
@@ -134,11 +138,13 @@ minutes).
 | `xschem/` | leaf cells: jamgm_gm, jamgm_ptcbvg, jamgm_cmfb, jamgm_ref, jamgm_buf, jamgm_hold |
 | `spice/` | jamgm_afe (all the analog) and jamgm (afe and sequencer), hand-written; jamgm_ptcbvg_a and _b, the generators at their widths, written by `python -m sizing retarget` |
 | `rtl/`, `synth/` | the sequencer and its synthesis to sg13g2_stdcell and to a transistor-level netlist |
+| `model/` | the Verilog-A filter model, compiled by OpenVAF |
 | `flow/` | the sequencer's place and route: the stock OpenROAD flow's configuration, constraints and hooks, `make flow` |
 | `benches/` | ngspice decks, one for each bench of the sign-off and of the design review |
 | `meas/` | measurement code (numpy, scipy) that the benches' posts call |
 | `sizing/` | the sizing script of the generators and the transconductor |
 | `layout/` | KLayout scripts of the drawn cells and their pictures |
-| `tools/` | the crossing runner and our own measurement of two layout rules |
+| `tools/` | the crossing runner, our own measurement of two layout rules, the logic bench and the datasheet plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, the sequencer's Icarus testbench and the planted faults (tests/faults) |
+| `tests/` | pytest tests, the sequencer's Icarus testbenches (tests/logic) and the planted faults (tests/faults) |
+| `doc/` | the datasheet, the plan, the design review table, the model and flow documents, and the notes |
