@@ -104,8 +104,9 @@ Findings
      - ``review-dr8``, avdd and dvdd ramped from zero in 200 ns with en tied high, clock from 252 ns, tt:
        ready rises at 392.5 ns, 140 ns after the first clock edge, and the record ends with the tail
        line at 290.9 mV, output CM 0.317 V and 83.0 mV of differential output, the same operating point
-       as after an en edge. The Icarus case that forces each power-up state is not built (pending
-       sequencer_bench). See also R2.5.
+       as after an en edge. This run was made before ready waited for the settled output (R7.1). The
+       logic bench forces each of the 512 power-up states with en high, on the RTL and on the mapped
+       netlist, and every one ends with hold low, ready high and the clock stopped. See also R2.5.
    * - DR9
      - A PMOS gated by a dvdd-level en passes 10 to 30 nA into the subthreshold core at avdd 1.32 V and
        dvdd 1.08 V.
@@ -173,8 +174,8 @@ Findings
      - serious
      - en must be held low until avdd and dvdd are valid; the port table says so, and the claim that no
        power-up state can stick is limited to power-up with en low.
-     - Stated in Jamgm, Ports (the en row). The reset test and the forced power-up case are not
-       built (pending sequencer_bench).
+     - Stated in Jamgm, Ports (the en row). The logic bench's reset test gives no unknown output, and
+       its forced power-up states list the 128 that start with done and late set (R7.2).
    * - R3.1
      - The first generator's bias followed the supply: core current 2.06, 2.49 and 2.92 uA at 1.08, 1.20
        and 1.32 V at tt, vt2 104 mV/V, cutoff 125.2 to 179.9 MHz over supply at tt.
