@@ -40,25 +40,31 @@ same tail voltage and their third-order terms cancel over mismatch.
 All figures are from `signoff run signoff/jamgm.toml` at this revision, run by `.ci/run`, with jamgm_gm
 extracted from its layout in all four positions, both generators extracted from theirs, and jamgm_cmfb,
 jamgm_ref, jamgm_buf, jamgm_hold and the sequencer as schematics (junction areas and estimated wire loads).
-Nothing here comes from the model, which is not built yet.
+The model_agreement row compares the Verilog-A model with these transistors. The datasheet
+(`doc/datasheet.md`) gives the same figures as min, typical and max with their conditions, the enable
+timing, the interfaces and the curves.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | cutoff (MHz) | 127 to 173 | 148.2 | 112.1 | 115.5 | 190.1 | 177.4 | open |
-| thd (dB) | at most -40 | -54.8 | -53.2 | -47.7 | -51.1 | -56.8 | met |
+| thd (dB) | at most -40 | @THD@ | met |
 | noise (nV/rtHz, 10 MHz) | at most 80 | 49.3 | 59.0 | 44.4 | 40.0 | 54.0 | met |
 | supply_current (mA) | at most 2, tt | 0.968 | | | | | met |
-| powerdown_current (uA) | at most 2, ff_hot | | | | | 1.526 | met |
-| enable_settling (ns) | at most 200 | 212.7 | 236.8 | 189.8 | 175.7 | 178.0 | open |
+| powerdown_current (uA) | at most 2, ff_hot | | | | | 1.563 | met |
+| enable_settling (ns) | at most 200 | 222.4 | 247.3 | 203.3 | 186.1 | 188.6 | open |
 | output_cm (V) | 0.2 to 0.5 | 0.317 | 0.315 | 0.304 | 0.301 | 0.316 | met |
-| bias_startup (ns) | at most 200 | 84.4 | 137.0 | 111.1 | 83.1 | 121.0 | met |
-| function, function_tt (dB) | -3 to 1 | -1.62 | -1.93 | -1.64 | -1.42 | -1.74 | met |
+| ready_valid (ns, settled output to ready) | at least 0 | 38.2 | 13.6 | 57.6 | 74.4 | 71.9 | met |
+| ready_time (ns) | at most 200 | 260.6 | 260.9 | 260.9 | 260.4 | 260.4 | open |
+| bias_startup (ns) | at most 200 | 84.4 | 137.0 | 111.1 | 83.1 | 121.1 | met |
+| function, function_tt (dB) | -3 to 1 | -1.62 | -1.92 | -1.64 | -1.42 | -1.74 | met |
 | headroom (mV) | at least 50 | 123.5 | 64.4 | 51.8 | 145.4 | 37.9 | open |
 | cmfb_phase_margin (deg) | at least 45 | 90.5 to 108.9 over both loops and all five corners | | | | | met |
+| model_agreement (%, model against transistors) | at most 5 | 0.07 | 0.16 | 0.03 | 0.14 | 0.35 | met |
 | cutoff_mismatch (MHz) | 127 to 173, 10 samples at tt | 106.8 to 166.2, 2 outside | | | | | open |
-| thd_mismatch (dB) | at most -40, 10 samples at tt | -54.4 to -45.3 | | | | | met |
+| thd_mismatch (dB) | at most -40, 10 samples at tt | @THDM@ | | | | | met |
 | output_offset (mV) | reported, 3 sigma of 20 samples at tt | -44.4 to +33.9 | | | | | reported |
-| model_agreement, logic_bench, logic_reset | | not built | | | | | open |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | | | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 1.683 ns, 0.098 ns | | | | | met |
 
 The same run prints the stretch rows: THD at most -46 dB is met at every corner, and the cutoff within 138
 to 162 MHz is not. The drawn cells are signed off on their own by `signoff run signoff/jamgm_gm.toml` (Gm of the

@@ -64,11 +64,85 @@ source-follower buffer drives the ADC.
 
 ## Electrical characteristics
 
-@CHARACTERISTICS@
+Each figure is the least, the typical (tt) and the greatest over the five corners of the specification: tt
+(1.20 V, 27 C), ss_hot and ss_cold (ss MOS, wcs MIM and resistors, 1.08 V, 85 and -40 C), and ff_cold and
+ff_hot (ff MOS, bcs passives, 1.32 V, -40 and 85 C). The source column gives where a figure comes from:
+
+- T: transistors, from `signoff run signoff/jamgm.toml` as `.ci/run` makes it, with jamgm_gm and both bias
+  generators extracted from their layouts and jamgm_cmfb, jamgm_ref, jamgm_buf, jamgm_hold and the
+  sequencer's cells as schematics (junction areas and estimated wire loads). signoff labels such mixed
+  runs "on the schematic".
+- M: the Verilog-A model with its parameters from the same corner's block runs, from `make model-records`
+  (doc/model.md).
+- L: Icarus or the stock OpenROAD flow, from the logic and flow benches of the same signoff run.
+
+Benches drive the filter from a 200 Ω differential source whose CM follows vcm, and load each output with
+250 fF.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| -3 dB cutoff | | 112.1 | 148.2 | 190.1 | MHz | 127 to 173 | T |
+| -3 dB cutoff over mismatch | tt, 10 fixed-seed samples | 106.8 | | 166.2 | MHz | 127 to 173 | T |
+| Peaking | | 0.04 | 0.19 | 0.58 | dB | | T |
+| DC gain, source to ADC input | | -1.90 | -1.58 | -1.31 | dB | | T |
+| Gain at 10 MHz, whole macro with sequencer | | -1.92 | -1.62 | -1.42 | dB | -3 to 1 | T |
+| Attenuation at 450 MHz, against 10 MHz | | -31.1 | -26.2 | -22.5 | dB | | T |
+| THD | 10 MHz, 200 mVpp differential | -56.8 | -54.8 | -47.8 | dB | at most -40 (-46 stretch) | T |
+| THD over mismatch | tt, 10 samples | -54.5 | | -45.3 | dB | at most -40 | T |
+| THD | 10 MHz, 400 mVpp differential | -44.4 | -37.8 | -27.0 | dB | | M |
+| IM3 | two tones at 140 and 145 MHz, 100 mVpp each | -48.2 | -46.9 | -39.4 | dBc | | M |
+| Input-referred noise | 10 MHz, source excluded | 40.0 | 49.3 | 59.0 | nV/rtHz | at most 80 | T |
+| Output offset, untrimmed | tt, 3 sigma of 20 samples | -44.4 | | +33.9 | mV | reported | T |
+| Supply current, avdd | tt, after ready | | 0.968 | | mA | | T |
+| Supply current, dvdd | tt, clock running after ready | | 0.75 | | uA | | T |
+| Supply current, total | tt | | 0.968 | | mA | at most 2 | T |
+| Power-down current, total | ff_hot, en low, clock running | | | 1.563 | uA | at most 2 | T |
+| Power-down current, avdd and dvdd | ff_hot | | | 1.299 and 0.264 | uA | | T |
+| Enable to settled output | 100 mV DC input, CM within 10 mV, differential within 1 % | 186.1 | 222.4 | 247.3 | ns | at most 200 | T |
+| Enable to ready | | 260.4 | 260.6 | 260.9 | ns | 200 (open) | T |
+| Settled output to ready | | 13.6 | 38.2 | 74.4 | ns | at least 0 | T |
+| Bias start-up, tail line within 1 % | | 83.1 | 84.4 | 137.0 | ns | at most 200 | T |
+| Output CM, settled | | 0.301 | 0.317 | 0.317 | V | 0.2 to 0.5 | T |
+| CMFB phase margin | both loops | 90.5 | 100.9, 108.9 | 108.9 | deg | at least 45 | T |
+| CMFB DC loop gain | both loops | 30.5 | 34.2 | 38.5 | dB | | T |
+| Headroom, least VDS - Vdsat | input CM at vcm and vcm ± 50 mV | 37.9 | 123.5 | 145.4 | mV | at least 50 | T |
+| Model cutoff against transistors | | 0.03 | 0.07 | 0.35 | % | at most 5 | M, T |
+| Sequencer bench failures, unknown outputs after reset | | | 0 and 0 | | | 0 | L |
+| Sequencer flow: violations, setup and hold slack | slow and fast, 5 % derate | | 0, 1.683 and 0.098 | | -, ns, ns | 0, at least 0 | L |
+
+The typical noise, supply and cutoff figures are those of tt. Where a min or max is the typical corner
+itself (output CM), the same figure stands twice. THD at 400 mVpp and IM3 are outside the specification's
+conditions and come from the model only, because records that long are too slow for CI.
 
 ## Enable timing
 
-@ENABLE@
+The macro powers down while en is low: the bias generators, the reference and every transconductor are
+off, the node pairs are pulled to a rail, and the sequencer's flops are held in reset with clk stopped at
+its first gate. The sequencer runs on the falling edge of clk through that gate (a kit nand2 with en on its
+other input), so the rise of en never clocks it by itself.
+
+After en rises, two flops synchronise it and a counter counts the gated clock. hold shorts both integrator
+node pairs while the bias starts and the CM loops precharge. It falls on the edge after the count reaches
+12, which is 140 to 150 ns after en depending on the phase of en against clk. ready rises 110 ns later,
+on the edge after the count reaches 23, so 250 to 260 ns after en, and then the clock stops. ready is a
+fixed count, set so that it never comes before the settled output at the slowest corner.
+
+| Event | Time after en |
+|---|---|
+| tail line within 1 % (bias start-up) | 83.1 to 137.0 ns |
+| hold falls | 140 to 150 ns |
+| output settled (CM within 10 mV, differential within 1 %) | 186.1 to 247.3 ns |
+| ready rises | 250 to 261 ns, 13.6 ns or more after the settled output |
+
+The enable bench raises en 100 ps before clk falls, the phase that releases hold last, and the settled
+output and ready move together with the phase (at ss_hot, 500 ps before clk falls gives 237.9 and 251.3 ns
+against 247.3 and 260.9 ns). The ADC must sample only while ready is high.
+
+![Enable at tt with hold and ready](datasheet_enable.png)
+
+en must be low while avdd and dvdd ramp. The sequencer has no power-on reset, so with en high during the
+ramp its flops can power up with ready already high. ready means a valid output only after a rising edge of
+en. en falling at any time clears ready at once and raises hold.
 
 ## Interfaces
 
@@ -77,7 +151,7 @@ its window at each corner. vcm reads 0.651 V at tt, 0.670 V at ss_hot, 0.728 V a
 ff_cold and 0.562 V at ff_hot (cm_op bench, schematic reference). The input CM may sit up to 50 mV either
 side of vcm, and the THD and headroom figures are quoted there too.
 
-The ADC sees the followers' output CM, @OCM@, inside its input range of 0.2 to 0.5 V at every corner. Each
+The ADC sees the followers' output CM, 0.301 to 0.317 V over the corners, inside its input range of 0.2 to 0.5 V at every corner. Each
 output is a source follower that drives 250 fF, and the ADC should sample only while ready is high.
 
 ## Layout
@@ -100,12 +174,44 @@ fixed.
 ![Bias generator layout](jamgm_ptcbvg_layout.png)
 
 The sequencer's die is set by the platform's power ring, which needs a core of 100 um. Its 48 cells
-take 9 % of the core (doc/flow.md).
+take 9 % of the core (Sequencer place and route, Floorplan).
 
 ## Curves
 
-@CURVES@
+The plots are generated by `tools/datasheet_plots.py` (`make datasheet-plots`) from the records of the
+runs named under each, and each carries that note.
+
+![AC response at the five corners against an ideal 150 MHz Butterworth](datasheet_ac.png)
+
+The response at the five corners of the signoff run, against the DC gain of each, with the ideal
+second-order Butterworth at 150 MHz. Above about 400 MHz the cells' and the buffer's own poles add to the
+roll-off.
+
+![Cutoff over temperature at three MOS corners](datasheet_cutoff_temperature.png)
+
+The cutoff from -40 to 85 C at tt (1.20 V), at ss with 1.08 V and wcs MIM, and at ff with 1.32 V and bcs MIM
+(`make datasheet-temperature`, the ac bench by `signoff sim` with the temperature swept). Over temperature
+alone it moves by 4 to 7 %, but process, supply and MIM together put the ss and ff curves outside the
+window (the open cutoff row).
+
+![THD against amplitude from the model](datasheet_thd_model.png)
+
+THD at 10 MHz against the differential input amplitude, from the model at each corner (`make
+model-records`). At 200 mVpp the model gives -55.4 to -47.7 dB against the transistors' -56.8 to -47.8 dB.
 
 ## Unmet rows
 
-@UNMET@
+These rows of the specification, and the project's own ready_time and headroom rows, are not met. Each
+stands in signoff/pending with its attempts, which are kept in doc/notes.
+
+| Row | Limit | Best figure | Reason |
+|---|---|---|---|
+| cutoff | 127 to 173 MHz at every corner | 112.1 (ss_hot) to 190.1 MHz (ff_cold), 148.2 at tt | The transconductor's Gm moves 3 to 6 % per 100 mV of avdd, and the corners pair 1.08 V with wcs MIM and 1.32 V with bcs MIM, so supply and capacitance add to the process spread that the generators leave. |
+| cutoff_stretch | 138 to 162 MHz | as above | The MIM spread alone is wider than this window. |
+| cutoff_mismatch | 127 to 173 MHz over 10 samples | 106.8 to 166.2 MHz, 2 outside | The generators' mean VT has a 3 sigma of 8.8 mV against the 1.1 mV that the cutoff budget allows, and larger devices slowed the bias start-up too much. |
+| enable_settling | 200 ns | 186.1 to 247.3 ns (222.4 at tt) | The drawn generators settle more slowly than their schematic, hold must wait for them, and the output CM settles 36 to 96 ns after hold. |
+| ready_time | 200 ns | 260.4 to 260.9 ns | ready must not precede the settled output, which itself misses 200 ns. |
+| headroom | 50 mV | 37.9 mV at ff_hot | MN2 of the generators' error amplifier; the fix moved VT and slowed start-up. |
+
+The output offset (-44.4 to +33.9 mV at 3 sigma) is over the project's aim of 20 mV, and the generators'
+mean VT misses the cutoff budget's mismatch line, as above. Both stand in signoff/pending as well.
