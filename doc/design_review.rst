@@ -368,6 +368,17 @@ Findings
      - minor
      - The ports table, the plan and this table now give the new ready.
      - README, Ports; Jamgm plan after the corner work, Sequencer.
+   * - R7.4
+     - With the and2 clock gate, en rising while clk is high gives the gated clock an edge of its own, and
+       the first synchroniser flop can take it as it leaves reset. hold then fell 135.1 to 139.9 ns after
+       en in the logic bench and 136.5 ns in a transistor-level run of the sequencer at tt.
+     - minor
+     - u_clk_enable is a kit nand2, so the flops act on the falling edge of clk and the rise of en never
+       clocks them. With the nand2 the gated clock sits high in reset, and the transient harness gives
+       the operating point the sequencer's reset state as a nodeset, without which it failed at ss_hot.
+       Found by the logic bench, not by a reviewer.
+     - The logic bench sweeps en over one clock period in 0.25 ns steps and fails a release outside 140
+       to 150 ns (failures 0 in the signoff run). Note on the sequencer clocked by the rise of en.
 
 The reviewer of the tail line also worked these cases and found no fault, all on its own ngspice decks
 with the generators and one cell as schematics. About 0.7 uA flows between the two output stages

@@ -62,3 +62,12 @@ A likely part of it is that the tied tails carry a little less current than two 
 overdrives a and b, (a + b)^2 / 2 against a^2 + b^2), so the cells' CM current moves further from the one
 that the precharge replica assumes (design review R4.3). No run has separated this yet. The tie was kept,
 because it meets the thd_mismatch row by 5 dB and the enable row was missed before it too.
+
+## Bench phase
+
+The enable bench first raised en 300 ps after a rising edge of clk. With the nand clock gate that is no
+longer the phase that releases hold last, so the bench now raises en 100 ps before clk falls. Hold falls
+about 10 ns later in that phase, and the settling figures moved with it: 222.4 ns at tt, 247.3 ns at
+ss_hot, 203.3 ns at ss_cold, 186.1 ns at ff_cold and 188.6 ns at ff_hot (signoff run of jamgm.toml by
+`.ci/run`), where the earlier phase gave 212.7, 236.8, 189.8, 175.7 and 178.0 ns.
+
