@@ -12,7 +12,8 @@ corner work); both worked by hand calculation. R5.6 was found on the drawn gener
 from a review of the tail line that both generators now drive, by one reviewer who had only the
 specification and the changed plan, and who worked by hand and with ngspice runs of its own. R7.1 to
 R7.3 come from a review of the later ready (Jamgm plan after the corner work, Sequencer), by one
-reviewer who had only the specification and the changed plan and worked by hand.
+reviewer who had only the specification and the changed plan and worked by hand. R7.4 was found by the
+logic bench.
 
 The figures of DR1 to R2.5 are those of the first circuit, on its schematic netlists, where the row says
 so; the figures of R3.1 onwards, and the DR7 to DR10 runs, are from this revision, with jamgm_gm and both
