@@ -138,7 +138,7 @@ test: all layout-rules
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 characterise: all
-	for bench in ac thd noise supply powerdown enable startup cmfb function offset headroom; do \
+	for bench in ac thd noise supply powerdown enable startup cmfb function offset headroom model logic flow; do \
 		signoff sim signoff/jamgm.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
