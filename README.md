@@ -47,7 +47,7 @@ timing, the interfaces and the curves.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | cutoff (MHz) | 127 to 173 | 148.2 | 112.1 | 115.5 | 190.1 | 177.4 | open |
-| thd (dB) | at most -40 | @THD@ | met |
+| thd (dB) | at most -40 | -54.8 | -53.2 | -47.8 | -51.1 | -56.8 | met |
 | noise (nV/rtHz, 10 MHz) | at most 80 | 49.3 | 59.0 | 44.4 | 40.0 | 54.0 | met |
 | supply_current (mA) | at most 2, tt | 0.968 | | | | | met |
 | powerdown_current (uA) | at most 2, ff_hot | | | | | 1.563 | met |
@@ -61,7 +61,7 @@ timing, the interfaces and the curves.
 | cmfb_phase_margin (deg) | at least 45 | 90.5 to 108.9 over both loops and all five corners | | | | | met |
 | model_agreement (%, model against transistors) | at most 5 | 0.07 | 0.16 | 0.03 | 0.14 | 0.35 | met |
 | cutoff_mismatch (MHz) | 127 to 173, 10 samples at tt | 106.8 to 166.2, 2 outside | | | | | open |
-| thd_mismatch (dB) | at most -40, 10 samples at tt | @THDM@ | | | | | met |
+| thd_mismatch (dB) | at most -40, 10 samples at tt | -54.5 to -45.3 | | | | | met |
 | output_offset (mV) | reported, 3 sigma of 20 samples at tt | -44.4 to +33.9 | | | | | reported |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | | | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 1.683 ns, 0.098 ns | | | | | met |

@@ -68,9 +68,9 @@ Each figure is the least, the typical (tt) and the greatest over the five corner
 (1.20 V, 27 C), ss_hot and ss_cold (ss MOS, wcs MIM and resistors, 1.08 V, 85 and -40 C), and ff_cold and
 ff_hot (ff MOS, bcs passives, 1.32 V, -40 and 85 C). The source column gives where a figure comes from:
 
-- T: transistors, from `signoff run signoff/jamgm.toml` as `.ci/run` makes it, with jamgm_gm and both bias
-  generators extracted from their layouts and jamgm_cmfb, jamgm_ref, jamgm_buf, jamgm_hold and the
-  sequencer's cells as schematics (junction areas and estimated wire loads). signoff labels such mixed
+- T: transistors, from `signoff run signoff/jamgm.toml` as `.ci/run` made it at revision f477764, with
+  jamgm_gm and both bias generators extracted from their layouts and jamgm_cmfb, jamgm_ref, jamgm_buf,
+  jamgm_hold and the sequencer's cells as schematics (junction areas and estimated wire loads). signoff labels such mixed
   runs "on the schematic".
 - M: the Verilog-A model with its parameters from the same corner's block runs, from `make model-records`
   (doc/model.md).
