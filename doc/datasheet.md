@@ -70,8 +70,8 @@ ff_hot (ff MOS, bcs passives, 1.32 V, -40 and 85 C). The source column gives whe
 
 - T: transistors, from `signoff run signoff/jamgm.toml` as `.ci/run` made it at revision f477764, with
   jamgm_gm and both bias generators extracted from their layouts and jamgm_cmfb, jamgm_ref, jamgm_buf,
-  jamgm_hold and the sequencer's cells as schematics (junction areas and estimated wire loads). signoff labels such mixed
-  runs "on the schematic".
+  jamgm_hold and the sequencer's cells as schematics (junction areas and estimated wire loads).
+  signoff labels such mixed runs "on the schematic".
 - M: the Verilog-A model with its parameters from the same corner's block runs, from `make model-records`
   (doc/model.md).
 - L: Icarus or the stock OpenROAD flow, from the logic and flow benches of the same signoff run.
@@ -110,8 +110,7 @@ Benches drive the filter from a 200 Ω differential source whose CM follows vcm,
 | Sequencer bench failures, unknown outputs after reset | | | 0 and 0 | | | 0 | L |
 | Sequencer flow: violations, setup and hold slack | slow and fast, 5 % derate | | 0, 1.683 and 0.098 | | -, ns, ns | 0, at least 0 | L |
 
-The typical noise, supply and cutoff figures are those of tt. Where a min or max is the typical corner
-itself (output CM), the same figure stands twice. THD at 400 mVpp and IM3 are outside the specification's
+Where the typical corner is itself the least or the greatest (output CM), the same figure stands twice. THD at 400 mVpp and IM3 are outside the specification's
 conditions and come from the model only, because records that long are too slow for CI.
 
 ## Enable timing
