@@ -125,7 +125,7 @@ make test           # builds everything, runs the tests and signoff run on each 
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list, and `SIGNOFF FAIL` fails CI. `.ci/run` installs what it uses, runs
-`make test` and prints `signoff/pending`. On this machine (8 cores) it took 30.6 minutes, most of it in the
+`make test` and prints `signoff/pending`. On this machine (8 cores) it took 29.4 and 30.6 minutes on two runs, most of it in the
 15 THD runs and the five 1 us enable records.
 
 `make layout` draws the three cells into build/gds (KLayout with the kit's PCells), and `make plots`
