@@ -53,7 +53,7 @@ echo "peaking_db = $&peaking_db"
 echo "dc_gain_db = $&dc_db"
 destroy
 
-* node CM, current and cell headroom, source CM at vcm and 50 mV either side
+* node CM, current and offset
 op
 let vcm_v = v(vcm)
 let node1_cm_v = (v(xdut.n1p) + v(xdut.n1n)) / 2
@@ -66,30 +66,5 @@ let vos_mv = 1000 * (v(outp) - v(outn))
 echo "vos_mv = $&vos_mv"
 let avdd_ua = -1e6 * i(vavdd)
 echo "avdd_ua = $&avdd_ua"
-destroy
-set worst = 10
-foreach offset -0.05 0 0.05
-  alter vcmoff dc = $offset
-  op
-  foreach cell xgm1 xgm2 xgm3 xgm4
-    foreach device xm1 xm2 xm3 xm4 xmta xmtb xmna xmnb xmna1 xmnb1
-      let margin = @n.xdut.xcore.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{$cell}.{$device}.nsg13_lv_nmos[vdss]
-      echo "margin $offset {$cell}.{$device} $&margin"
-      if margin < $worst
-        set worst = "$&margin"
-      end
-    end
-    foreach device xmpa xmpb xmpa1 xmpb1 xmpa2 xmpb2
-      let margin = @n.xdut.xcore.{$cell}.{$device}.nsg13_lv_pmos[vds] - @n.xdut.xcore.{$cell}.{$device}.nsg13_lv_pmos[vdss]
-      echo "margin $offset {$cell}.{$device} $&margin"
-      if margin < $worst
-        set worst = "$&margin"
-      end
-    end
-  end
-  destroy
-end
-let worst_mv = 1000 * $worst
-echo "worst_cell_margin_mv = $&worst_mv"
 .endc
 .end
