@@ -5,8 +5,8 @@
 Vavdd avdd 0 {vdd}
 Ven en 0 {vdd}
 
-Xgen2 avdd 0 en vt2 ib jamgm_ptcbvg wr2=7u wrb=1.5u
-Xgen3 avdd 0 en vt3 ib jamgm_ptcbvg wr2=7.75u wrb=2u
+Xgen2 avdd 0 en vt2 ib jamgm_ptcbvg_a
+Xgen3 avdd 0 en vt3 ib jamgm_ptcbvg_b
 Vtie vt2 vt3 0
 XMload ib ib 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
