@@ -137,10 +137,25 @@ test: all layout-rules
 	$(PYTHON) -m pytest -q
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# Every bench at tt, then one table against the limits. signoff sim exits 1 on a missed row too, so the
+# table's step tells a missed row from a bench that could not run, and fails only on the latter. A bench's
+# old folder goes first, so that a run that dies early leaves no stale table behind.
+CHARACTERISE := build/characterise
+CHARACTERISE_BENCHES := ac thd noise supply powerdown enable startup cmfb function offset headroom model logic flow
+
 characterise: all
-	for bench in ac thd noise supply powerdown enable startup cmfb function offset headroom model logic flow; do \
-		signoff sim signoff/jamgm.toml $$bench --corner tt --samples 0 || exit 1; \
+	rm -rf $(CHARACTERISE)
+	mkdir -p $(CHARACTERISE)
+	for bench in $(CHARACTERISE_BENCHES); do \
+		rm -rf build/signoff/jamgm.sim.$$bench; \
+		signoff sim signoff/jamgm.toml $$bench --corner tt --samples 0 > $(CHARACTERISE)/$$bench.log 2>&1; \
+		echo $$? > $(CHARACTERISE)/$$bench.exit; \
+		cat $(CHARACTERISE)/$$bench.log; \
+		if [ -f build/signoff/jamgm.sim.$$bench/spec/table.md ]; then \
+			cp build/signoff/jamgm.sim.$$bench/spec/table.md $(CHARACTERISE)/$$bench.md; \
+		fi; \
 	done
+	$(PYTHON) -m tools.characterise $(CHARACTERISE) $(CHARACTERISE_BENCHES)
 
 clean:
 	rm -rf build spec

@@ -123,6 +123,13 @@ make characterise   # the main job: builds everything and simulates every bench 
 make test           # builds everything, runs the tests and signoff run on each configuration in signoff/
 ```
 
+`make characterise` runs each bench that a row of jamgm.toml reads, one after another at tt with `signoff
+sim`, and ends with one table of the typical figures against their limits, taken from signoff's own table of
+each bench. A missed row is listed as missed and does not stop the run. The target fails only where a bench
+could not run (a crash, or a figure that a row needs and did not get). The offset bench's only row takes 20
+mismatch samples, so at tt alone it is listed as run with no row. The logs and the table are left in
+build/characterise.
+
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list, and `SIGNOFF FAIL` fails CI. `.ci/run` installs what it uses, runs
 `make test` and prints `signoff/pending`. On this machine (8 cores) it took 29.4 and 30.6 minutes on two runs, most of it in the
