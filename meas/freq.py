@@ -53,6 +53,18 @@ def lowpass_figures(frequency, response, drop_db=3.0):
     }
 
 
+def supply_pct(nominal, others):
+    """Largest change from the nominal-supply value, in percent of it."""
+    values = np.asarray(others, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no figures at the other supplies")
+    if not np.isfinite(nominal) or nominal <= 0:
+        raise MeasureError(f"nominal-supply figure {nominal} is not a positive number")
+    if np.any(values <= 0) or not np.all(np.isfinite(values)):
+        raise MeasureError("a figure at the other supplies is not a positive number")
+    return float(100 * np.max(np.abs(values / nominal - 1)))
+
+
 def loglog_at(frequency, density, at):
     """Density at one frequency, interpolated on log-log axes."""
     frequency = check_sweep(frequency)

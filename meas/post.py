@@ -9,8 +9,24 @@ from . import freq, loop, settle, tone
 from .wrdata import MeasureError, read_wrdata
 
 
+# Supply sweep records beside the main one (ac_108.txt for ac.txt), 1.20 V the nominal
+SUPPLIES = ("108", "120", "132")
+NOMINAL = "120"
+
+
 def post_ac(record, options):
-    return freq.lowpass_figures(record.scale, record.complex("h"))
+    values = freq.lowpass_figures(record.scale, record.complex("h"))
+
+    stem = os.path.splitext(record.path)[0]
+    cutoffs = {}
+    for label in SUPPLIES:
+        supply = read_wrdata(f"{stem}_{label}.txt", scale="frequency", min_rows=3)
+        cutoffs[label] = float(freq.lowpass_figures(supply.scale, supply.complex("h"))["f3db_mhz"])
+        values[f"f3db_{label}_mhz"] = cutoffs[label]
+
+    others = [cutoffs[label] for label in SUPPLIES if label != NOMINAL]
+    values["supply_pct"] = freq.supply_pct(cutoffs[NOMINAL], others)
+    return values
 
 
 def post_noise(record, options):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.freq import lowpass_figures, loglog_at
+from meas.freq import lowpass_figures, loglog_at, supply_pct
 from meas.wrdata import MeasureError
 
 
@@ -93,3 +93,25 @@ def test_noise_outside_sweep_or_bad_fails():
         loglog_at(frequency, np.full(11, 1e-8), 10e6)
     with pytest.raises(MeasureError, match="zero, negative"):
         loglog_at([1e6, 1e7, 1e8], [1e-8, 0, 1e-8], 10e6)
+
+
+def test_supply_pct_low_side_worst():
+    # 144 MHz is 4 % under 150, 153 MHz only 2 % over
+    assert supply_pct(150, [144, 153]) == pytest.approx(4.0, rel=1e-12)
+    assert supply_pct(150, [153, 144]) == pytest.approx(4.0, rel=1e-12)
+
+
+def test_supply_pct_high_side_worst():
+    assert supply_pct(150, [147, 159]) == pytest.approx(6.0, rel=1e-12)
+    assert supply_pct(150, [159, 147]) == pytest.approx(6.0, rel=1e-12)
+
+
+def test_supply_pct_bad_input_fails():
+    with pytest.raises(MeasureError, match="nominal"):
+        supply_pct(0, [144, 153])
+    with pytest.raises(MeasureError, match="nominal"):
+        supply_pct(float("nan"), [144, 153])
+    with pytest.raises(MeasureError, match="other supplies is not"):
+        supply_pct(150, [144, float("inf")])
+    with pytest.raises(MeasureError, match="no figures"):
+        supply_pct(150, [])

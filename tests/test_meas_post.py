@@ -46,19 +46,58 @@ def butterworth(frequency, cutoff=150e6):
     return 1 / (1 + np.sqrt(2) * s + s * s)
 
 
-def test_ac(tmp_path):
+# Butterworth -3 dB point over its pole frequency
+BUTTERWORTH_3DB = (10 ** 0.3 - 1) ** 0.25
+
+
+def ac_records(folder, stem="ac", main=150e6, low=140e6, nominal=150e6, high=156e6):
     frequency = np.logspace(6, 10, 801)
-    write_wrdata(tmp_path / "ac.txt", "frequency", frequency, {"h": butterworth(frequency), "v(a)": frequency * 0 + 1.0})
+    write_wrdata(folder / f"{stem}.txt", "frequency", frequency,
+                 {"h": butterworth(frequency, main), "v(a)": frequency * 0 + 1.0})
+    for label, cutoff in (("108", low), ("120", nominal), ("132", high)):
+        write_wrdata(folder / f"{stem}_{label}.txt", "frequency", frequency, {"h": butterworth(frequency, cutoff)})
+
+
+def test_ac(tmp_path):
+    ac_records(tmp_path, main=145e6)
     values = figures(post(tmp_path, "ac"))
-    assert set(values) == {"f3db_mhz", "peak_db", "gain_dc_db"}
-    assert values["f3db_mhz"] == pytest.approx(150 * (10 ** 0.3 - 1) ** 0.25, rel=2e-4)
+    assert set(values) == {"f3db_mhz", "peak_db", "gain_dc_db", "f3db_108_mhz", "f3db_120_mhz", "f3db_132_mhz",
+                           "supply_pct"}
+    assert values["f3db_mhz"] == pytest.approx(145 * BUTTERWORTH_3DB, rel=2e-4)
+    assert values["f3db_108_mhz"] == pytest.approx(140 * BUTTERWORTH_3DB, rel=2e-4)
+    assert values["f3db_120_mhz"] == pytest.approx(150 * BUTTERWORTH_3DB, rel=2e-4)
+    assert values["f3db_132_mhz"] == pytest.approx(156 * BUTTERWORTH_3DB, rel=2e-4)
+
+    # 140 MHz is 6.67 % under, 156 MHz 4 % over
+    assert values["supply_pct"] == pytest.approx(100 / 15, rel=1e-3)
+
+
+def test_ac_supply_high_side_worst(tmp_path):
+    ac_records(tmp_path, low=147e6, high=159e6)
+    assert figures(post(tmp_path, "ac"))["supply_pct"] == pytest.approx(6.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("label", ["108", "120", "132"])
+def test_ac_missing_supply_record_fails(tmp_path, label):
+    ac_records(tmp_path)
+    (tmp_path / f"ac_{label}.txt").unlink()
+    assert_fails(post(tmp_path, "ac"), f"ac_{label}.txt: cannot read")
+
+
+def test_ac_garbled_supply_record_fails(tmp_path):
+    ac_records(tmp_path)
+    path = tmp_path / "ac_132.txt"
+    lines = path.read_text().splitlines()
+    lines[400] = lines[400][:30] + "x" + lines[400][31:]
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(post(tmp_path, "ac"), "not a number")
 
 
 def test_file_option(tmp_path):
-    frequency = np.logspace(6, 10, 801)
-    write_wrdata(tmp_path / "other.txt", "frequency", frequency, {"h": butterworth(frequency, 100e6)})
+    ac_records(tmp_path, stem="other", main=100e6)
     values = figures(post(tmp_path / "nowhere", "ac", "--file", str(tmp_path / "other.txt")))
-    assert values["f3db_mhz"] == pytest.approx(100 * (10 ** 0.3 - 1) ** 0.25, rel=2e-4)
+    assert values["f3db_mhz"] == pytest.approx(100 * BUTTERWORTH_3DB, rel=2e-4)
+    assert values["f3db_108_mhz"] == pytest.approx(140 * BUTTERWORTH_3DB, rel=2e-4)
 
 
 def test_noise(tmp_path):

@@ -12,7 +12,7 @@ the decks.
 
 | Bench | Columns | Options (default) | Figures |
 |---|---|---|---|
-| ac | `frequency`, `h` (complex) | | `f3db_mhz`, `peak_db`, `gain_dc_db` |
+| ac | `frequency`, `h` (complex), in `ac.txt` and in `ac_108.txt`, `ac_120.txt`, `ac_132.txt` | | `f3db_mhz`, `peak_db`, `gain_dc_db`, `f3db_108_mhz`, `f3db_120_mhz`, `f3db_132_mhz`, `supply_pct` |
 | thd | `time`, `vod` | `--f0` (10e6), `--start` (required) | `thd_db` |
 | function | `time`, `vod`, `vid` | `--f1` (10e6), `--f2` (450e6), `--start` (required) | `gain_db`, `atten_f2_db` |
 | enable | `time`, `outp`, `outn`, `en` | `--final` (20e-9) | `settle_ns`, `cm_settle_ns`, `dm_settle_ns`, `ocm_v`, `odm_mv` |
@@ -24,6 +24,12 @@ the decks.
 
 The cutoff is the first frequency where |h| is 3 dB below its value at the lowest frequency, interpolated
 in log frequency and dB. The noise density is interpolated on log-log axes.
+
+The ac deck runs its sweep at the corner's own supply into `ac.txt`, then again with avdd and en at 1.08,
+1.20 and 1.32 V into `ac_108.txt`, `ac_120.txt` and `ac_132.txt`. The post looks for these beside the main
+record (`other_108.txt` for `--file other.txt`) and fails if one is missing. `supply_pct` is the larger of
+|f(1.08 V) / f(1.20 V) - 1| and |f(1.32 V) / f(1.20 V) - 1|, in percent. For example, 137.8, 148.2 and
+157.8 MHz give 7.0 %.
 
 Tone amplitudes come from a least-squares fit of DC and the tones over a whole number of periods from
 `--start`. Each sample is weighted by its share of the time axis, because ngspice steps are uneven. THD
