@@ -251,6 +251,11 @@ UNITS = {
 def transistor_deck(header, netlist):
     """The ac bench's deck, with the corner's header and cells included."""
     text = (ROOT / "benches" / "ac.sp").read_text().replace("$ROOT", str(ROOT))
+
+    # the model is compared at the corner's own supply, so the supply sweep is left out
+    main, marker, _ = text.partition("\n* supply sweep")
+    if marker:
+        text = main + "\n.endc\n.end\n"
     title, rest = text.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
