@@ -52,3 +52,46 @@ take it out with a matching negative supply slope of vt2 and vt3. That is the ne
 The drawn 6:1 cell gives 3.99, 4.96, 5.94, 4.67 and 3.08 % per 100 mV at tt, ss_hot, ss_cold, ff_cold and
 ff_hot (`signoff sim signoff/jamgm.toml gm_cell --corner CORNER --samples 0 --schematic`), so the
 split into units and the new ratio left the supply term where it was.
+
+## Cascoded loads
+
+The ac bench now gives the filter's cutoff at 1.08, 1.20 and 1.32 V at each corner's process and
+temperature, and the row cutoff_supply holds the largest change against 1.20 V to 1 %. The extracted
+filter reads 7.03 % at tt, 6.66 % at ss_hot, 9.49 % at ss_cold, 8.13 % at ff_cold and 5.66 % at ff_hot
+(`signoff sim signoff/jamgm.toml ac --corner CORNER --samples 0`). At tt, holding the tail line at its
+1.20 V value takes 9 % of that change away and holding vcm takes 10 %, so about 80 % is the cells' own
+term. vt moves 0.3 to 0.5 mV and vcm 12 to 17 mV per 100 mV of avdd at the five corners.
+
+We then split the cell's term and tried cascodes on the PMOS loads. Each row below is the gm_cell deck
+(tail gates bisected for 400 uS, outputs held at the corner's vcm) run by ngspice on a scratch jamgm_gm
+netlist at the five corners, with Gm read at 1.08 and 1.32 V against 1.20 V. Headroom is the least VDS -
+Vdsat of the cell with the input CM at vcm and vcm +- 50 mV.
+
+| Cell | Gm change over 1.08 to 1.32 V | Lag at 150 MHz | Least headroom |
+|---|---|---|---|
+| present cell | -4.1/+3.9 (ff_hot) to -6.5/+5.9 % (ss_cold) | 11.4 to 13.7 deg | 74 mV (ss_hot) |
+| ideal cascodes on the four PMOS copies (drains held 0.4 to 0.55 V below avdd by ideal sources) | 0.5 to 1.1 % per 100 mV (ss_cold worst) | | |
+| PMOS copies cascoded, 16u/0.13u cascodes, gate held 0.75 V below avdd by an ideal source | -0.8/+0.7 (ff_hot) to -1.5/+1.4 % (ss_cold) | 15.3 to 17.6 deg | 34 mV (ss_hot) |
+| low-voltage cascode mirror, diode side cascoded too, loads 3 x 4u/0.13u, cascodes 8 x 4u/0.13u, gate from a 4u/0.5u NMOS on vt into a 0.2u/0.13u PMOS diode | -1.2/+1.1 (ss_hot) to -2.1/+2.1 % (ss_cold, ff_cold) | 18.1 to 21.2 deg | -46 mV (ff_hot, diode-side cascode), 8 mV (ss_hot, copy cascode) |
+| PMOS copies cascoded as above, diode side plain | -1.8/+1.8 (ff_hot) to -3.2/+2.9 % (ss_cold) | 14.2 to 15.3 deg | -28 mV (ss_hot, copy cascode) |
+
+The ideal cascodes show the split. The copies' VSD, which follows avdd while the diode's does not, is
+about four fifths of the cell's term, and the input drains, which ride at avdd - VSG, leave 1 to 2.4 %
+over the range. A cascode removes the first part, but it does not fit the output stack at 1.08 V. At
+ss_hot the copy and its cascode share 0.41 V (1.08 V less the 0.67 V node CM) and leave 91 mV of margin
+between them, short of the 100 mV that two devices at 50 mV need. The replica bias also tracks the wrong
+way over temperature: the cascode gate wants about 45 mV more drop at ss_cold than at ss_hot (the loads
+saturate at a few kT/q in weak inversion, and the cascode's threshold rises at the cold corner), while a
+narrow diode fed from the tail line gives 10 mV less, because the tail current is 1.6 times larger at
+ss_hot. With the diode side cascoded too, the diode-side cascode falls out of saturation at ff_hot, where
+VSG of the loads is smallest.
+
+So the cell was not changed. What is left, at tt over 1.08 to 1.32 V, is about +-3.8 % from the copies'
+VSD, +-1 % from the input drains, +-0.7 % from vcm and +-0.6 % from vt. The design that would close it
+is the copies-only cascode with three changes: vcm lowered by about 25 mV, which the tails allow (85 mV
+of margin at ss_hot with the input CM 50 mV low), so that the output stack has 116 mV; a cascode bias
+whose drop is proportional to absolute temperature, for example a PMOS diode at the cascode's current
+density times a fixed ratio (n kT/q ln N) rather than a narrow device at high density; and a vcm taken
+from a supply-independent source. The input drains' 1 to 2.4 % would then be the only cell term, which
+a small vt slope against avdd can trim but not carry, because it moves by a factor of two over the
+corners.
