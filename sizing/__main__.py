@@ -1,11 +1,12 @@
-"""python -m sizing [retarget | characterise | report | check | dr3 | supply | schematic]"""
+"""python -m sizing [retarget | characterise | report | check | dr3 | supply | schematic | mismatch | tied]"""
 
 import sys
 
-from . import characterise, check, report, retarget, schematic, supply
+from . import characterise, check, report, retarget, schematic, supply, tied
 
 COMMANDS = {"retarget": retarget.main, "characterise": characterise.main, "report": report.main,
-            "check": check.main, "dr3": check.dr3, "supply": supply.main, "schematic": schematic.main}
+            "check": check.main, "dr3": check.dr3, "supply": supply.main, "schematic": schematic.main,
+            "mismatch": tied.mismatch, "tied": tied.supply}
 
 
 def main(argv):

@@ -66,7 +66,10 @@ the least Gm error of one jamgm_gm cell over tt, ss, ff, sf and fs, 1.08, 1.2 an
 make venv && .venv/bin/python -m sizing retarget
 ```
 
-which takes about 5 minutes on one ngspice process. It sweeps the cell's Gm against its tail gate voltage
+which takes about 5 minutes on one ngspice process. Two more commands read the generators as the front end uses them, tied
+into one vt line. `python -m sizing mismatch` samples the kit's mismatch at tt with seeds 1 to 40 and
+lists each device's share of the line's offset, and `python -m sizing tied` gives vt at the three
+supplies at each project corner. It sweeps the cell's Gm against its tail gate voltage
 from build/netlist/jamgm_gm.spice (node and input CM 0.65 V), characterises the generator at 25 width
 pairs for MZ at 16, 32, 64 and 96 fingers, places the widths for each MZ, and keeps the MZ with the least
 worst error. It then writes sizing/sizes.json, the schematic, and the wr2 and wrb of both instances in

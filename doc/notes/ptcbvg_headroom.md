@@ -39,3 +39,47 @@ The last attempt ran on a scratch deck of both generators and four jamgm_gm cell
 transient, en stepped), which was not kept. It shows that MNO's size also sets the amplifier's
 systematic offset, which enters VT directly. The MZ margin is set by the VT that the cell asks for at
 ff_hot, and no generator size lifts it without moving VT.
+
+## With the drawn generators
+
+The headroom bench now runs the extracted generators. Their least margins are the same as above, since
+extraction adds capacitance only. MZ is no longer judged (see the bench's list of devices that are not
+saturated):
+
+| Corner | Least device | Margin |
+|---|---|---|
+| tt | MN2 | 144.0 mV |
+| ss_hot | MN2 | 133.9 mV |
+| ss_cold | MMT | 51.8 mV |
+| ff_cold | MN2 | 159.0 mV |
+| ff_hot | MN2 | 37.9 mV |
+
+Every margin is the bench's ptcbvg figure (`signoff sim signoff/jamgm.toml headroom --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`), and the device is read from its headroom.txt.
+
+MN2's VDS is o, the gate of MNO, while MN1's is its own gate d. So MN2 gains headroom whenever o sits
+higher, either because MNO runs at a higher current density or because a drop in MD4 lifts its source.
+We tried both on scratch decks of the tied pair (not kept). Margins are from the same operating point
+as the bench, and settling is time to 1 % in ns at tt / ss_hot / ss_cold / ff_cold / ff_hot with the wire
+capacitors of the extracted variant a added. The kept sizes give 37.9 mV and 113 / 124 / 95 / 87 / 125 ns
+there.
+
+| Change | MN2 at ff_hot | MMT at ss_cold | Settling |
+|---|---|---|---|
+| MNO 1u/2u | 102.5 mV | 58.2 mV | 102 / 166 / 137 / 68 / 142 |
+| MNO 1.5u/2u | 64.1 mV | 54.4 mV | 53 / 148 / 123 / 71 / 132 |
+| MNO 1.75u/2u | 49.9 mV | 53.0 mV | 89 / 143 / 113 / 86 / 128 |
+| MD4 1u/1u | 46.4 mV | 52.5 mV | 69 / 151 / 125 / 67 / 131 |
+| MD4 0.5u/1u | 55.8 mV | 53.4 mV | 100 / 163 / 133 / 65 / 137 |
+| MN1 and MN2 4u/2u | 68.6 mV | 58.9 mV | 125 / 134 / 102 / 95 / 160 |
+| MNO 1u/2u with CC from 3 to 6 um square and RZ from 20 to 60 um long | | | ss_hot 133 ns at best |
+
+MNO at 1.5u/2u was also drawn and extracted. The ptcbvg_drawn bench (`signoff sim
+signoff/jamgm_ptcbvg.toml ptcbvg_drawn --samples 0`) then gave vt_a settling in 86.0 / 164.3 / 122.9 / 66.0 /
+148.2 ns, against 86.6 / 135.9 / 107.1 / 82.7 / 141.2 ns for the kept table, so it was dropped as well.
+
+Every change that lifts o slows the start-up at ss_hot by 10 to 40 ns, because the loop has only 23 to 33
+degrees of phase margin on the extracted wiring (see jamgm_ptcbvg: VT offset from mismatch, Attempts on
+the present sizes). MN2 at ff_hot stays at 37.9 mV until the loop is compensated again, and MNO at
+1.5u/2u is the change to make then.
+

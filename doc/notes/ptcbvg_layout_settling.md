@@ -30,3 +30,15 @@ loads should take the extraction's b to c coupling (about 0.4 fF per um of MP2 w
 compensated again with it. Until then this stays open. The trial table of the resizing check (see Bias
 generator layout, Schematics of the variants) settles no better: 174.2 ns extracted against 74.4 ns
 on the schematic at ss_hot, and 152.0 against 61.0 ns at ff_hot.
+
+## Loop margin
+
+We broke the loop at the gate of MNO (1 GH in series from o, the gate driven through 1 F) on the tied pair
+and read the loop gain. On the schematic it crosses at 27 to 35 MHz with 38 to 46 degrees of phase margin
+at tt, ss_hot, ss_cold and ff_hot. With the wire capacitors of the extracted variant a added to the
+schematic generator, it crosses at 18 to 22 MHz with 23 to 33 degrees at all five corners (23 at ss_hot).
+The DC loop gain is only 20 to 23 dB. Taking out the extracted capacitors of one node at a time, b gives
+back the most margin at ss_hot (8 degrees), then rg (5) and s (3). A larger CC with a smaller RZ (12 um
+square, 30 um long) lifts the margin to 62 degrees but settles later, because o then slews further and
+the closed loop keeps a slow pole near the amplifier's own, only 10 to 14 times faster. These decks were
+scratch runs and were not kept.

@@ -53,3 +53,21 @@ Figures are the core current spread at tt / ss_cold / ff_hot.
 | One-stage amplifier driving the mirror gate | 22 / 20 / 33 %, MA1 in triode because p sits near vdd |
 | Two-stage amplifier, R1 gate on a VBE | 0.27 / 1.05 / 0.21 %, but the core current fell from 5.3 to 2.3 uA over temperature and VT with it |
 | Two-stage amplifier, R1 gate from MG (kept) | 0.74 / 1.04 / 0.68 % |
+
+## Tied line at the present sizes
+
+`python -m sizing tied` holds both generators on one vt line, as the front end does, and sweeps avdd at
+each project corner's MOS, passive and HBT corner and temperature (schematic generators, operating
+point):
+
+| Corner | vt at 1.08 / 1.20 / 1.32 V | Change from 1.08 to 1.32 V |
+|---|---|---|
+| tt | 290.36 / 290.91 / 291.34 mV | +0.98 mV |
+| ss_hot | 306.05 / 306.75 / 307.27 mV | +1.22 mV |
+| ss_cold | 373.85 / 374.40 / 374.80 mV | +0.95 mV |
+| ff_cold | 277.55 / 278.00 / 278.35 mV | +0.80 mV |
+| ff_hot | 212.06 / 212.69 / 213.20 mV | +1.14 mV |
+
+The line rises by 0.8 to 1.2 mV over the supply range at every corner, which is 1.0 to 1.6 % of Gm at the
+cell's 1.3 % per mV. The startup bench on the extracted generators reads the same values at the corners'
+own supplies (290.92, 306.06 and 373.86 mV at tt, ss_hot and ss_cold).
