@@ -10,7 +10,6 @@ AFE = ROOT / "spice" / "jamgm_afe.spice"
 # the drawn generators: each wrapper holds one jamgm_ptcbvg at its widths
 VARIANTS = {"vt2": ROOT / "spice" / "jamgm_ptcbvg_a.spice", "vt3": ROOT / "spice" / "jamgm_ptcbvg_b.spice"}
 GM_BENCH = ROOT / "benches" / "dr3_gm_temp.sp"
-GM_FIXTURE = ROOT / "benches" / "gm_fixture.inc"
 
 CAP_DENSITY = {"typ": 1.5e-3, "wcs": 1.1 * 1.5e-3, "bcs": 0.9 * 1.5e-3}  # F/m2
 
@@ -146,7 +145,7 @@ def variant_text(net, wr2, wrb):
 
 
 def write_widths(widths):
-    for path in (GM_BENCH, GM_FIXTURE):
-        path.write_text(with_widths(path.read_text(), widths))
+    # the fixture of dr4 and dr6 takes the two wrappers, so only the dr3 deck carries widths
+    GM_BENCH.write_text(with_widths(GM_BENCH.read_text(), widths))
     for net, path in VARIANTS.items():
         path.write_text(variant_text(net, *widths[net]))
