@@ -47,6 +47,7 @@ timing, the interfaces and the curves.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | cutoff (MHz) | 127 to 173 | 148.2 | 112.1 | 115.5 | 190.1 | 177.4 | open |
+| cutoff_supply (%, change over 1.08 to 1.32 V) | at most 1 | 7.03 | 6.66 | 9.49 | 8.13 | 5.66 | open |
 | thd (dB) | at most -40 | -54.8 | -53.2 | -47.8 | -51.1 | -56.8 | met |
 | noise (nV/rtHz, 10 MHz) | at most 80 | 49.3 | 59.0 | 44.4 | 40.0 | 54.0 | met |
 | supply_current (mA) | at most 2, tt | 0.968 | | | | | met |

@@ -83,6 +83,7 @@ Benches drive the filter from a 200 Ω differential source whose CM follows vcm,
 |---|---|---|---|---|---|---|---|
 | -3 dB cutoff | | 112.1 | 148.2 | 190.1 | MHz | 127 to 173 | T |
 | -3 dB cutoff over mismatch | tt, 10 fixed-seed samples | 106.8 | | 166.2 | MHz | 127 to 173 | T |
+| Cutoff change over 1.08 to 1.32 V, against 1.20 V | each corner's process and temperature | 5.66 | 7.03 | 9.49 | % | at most 1 | T |
 | Peaking | | 0.04 | 0.19 | 0.58 | dB | | T |
 | DC gain, source to ADC input | | -1.90 | -1.58 | -1.31 | dB | | T |
 | Gain at 10 MHz, whole macro with sequencer | | -1.92 | -1.62 | -1.42 | dB | -3 to 1 | T |
@@ -200,14 +201,15 @@ model-records`). At 200 mVpp the model gives -55.4 to -47.7 dB against the trans
 
 ## Unmet rows
 
-These rows of the specification, and the project's own ready_time and headroom rows, are not met. Each
+These rows of the specification, and the project's own cutoff_supply, ready_time and headroom rows, are not met. Each
 stands in signoff/pending with its attempts, which are kept in doc/notes.
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
 | cutoff | 127 to 173 MHz at every corner | 112.1 (ss_hot) to 190.1 MHz (ff_cold), 148.2 at tt | The transconductor's Gm moves 3 to 6 % per 100 mV of avdd, and the corners pair 1.08 V with wcs MIM and 1.32 V with bcs MIM, so supply and capacitance add to the process spread that the generators leave. |
+| cutoff_supply | 1 % at every corner | 5.66 (ff_hot) to 9.49 % (ss_cold), 7.03 at tt | The PMOS copies' VSD and the input drains follow avdd. Cascoded loads took the cell's term to 0.7 to 3.2 % but did not fit the output stack at 1.08 V. |
 | cutoff_stretch | 138 to 162 MHz | as above | The MIM spread alone is wider than this window. |
-| cutoff_mismatch | 127 to 173 MHz over 10 samples | 106.8 to 166.2 MHz, 2 outside | The generators' mean VT has a 3 sigma of 8.8 mV against the 1.1 mV that the cutoff budget allows, and larger devices slowed the bias start-up too much. |
+| cutoff_mismatch | 127 to 173 MHz over 10 samples | 106.8 to 166.2 MHz, 2 outside | The tied tail line's sigma is 4.21 mV against the 1.1 mV at 3 sigma that the cutoff budget allows, and larger core devices slowed the bias start-up too much. |
 | enable_settling | 200 ns | 186.1 to 247.3 ns (222.4 at tt) | The drawn generators settle more slowly than their schematic, hold must wait for them, and the output CM settles 36 to 96 ns after hold. |
 | ready_time | 200 ns | 260.4 to 260.9 ns | ready must not precede the settled output, which itself misses 200 ns. |
 | headroom | 50 mV | 37.9 mV at ff_hot | MN2 of the generators' error amplifier; the fix moved VT and slowed start-up. |
