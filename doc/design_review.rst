@@ -13,7 +13,9 @@ from a review of the tail line that both generators now drive, by one reviewer w
 specification and the changed plan, and who worked by hand and with ngspice runs of its own. R7.1 to
 R7.3 come from a review of the later ready (Jamgm plan after the corner work, Sequencer), by one
 reviewer who had only the specification and the changed plan and worked by hand. R7.4 was found by the
-logic bench.
+logic bench. R8.1, R8.2, R8.5, R9.1 and R10.2 come from the measured review of the corners and layout,
+of the second cutoff's plan and of the landed netlists (Design review of the Jamgm plan, sections of the
+same names); they are listed here with the runs made on them so far.
 
 The figures of DR1 to R2.5 are those of the first circuit, on its schematic netlists, where the row says
 so; the figures of R3.1 onwards, and the DR7 to DR10 runs, are from this revision, with jamgm_gm and both
@@ -380,6 +382,48 @@ Findings
        Found by the logic bench, not by a reviewer.
      - The logic bench sweeps en over one clock period in 0.25 ns steps and fails a release outside 140
        to 150 ns (failures 0 in the signoff run). Note on the sequencer clocked by the rise of en.
+   * - R8.1
+     - At tt and 27 C the cutoff reads 137.8, 148.2 and 157.8 MHz at 1.08, 1.20 and 1.32 V, so the supply
+       term alone is larger than the whole Gm budget, and the slow and fast corners stack it on the MIM
+       spread.
+     - serious
+     - A row of our own, cutoff_supply, holds the change against 1.20 V to 1 % at every corner's process
+       and temperature. The cell's Gm still follows avdd. Cascoded PMOS loads took the cell's own term
+       from 3.9 to 6.5 % to 0.7 to 3.2 % over the range, but none fitted the output stack at 1.08 V or
+       kept the diode-side cascode saturated at ff_hot, so the cell was not changed (note on the supply
+       sensitivity of Gm, Cascoded loads).
+     - ac bench, three supply sweeps at each corner (``signoff sim ... ac``): 7.03 % at tt, 6.66 at
+       ss_hot, 9.49 at ss_cold, 8.13 at ff_cold, 5.66 at ff_hot. Open, cutoff_supply and cutoff.
+   * - R8.2
+     - The tails run in moderate inversion, so Gm moves 1.3 % per mV of vt, and the ten cutoff_mismatch
+       samples spread from 106.8 to 166.2 MHz.
+     - serious
+     - The generators' offset was split by device (MM2, MN1 and MN2, MA1 and MA2 carry most of it) and
+       twelve sizings were tried. Only the core and amplifier scaled six times reached 2.22 mV, at 335 ns
+       of start-up at ss_hot, so none was kept until the core loop has more margin (note on VT offset
+       from mismatch).
+     - 40-sample ac run at tt outside CI (``signoff sim signoff/jamgm.toml ac --corner tt --samples 40``):
+       106.8 to 173.9 MHz, mean 147.9, sigma 15.2 MHz, 5 of 40 outside. ``python -m sizing mismatch``:
+       tied line sigma 4.21 mV. Open, cutoff_mismatch.
+   * - R8.5
+     - ``python -m sizing check`` gives Gm from -16.5 to +14.9 % of 400 uS over the grid, with ss at
+       -8.0 to -9.7 % and ff at +6.6 to +9.0 % at 1.2 V, so the generators carry about half of the NMOS
+       process term.
+     - serious
+     - The placement was searched again on the present cell and is already the least-error one (worst
+       15.07 %). It minimises the worst error over the whole grid, where the cell's supply term stacks on
+       process at ss 1.08 V and ff 1.32 V, and R2B's VBE gate couples process and temperature. Placing
+       the knobs for the process term in full waits for the cell that stops following avdd.
+     - ``python -m sizing report`` (placement table) and the ac bench at five corners. Open, cutoff.
+   * - R9.1
+     - The corner budget's earlier lines summed to +-7.5 % against the +-5.9 % that the node C spread
+       leaves, and one vt slope against avdd leaves about +-1.8 % because the cell's slope moves from 3 to
+       6 % per 100 mV.
+     - serious
+     - The budget's supply line is +-1 %, carried by the cell and not by a vt slope. The cascoded loads
+       above show that the cell can reach 0.7 to 1.5 % with an ideal cascode bias; a vt trim is left for
+       the input drains' part.
+     - cutoff_supply at every corner, as R8.1. Open.
 
 The reviewer of the tail line also worked these cases and found no fault, all on its own ngspice decks
 with the generators and one cell as schematics. About 0.7 uA flows between the two output stages
