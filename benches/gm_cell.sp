@@ -1,4 +1,4 @@
-* Jamgm gm_cell: one transconductor on fixed tail gate voltages, Gm set to 400 uS, supply, phase and headroom
+* Jamgm gm_cell: one transconductor on fixed tail gate voltages, Gm set to 400 uS, phase, current and supply
 .param cm=0.65 vt=0.4
 Vavdd avdd 0 {vdd}
 Vt2 vt2 0 {vt}
@@ -9,10 +9,9 @@ Vip inp 0 dc {cm} ac 0.5
 Vin inn 0 dc {cm} ac -0.5
 Xgm avdd 0 inp inn outp outn vt2 vt3 avdd jamgm_gm
 
+* Extraction renames the drawn cell's devices, so none is probed by name here. The headroom bench
+* judges every saturated device of all four cells in the extracted front end.
 .control
-set cell_nmos = ( xm1 xm2 xm3 xm4 xmta xmtb xmna xmnb xmna1 xmnb1 )
-set cell_pmos = ( xmpa xmpb xmpa1 xmpb1 xmpa2 xmpb2 )
-
 * tail voltage for 400 uS by bisection
 set low = 0.05
 set high = 0.9
@@ -51,7 +50,6 @@ destroy
 * current and offset, then Gm against avdd at fixed tail voltage
 op
 set vnom = "$&v(avdd)"
-set cmv = "$&v(outp)"
 let cell_ua = -1e6 * i(vavdd)
 echo "cell_current_ua = $&cell_ua"
 let vos_in_mv = 1e3 * (i(vop) - i(von)) / 400e-6
@@ -67,32 +65,5 @@ foreach step -0.12 0.12
 end
 let supply_pct_per_100mv = 100 * ($gm_at_0.12 - $gm_at_-0.12) / 400e-6 / 2.4
 echo "supply_pct_per_100mv = $&supply_pct_per_100mv"
-alter vavdd dc = $vnom
-
-* headroom with the input CM at the node CM and 50 mV either side
-set worst = 10
-foreach offset -0.05 0 0.05
-  let vin_dc = $cmv + $offset
-  alter vip dc = $&vin_dc
-  alter vin dc = $&vin_dc
-  op
-  foreach device $cell_nmos
-    let margin = @n.xgm.{$device}.nsg13_lv_nmos[vds] - @n.xgm.{$device}.nsg13_lv_nmos[vdss]
-    echo "margin $offset $device $&margin"
-    if margin < $worst
-      set worst = "$&margin"
-    end
-  end
-  foreach device $cell_pmos
-    let margin = @n.xgm.{$device}.nsg13_lv_pmos[vds] - @n.xgm.{$device}.nsg13_lv_pmos[vdss]
-    echo "margin $offset $device $&margin"
-    if margin < $worst
-      set worst = "$&margin"
-    end
-  end
-  destroy
-end
-let worst_mv = 1000 * $worst
-echo "worst_margin_mv = $&worst_mv"
 .endc
 .end

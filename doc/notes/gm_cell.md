@@ -87,11 +87,11 @@ positions, with vt2 = vt3 at the 400 uS value of each corner and vcm forced to 0
 The cell columns come from gm_cell and gm_hd3 (`signoff sim signoff/jamgm.toml BENCH --corner CORNER
 --samples 0 --schematic`), the extracted lag from `signoff run signoff/jamgm_gm.toml -j 2`, the cutoff
 and peaking from gm_filter and the THD from gm_thd (`signoff sim signoff/jamgm.toml gm_thd --corner
-CORNER --samples 0 --at vt=VT --at cmoff=OFFSET`, vt from the table above). The least VDS - Vdsat is
-taken with the input CM at the node CM and 50 mV either side, and gm_filter with `--schematic` gives
-the same figure over all four cells with the source CM at vcm and 50 mV either side. The extracted cell
-gives the same HD3 within 0.2 dB (gm_hd3 without `--schematic`). Every figure but the supply term meets
-its limit, and the filter THD also meets the -46 dB stretch at every corner without mismatch.
+CORNER --samples 0 --at vt=VT --at cmoff=OFFSET`, vt from the table above). The least VDS - Vdsat was
+taken on the schematic with the input CM at the node CM and 50 mV either side, by a headroom step that
+gm_cell had then. The extracted cell gives the same HD3 within 0.2 dB (gm_hd3 without `--schematic`).
+Every figure but the supply term meets its limit, and the filter THD also meets the -46 dB stretch at
+every corner without mismatch.
 
 The lag, cutoff and peaking columns are from the cell with its power-down switches. The HD3 and THD
 columns were taken before the switches and were not run again. The same gm_filter runs without the
@@ -114,8 +114,8 @@ mismatch moves vt by 4.5 mV sigma, which a real generator would not do.
 
 The window is the node CM at which every device of the cell keeps 50 mV of VDS - Vdsat with the input
 CM at the node CM and 50 mV either side, at the 400 uS vt of each corner. It comes from the gm_cell deck
-run by ngspice on the schematic netlist with the node CM stepped from 0.575 to 0.775 V in 25 mV steps,
-and the ends are interpolated between steps.
+with its former headroom step, run by ngspice on the schematic netlist with the node CM stepped from 0.575
+to 0.775 V in 25 mV steps, and the ends are interpolated between steps.
 
 | Corner | Low end | High end | Least margin at 0.65 V |
 |---|---|---|---|
@@ -146,15 +146,17 @@ between 0.646 and 0.70 V at ss_hot and between 0.632 and 0.778 V at ss_cold. The
 
 | Bench | What it does |
 |---|---|
-| gm_cell | one cell, outputs held at cm, bisects vt for 400 uS, then lag, supply step, current and headroom |
+| gm_cell | one cell, outputs held at cm, bisects vt for 400 uS, then lag, current and supply step |
 | gm_hd3 | the same cell with 100 mV peak at 10 MHz, THD of the output current |
-| gm_filter | jamgm_afe with vt2, vt3 and vcm forced, a test cell at vcm sets vt; cutoff, peaking, headroom, offset |
-| gm_thd | the whole macro as in the thd bench, with vt2, vt3 and vcm forced to given values |
+| gm_filter | jamgm_afe with the tail line and vcm forced, a test cell at vcm sets vt; cutoff, peaking, node CM, offset |
+| gm_thd | the whole macro as in the thd bench, with the tail line and vcm forced to given values |
 
 The forced sources in gm_filter and gm_thd drive the generator outputs inside the core through its
-hierarchical node names (xdut.xcore.vt2). They are bench stand-ins only and go once the generators and
+hierarchical node names (xdut.xcore.vt in gm_filter). They are bench stand-ins only and go once the generators and
 jamgm_ref deliver these values.
 
-The headroom steps of gm_cell and gm_filter name the schematic's devices (xm1, xmta and so on, the first
-unit of each device), which the extracted netlist renumbers. Run them with `--schematic` for headroom.
-Under the extracted cell they print their other figures and then stop with errors on those names.
+Neither gm_cell nor gm_filter probes a device by name any more, because the extracted netlist renumbers
+the drawn cell's devices, and both run on the extracted cell as well as with `--schematic`. The headroom
+bench judges every saturated device of the four extracted cells in the front end, with the source CM at
+vcm and 50 mV either side. The cell's own headroom at its 400 uS vt, in the tables above, is no longer
+measured by any bench.
