@@ -424,6 +424,19 @@ Findings
        above show that the cell can reach 0.7 to 1.5 % with an ideal cascode bias; a vt trim is left for
        the input drains' part.
      - cutoff_supply at every corner, as R8.1. Open.
+   * - R10.2
+     - The cells' NMOS output mirrors sink a few uA more than their PMOS copies source, and the CMFB can
+       only sink through MCP and MCN against a fixed PMOS source, so a mismatch sample can cut the
+       correction off and open the CM loop.
+     - moderate
+     - Shown by a run, not yet fixed. MSP feeds each node side with 8.9 to 10.4 uA and the cells sink 2.8
+       to 4.3 uA of it nominally, but -3.2 to 10.1 uA over 40 samples; where the sink reaches MSP's
+       current MCP and MCN cut off. The fix is correction range on both sides (note on the CM correction
+       range).
+     - cm_op bench at tt (``signoff sim signoff/jamgm.toml cm_op --corner tt --samples 10``, and 40
+       outside CI): loop 2 opens in seed 4 of 10 (node CM 56.8 mV below vcm) and in seeds 4 and 32 of
+       40; seven more of the 40 close with the node CM 10.1 to 17.9 mV from vcm. At the five corners
+       without mismatch the node CM is 1.8 to 4.4 mV above vcm. Open, cm_correction_range.
 
 The reviewer of the tail line also worked these cases and found no fault, all on its own ngspice decks
 with the generators and one cell as schematics. About 0.7 uA flows between the two output stages
