@@ -43,9 +43,10 @@ centre it. The low-voltage load of the transconductor is expected to open it.
 
 ## Settling after enable
 
-vcm follows the nbias current, so it also follows the slow tail of the bias generators (see
-ptcbvg_loop_gain.md). In the enable bench at ff_cold, vcm is still 37 mV above its final value 200 ns
-after en and the nodes track it within 6 mV. The enable row is recorded in enable_cm_settling.md.
+vcm follows the nbias current, so it also follows the slow tail of the bias generators (see the
+note jamgm_ptcbvg: slow settling and supply sensitivity). In the enable bench at ff_cold, vcm is still 37 mV above its final value 200 ns
+after en and the nodes track it within 6 mV. The enable row is recorded in the note on
+output CM settling after enable.
 
 ## Lowered for the drawn 6:1 transconductor
 
