@@ -7,15 +7,9 @@
 * from en until vt stays within 1 % of its final value, and overshoot_*_pct its peak over the final value,
 * for the drawn and the schematic generator.
 *
-* The row holds the worse vt error of the two variants to 1 mV. The Gm budget puts 13 mV of VT at about
-* 12 % of Gm, so 1 mV is about 1 % of Gm. The schematic copies gave, at the present device table:
-*   corner    vt2 (a)    vt3 (b)    ib
-*             mV         mV
-*   tt        329.99     315.09     2.583 uA
-*   ss_hot    391.74     353.99     2.309 uA
-*   ss_cold   410.22     400.41     3.108 uA
-*   ff_cold   298.49     293.08     2.910 uA
-*   ff_hot    260.06     238.37     2.246 uA
+* The row holds the worse vt error of the two variants to 1 mV. The sizing script's report puts dGm/dVT at
+* 0.9 to 1.9 % per mV over the five corners (1.2 % at tt), so 1 mV is about 1 % of Gm. The figures of the
+* last run are in Bias generator layout, Sign-off.
 .include $ROOT/build/netlist/jamgm_ptcbvg.spice
 .include $ROOT/build/netlist/jamgm_ptcbvg_widths.spice
 

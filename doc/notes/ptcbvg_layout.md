@@ -4,8 +4,8 @@ jamgm_ptcbvg is drawn by one KLayout script, layout/jamgm_ptcbvg.py, from the ki
 drawn cell can't take the schematic's wr2 and wrb, so the script draws two variants. jamgm_ptcbvg_a has
 the widths of the front end's Xgen2 (vt2) and jamgm_ptcbvg_b those of Xgen3 (vt3). `make layout` runs the
 script once per variant and writes build/gds/jamgm_ptcbvg_a.gds and build/gds/jamgm_ptcbvg_b.gds. The two
-differ only in MR2 and MR2B. Variant a is 82.9 um wide and 136.3 um tall (11299 um2 by the sign-off
-figure), and variant b is 0.25 um shorter.
+differ only in MR2 and MR2B. Variant a is 89.3 um wide and 130.0 um tall (11611 um2 by the sign-off
+figure), and variant b is 0.75 um taller.
 
 ![jamgm_ptcbvg_a layout, made by make plots from build/gds/jamgm_ptcbvg_a.gds](../jamgm_ptcbvg_layout.png)
 
@@ -79,43 +79,46 @@ signoff/jamgm_ptcbvg.toml holds both variants to DRC, LVS and one row. The ptcbv
 variant with the eight tail gates of the four transconductors and 20 fF of route on vt, and sends ib
 into the 1u/1u nbias diode of jamgm_ref. It runs the same loads on two copies of the schematic
 generator at the same widths, and reads both 1 us after en rises. The row holds the worse vt error of
-the two variants to 1 mV, which the Gm budget puts at about 1 % of Gm (see jamgm_ptcbvg: Gm over
-process, supply and temperature, Attempts).
+the two variants to 1 mV, which the Gm budget puts at about 1 % of Gm (see jamgm_ptcbvg: Gm and cutoff
+over process, supply and temperature, Attempts).
 
-Figures from `signoff run signoff/jamgm_ptcbvg.toml -j 2` (extracted variants, and schematic copies in
-the same run), present device table:
+The figures below come from one run of `signoff run signoff/jamgm_ptcbvg.toml -j 2` (signoff 1.6c) on the
+circuit of commit 030dcb8, with vt2 at wr2 = 7 um, wrb = 1.5 um and vt3 at wr2 = 7.75 um, wrb = 2 um. It
+passed DRC, LVS and the row. Each row holds the extracted variants and the schematic copies of the same
+run:
 
 | Corner | vt2, extracted | vt2, schematic | vt3, extracted | vt3, schematic | ib | Worse error |
 |---|---|---|---|---|---|---|
-| tt | 329.995 mV | 329.988 mV | 315.099 mV | 315.094 mV | 2.583 uA | 6.8 uV |
-| ss_hot | 391.748 mV | 391.735 mV | 353.994 mV | 353.987 mV | 2.309 uA | 13.1 uV |
-| ss_cold | 410.226 mV | 410.220 mV | 400.412 mV | 400.408 mV | 3.108 uA | 5.7 uV |
-| ff_cold | 298.494 mV | 298.491 mV | 293.086 mV | 293.083 mV | 2.910 uA | 3.6 uV |
-| ff_hot | 260.069 mV | 260.061 mV | 238.372 mV | 238.367 mV | 2.246 uA | 8.0 uV |
+| tt | 296.267 mV | 296.266 mV | 286.205 mV | 286.204 mV | 2.429 uA | 0.9 uV |
+| ss_hot | 312.542 mV | 312.541 mV | 300.324 mV | 300.323 mV | 2.364 uA | 1.0 uV |
+| ss_cold | 377.734 mV | 377.733 mV | 370.436 mV | 370.436 mV | 2.419 uA | 0.8 uV |
+| ff_cold | 282.322 mV | 282.322 mV | 274.872 mV | 274.871 mV | 2.314 uA | 0.5 uV |
+| ff_hot | 219.963 mV | 219.962 mV | 207.266 mV | 207.265 mV | 2.386 uA | 0.8 uV |
 
-ib is the same in the extracted and the schematic runs to four digits at every corner. The extraction
-adds capacitance only, so the DC figures agree. The row shows that the drawn units, dummies and wells
-give the schematic's operating point.
+ib of the extracted and the schematic runs agrees within 0.0004 % at every corner. The extraction adds
+capacitance only, so the DC figures agree. The row shows that the drawn units, dummies and wells give
+the schematic's operating point.
 
 Start-up is slower. The same run gives the time from en until vt stays within 1 % of its final value,
 and the peak of vt over the final value:
 
 | Corner | Settling, vt2, extracted | vt2, schematic | vt3, extracted | vt3, schematic | Overshoot of vt2, extracted / schematic |
 |---|---|---|---|---|---|
-| tt | 82.6 ns | 75.8 ns | 83.6 ns | 71.2 ns | 48 / 53 % |
-| ss_hot | 101.1 ns | 81.1 ns | 115.7 ns | 76.3 ns | 14 / 14 % |
-| ss_cold | 67.7 ns | 64.1 ns | 66.3 ns | 60.5 ns | 61 / 53 % |
-| ff_cold | 87.9 ns | 63.7 ns | 86.9 ns | 59.9 ns | 87 / 93 % |
-| ff_hot | 134.4 ns | 76.6 ns | 132.6 ns | 74.4 ns | 50 / 52 % |
+| tt | 86.6 ns | 60.4 ns | 102.6 ns | 60.0 ns | 64 / 72 % |
+| ss_hot | 135.9 ns | 61.5 ns | 135.9 ns | 61.7 ns | 45 / 48 % |
+| ss_cold | 107.1 ns | 71.3 ns | 106.1 ns | 70.9 ns | 53 / 58 % |
+| ff_cold | 82.7 ns | 59.1 ns | 81.7 ns | 58.7 ns | 79 / 89 % |
+| ff_hot | 141.2 ns | 69.0 ns | 141.4 ns | 69.2 ns | 93 / 88 % |
 
-The extraction gives 572 fF of wiring (the sign-off figure of variant a). Most of the delay comes from
-the core nodes b and c (see Extracted bias generator settles later than its schematic).
+The extraction gives 554.9 fF of wiring on variant a and 556.1 fF on variant b (the sign-off figures).
+Most of the delay comes from the core nodes b and c (see Extracted bias generator settles later than its
+schematic).
 
 Our own layout rules pass on both variants (`make layout-rules`, 0 violations each).
 
 ## Open
 
-- The extracted variants settle up to 58 ns later than the schematic (ff_hot), and the whole-macro
+- The extracted variants settle up to 74 ns later than the schematic (ss_hot), and the whole-macro
   enable row is already pending at 193.6 ns at tt (see the project's open items). The core loop is
   sensitive to the capacitance of b and c, which the schematic puts at 4 fF each. The generator's wire
   loads should take the extraction's b to c coupling (about 0.4 fF per um of MP2 width) before the

@@ -29,6 +29,8 @@ ss, tt and ff. The process spread at 27 C is now 10 % from ss to ff against 43 %
 corners sit between tt and the NMOS corner they share, as an NMOS-only term should.
 
 The widths and Gm figures above belong to the first transconductor cell. Since the retargeting to the
-drawn cell, vt2 uses wr2 = 0.75 um, wrb = 7 um and vt3 wr2 = 6.75 um, wrb = 0.5 um with MZ at 64
-fingers, and Gm at 1.2 V and 27 C is 396.9 (tt), 388.1 (ss), 412.8 (ff), 410.1 (sf) and 387.4 uS (fs)
-from `python -m sizing check`. The skewed corners still sit near the NMOS corner they share.
+6:1 drawn cell, vt2 uses wr2 = 7 um, wrb = 1.5 um and vt3 wr2 = 7.75 um, wrb = 2 um, and Gm at 1.2 V and
+27 C is 400.3 (tt), 368.0 (ss), 435.9 (ff), 399.8 (sf) and 402.2 uS (fs) from `python -m sizing check`.
+The skewed corners now sit within 0.6 % of 400 uS, while ss and ff sit at -8.0 and +9.0 %. Why the
+placement leaves that much of the process term is in jamgm_ptcbvg: Gm and cutoff over process, supply
+and temperature, Cause.
