@@ -411,9 +411,11 @@ Findings
        process term.
      - serious
      - The placement was searched again on the present cell and is already the least-error one (worst
-       15.07 %). It minimises the worst error over the whole grid, where the cell's supply term stacks on
-       process at ss 1.08 V and ff 1.32 V, and R2B's VBE gate couples process and temperature. Placing
-       the knobs for the process term in full waits for the cell that stops following avdd.
+       15.07 %). Temperature binds it: placed for 1.2 V and 27 C alone the widths carry process to 2.8 %
+       but give Gm a slope of about 20 % from -40 to 85 C, and on the 1.2 V points alone the least error
+       is still 9 %, with ss and ff near -9 and +9 %. The cell's supply term adds about 5 % at ss 1.08 V
+       and ff 1.32 V. A process term that R2B's VBE gate does not tie to temperature is needed (note on
+       Gm and cutoff over process, supply and temperature).
      - ``python -m sizing report`` (placement table) and the ac bench at five corners. Open, cutoff.
    * - R9.1
      - The corner budget's earlier lines summed to +-7.5 % against the +-5.9 % that the node C spread
