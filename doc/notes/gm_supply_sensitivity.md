@@ -74,6 +74,7 @@ Vdsat of the cell with the input CM at vcm and vcm +- 50 mV.
 | PMOS copies cascoded, 16u/0.13u cascodes, gate held 0.75 V below avdd by an ideal source | -0.8/+0.7 (ff_hot) to -1.5/+1.4 % (ss_cold) | 15.3 to 17.6 deg | 34 mV (ss_hot) |
 | low-voltage cascode mirror, diode side cascoded too, loads 3 x 4u/0.13u, cascodes 8 x 4u/0.13u, gate from a 4u/0.5u NMOS on vt into a 0.2u/0.13u PMOS diode | -1.2/+1.1 (ss_hot) to -2.1/+2.1 % (ss_cold, ff_cold) | 18.1 to 21.2 deg | -46 mV (ff_hot, diode-side cascode), 8 mV (ss_hot, copy cascode) |
 | PMOS copies cascoded as above, diode side plain | -1.8/+1.8 (ff_hot) to -3.2/+2.9 % (ss_cold) | 14.2 to 15.3 deg | -28 mV (ss_hot, copy cascode) |
+| PMOS copies cascoded as above, diode side plain, gate from a self-cascode bias (a 0.5u/0.13u PMOS under a 4u/0.13u cascode unit, both gated by the bias node, fed by a 4u/0.5u NMOS on vt) | -2.0/+1.9 (ff_hot) to -3.3/+2.9 % (ss_cold) | 13.5 to 14.8 deg | 33 mV (ss_hot, copy cascode), 45 mV (ss_hot, tail) |
 
 The ideal cascodes show the split. The copies' VSD, which follows avdd while the diode's does not, is
 about four fifths of the cell's term, and the input drains, which ride at avdd - VSG, leave 1 to 2.4 %
@@ -85,6 +86,11 @@ saturate at a few kT/q in weak inversion, and the cascode's threshold rises at t
 narrow diode fed from the tail line gives 10 mV less, because the tail current is 1.6 times larger at
 ss_hot. With the diode side cascoded too, the diode-side cascode falls out of saturation at ff_hot, where
 VSG of the loads is smallest.
+
+The self-cascode bias in the last row tracks the loads' saturation over temperature (the copies keep 49 to
+79 mV at the five corners, where the narrow diode spread them over 120 mV), but the copies' VSD of about
+0.2 V against the diode's 0.5 V lowers the mirror ratio at 0.13 um, so the cell needs 26 to 35 % more
+current for 400 uS, and the larger tail current takes the ss_hot tails to 45 mV.
 
 So the cell was not changed. What is left, at tt over 1.08 to 1.32 V, is about +-3.8 % from the copies'
 VSD, +-1 % from the input drains, +-0.7 % from vcm and +-0.6 % from vt. The design that would close it
