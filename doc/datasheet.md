@@ -207,7 +207,7 @@ stands in signoff/pending with its attempts, which are kept in doc/notes.
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
 | cutoff | 127 to 173 MHz at every corner | 112.1 (ss_hot) to 190.1 MHz (ff_cold), 148.2 at tt | The transconductor's Gm moves 3 to 6 % per 100 mV of avdd, and the corners pair 1.08 V with wcs MIM and 1.32 V with bcs MIM, so supply and capacitance add to the process spread that the generators leave. |
-| cutoff_supply | 1 % at every corner | 5.66 (ff_hot) to 9.49 % (ss_cold), 7.03 at tt | The PMOS copies' VSD and the input drains follow avdd. Cascoded loads took the cell's term to 0.7 to 3.2 % but did not fit the output stack at 1.08 V. |
+| cutoff_supply | 1 % at every corner | 5.66 (ff_hot) to 9.49 % (ss_cold), 7.03 at tt | The PMOS copies' VSD and the input drains follow avdd. Cascoded loads took the cell's term to 0.7 to 3.3 % but did not fit the output stack at 1.08 V. |
 | cutoff_stretch | 138 to 162 MHz | as above | The MIM spread alone is wider than this window. |
 | cutoff_mismatch | 127 to 173 MHz over 10 samples | 106.8 to 166.2 MHz, 2 outside | The tied tail line's sigma is 4.21 mV against the 1.1 mV at 3 sigma that the cutoff budget allows, and larger core devices slowed the bias start-up too much. |
 | enable_settling | 200 ns | 186.1 to 247.3 ns (222.4 at tt) | The drawn generators settle more slowly than their schematic, hold must wait for them, and the output CM settles 36 to 96 ns after hold. |
