@@ -389,7 +389,7 @@ Findings
      - serious
      - A row of our own, cutoff_supply, holds the change against 1.20 V to 1 % at every corner's process
        and temperature. The cell's Gm still follows avdd. Cascoded PMOS loads took the cell's own term
-       from 3.9 to 6.5 % to 0.7 to 3.2 % over the range, but none fitted the output stack at 1.08 V or
+       from 3.9 to 6.5 % to 0.7 to 3.3 % over the range, but none fitted the output stack at 1.08 V or
        kept the diode-side cascode saturated at ff_hot, so the cell was not changed (note on the supply
        sensitivity of Gm, Cascoded loads).
      - ac bench, three supply sweeps at each corner (``signoff sim ... ac``): 7.03 % at tt, 6.66 at
