@@ -591,3 +591,57 @@ to 0.5 V and both CM loops above 45 degrees and 30 dB. So no crossing was added 
 334.7 to 452.2 uS (-16 % to +13 %) over the crossings, and the cutoff stays inside only because the MIM
 corner runs against it at these pairs. At the sign-off corners the two add, which is the open cutoff row
 (R6.1).
+
+The ac bench also sweeps avdd over 1.08, 1.20 and 1.32 V at each crossing's MOS corner, passives and
+temperature (``python -m tools.crossings ac``, run again at this revision on the schematic netlists).
+The change against 1.20 V misses the cutoff_supply row's 1 % at every crossing, as it does at the
+sign-off corners (pending cutoff_supply), so no crossing is added as a row of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Cutoff at 1.08 V (MHz)
+     - at 1.20 V
+     - at 1.32 V
+     - Largest change (%)
+   * - ss_cold_1v32
+     - 117.7
+     - 129.9
+     - 141.2
+     - 9.38
+   * - ff_hot_1v08
+     - 163.9
+     - 173.6
+     - 182.6
+     - 5.61
+   * - ss_bcs_cold
+     - 144.6
+     - 159.6
+     - 173.4
+     - 9.42
+   * - ss_bcs_hot
+     - 140.5
+     - 150.3
+     - 159.0
+     - 6.53
+   * - ff_wcs_cold
+     - 136.2
+     - 148.1
+     - 159.5
+     - 8.07
+   * - ff_wcs_hot
+     - 133.3
+     - 141.3
+     - 148.5
+     - 5.63
+   * - sf_typ
+     - 142.8
+     - 153.9
+     - 164.1
+     - 7.22
+   * - fs_typ
+     - 139.9
+     - 150.1
+     - 159.4
+     - 6.76
