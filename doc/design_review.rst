@@ -645,3 +645,79 @@ sign-off corners (pending cutoff_supply), so no crossing is added as a row of it
      - 150.1
      - 159.4
      - 6.76
+
+The headroom bench was run at both supply ends at each sign-off corner's MOS corner, passives and
+temperature (``signoff sim signoff/jamgm.toml headroom --corner CORNER --samples 0 --at vdd=1.08,1.32``),
+which covers slow and cold at 1.32 V and fast and hot at 1.08 V. Each figure is the least VDS - Vdsat of
+the block's saturated devices with the source CM at vcm and vcm +- 50 mV. Only the generators' MN2 at
+ff_hot misses 50 mV, at both supplies, which is the open headroom row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, avdd
+     - jamgm_gm (mV)
+     - jamgm_ptcbvg
+     - jamgm_cmfb
+     - jamgm_ref
+     - jamgm_buf
+   * - tt, 1.08 V
+     - 107.4
+     - 147.6
+     - 133.7
+     - 223.2
+     - 104.7
+   * - tt, 1.32 V
+     - 142.0
+     - 140.9
+     - 178.0
+     - 238.0
+     - 140.2
+   * - ss_hot, 1.08 V
+     - 88.3
+     - 133.9
+     - 64.4
+     - 162.2
+     - 88.9
+   * - ss_hot, 1.32 V
+     - 130.3
+     - 126.5
+     - 175.4
+     - 242.5
+     - 126.8
+   * - ss_cold, 1.08 V
+     - 102.1
+     - 51.8
+     - 101.9
+     - 162.0
+     - 139.7
+   * - ss_cold, 1.32 V
+     - 183.6
+     - 248.1
+     - 213.0
+     - 338.0
+     - 181.6
+   * - ff_cold, 1.08 V
+     - 114.2
+     - 164.9
+     - 138.8
+     - 236.2
+     - 113.1
+   * - ff_cold, 1.32 V
+     - 145.4
+     - 159.0
+     - 171.6
+     - 236.7
+     - 145.7
+   * - ff_hot, 1.08 V
+     - 68.7
+     - 40.0
+     - 109.5
+     - 141.5
+     - 66.6
+   * - ff_hot, 1.32 V
+     - 98.3
+     - 37.9
+     - 115.3
+     - 142.4
+     - 97.0
