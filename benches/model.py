@@ -94,7 +94,7 @@ Xcmfb avdd 0 np nn np nn vcm nbias pbias enb_a hold en_a jamgm_cmfb
 * hold switch off
 Vhp hp cm dc 0 ac 0.5
 Vhn hn cm dc 0 ac -0.5
-Xhold avdd 0 hold hp hn jamgm_hold
+Xhold avdd 0 hold hp hn enb_a jamgm_hold
 
 * integrating capacitors with their rppd, and the wire loads, at the design's sizes
 Vc1 c1 cm dc 0 ac 1

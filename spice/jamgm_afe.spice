@@ -34,8 +34,8 @@ Xcmfb1 avdd vss s1p s1n n1p n1n vcm nbias pbias enb_a hold en_a jamgm_cmfb
 Xcmfb2 avdd vss s2p s2n n2p n2n vcm nbias pbias enb_a hold en_a jamgm_cmfb
 
 * state reset while the bias settles
-Xhold1 avdd vss hold n1p n1n jamgm_hold
-Xhold2 avdd vss hold n2p n2n jamgm_hold
+Xhold1 avdd vss hold n1p n1n enb_a jamgm_hold
+Xhold2 avdd vss hold n2p n2n enb_a jamgm_hold
 
 * output buffer
 Xbuf avdd vss n2p n2n outp outn nbias jamgm_buf

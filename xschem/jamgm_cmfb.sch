@@ -154,9 +154,9 @@ C {devices/lab_pin.sym} 1280 500 0 0 {name=l82 lab=holdb}
 C {devices/lab_pin.sym} 1320 530 0 1 {name=l83 lab=yc}
 C {devices/lab_pin.sym} 1320 500 0 1 {name=l84 lab=vdd}
 T {transmission gate: r sits near 0.6 V, where one NMOS from 1.08 V barely conducts} 1100 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MI1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MI1P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1520 370 0 1 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 1520 370 0 1 {name=l85 lab=stack}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l86 lab=hold}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l87 lab=holdb}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l88 lab=vdd}
@@ -178,7 +178,23 @@ C {devices/lab_pin.sym} 1720 470 0 1 {name=l97 lab=holda}
 C {devices/lab_pin.sym} 1680 500 0 0 {name=l98 lab=holdb}
 C {devices/lab_pin.sym} 1720 530 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1720 500 0 1 {name=l100 lab=vss}
-T {hold comes from the dvdd sequencer; both phases are rebuilt on avdd} 1500 560 0 0 0.2 0.2 {}
+T {hold comes from the dvdd sequencer. Both phases are rebuilt on avdd through a NOR with enb.} 1500 560 0 0 0.2 0.2 {}
+T {While en is high, holdb is the inverse of hold. While en is low, holdb is low and holda high, the state hold high gives. y and r are at vss and pr at vdd then, so the precharge switches carry nothing.} 1500 590 0 0 0.2 0.2 {}
+T {MI1PE is off while en is low, so hold at dvdd level below avdd draws no current through MI1P.} 1500 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 400 0 0 {name=MI1PE l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1920 370 0 1 {name=l213 lab=vdd}
+C {devices/lab_pin.sym} 1880 400 0 0 {name=l214 lab=enb}
+C {devices/lab_pin.sym} 1920 430 0 1 {name=l215 lab=stack}
+C {devices/lab_pin.sym} 1920 400 0 1 {name=l216 lab=vdd}
+T {1.2 um each: the series pair keeps the rising edge of the 0.6 um inverter PMOS} 2000 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 500 0 0 {name=MI1NE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1920 470 0 1 {name=l217 lab=holdb}
+C {devices/lab_pin.sym} 1880 500 0 0 {name=l218 lab=enb}
+C {devices/lab_pin.sym} 1920 530 0 1 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 1920 500 0 1 {name=l220 lab=vss}
+T {small: holds holdb low only while en is low} 2000 490 0 0 0.2 0.2 {}
 T {wire loads} 1400 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 -300 0 0 {name=CP1 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -330 0 1 {name=l101 lab=s}

@@ -66,6 +66,12 @@ transmission gate charges it to the gate voltage of a replica of the correction 
 diode like MCP). The replica draws current only while en and hold are both high. With en low, every node of
 the OTA is pulled to a rail, the tail to avdd so that the input pair is cut off, and the node pair to vss.
 
+hold comes from the sequencer at dvdd level, and avdd may be up to 0.24 V higher. jamgm_cmfb and
+jamgm_hold therefore rebuild it on avdd through a NOR with enb_a rather than an inverter, so the PMOS on
+hold sits in series with one on enb_a that is off while en is low. While en is high the NOR inverts hold,
+and while en is low it gives the state hold high gives, with the switches on across nodes held at vss
+(note on power-down current with dvdd below avdd).
+
 ## Reference (jamgm_ref)
 
 vcm is a VGS multiplier (an NMOS diode MIR with RM1 and RM2 of rhigh, a factor of 1.13) in series with a
