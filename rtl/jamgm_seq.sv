@@ -8,7 +8,7 @@
 
 module jamgm_seq #(
     parameter int HOLD_CYCLES  = 12,
-    parameter int READY_CYCLES = 23
+    parameter int READY_CYCLES = 16
 ) (
     input  logic clk,
     input  logic en,

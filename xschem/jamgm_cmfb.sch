@@ -92,13 +92,13 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l42 lab=z}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l44 lab=vss}
 T {L = 2u on both output devices: about 1 Mohm at y, 36 dB of loop gain at the worst corner} 400 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 -300 0 0 {name=RZ w=0.5e-6 l=10.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 -300 0 0 {name=RZ w=0.5e-6 l=20.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -330 0 1 {name=l45 lab=y}
 C {devices/lab_pin.sym} 800 -270 0 1 {name=l46 lab=yc}
-C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=CC model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -330 0 1 {name=l47 lab=yc}
 C {devices/lab_pin.sym} 1000 -270 0 1 {name=l48 lab=vss}
-T {lag-lead load: about 28 kohm sets the crossover at 5 to 20 MHz, and the zero of RZ and CC, near 4 MHz, cancels the node pole. A 24 um CC settled 20 ns slower after enable at tt.} 800 -240 0 0 0.2 0.2 {}
+T {lag-lead load: about 55 kohm and 0.6 pF put the crossover at 3 to 18 MHz with at least 55 degrees at the cold corners, which bind the phase margin. The 28 um CC of before crossed at 1.4 MHz at ss_hot and left a 100 ns tail after hold.} 800 -240 0 0 0.2 0.2 {}
 T {correction} 800 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MCP l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -134,12 +134,13 @@ C {devices/lab_pin.sym} 820 470 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l70 lab=pr}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l71 lab=r}
 C {devices/lab_pin.sym} 820 500 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 620 0 0 {name=MNR l=2u w=2.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.935p ad=0.935p ps=6.18u pd=6.18u
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 620 0 0 {name=MNR l=2u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.292p ad=1.292p ps=8.28u pd=8.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 820 590 0 1 {name=l73 lab=r}
 C {devices/lab_pin.sym} 780 620 0 0 {name=l74 lab=r}
 C {devices/lab_pin.sym} 820 650 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 820 620 0 1 {name=l76 lab=vss}
+T {MNR at 7.6 times MCP for 4 times the current, because the cells sink 27 to 49 percent of MSP's current and MCP carries about half of it. At 5.5 times the enable bench gave 199.9 ns at ss_hot, at 7.6 times 159.5 ns.} 900 680 0 0 0.2 0.2 {}
 T {4x the correction branch, on only while hold and en are high. The replica has its own PMOS diode MPRD, because its gates on pbias would slow pbias by about 100 ns. Wide devices are split into 4 um fingers: one 48 um finger carried a seventh of the current in PSP.} 900 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=MGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -5,11 +5,11 @@ module jamgm_seq_tb;
 
   localparam realtime ClockPeriod = 10.0;
   localparam int HoldCycles = 12;
-  localparam int ReadyCycles = 23;
+  localparam int ReadyCycles = 16;
   localparam int CountMax = 31;
   localparam realtime HoldMin = 140.0;
   localparam realtime HoldMax = 150.0;
-  localparam realtime ReadyAfterHold = 110.0;
+  localparam realtime ReadyAfterHold = 40.0;
   localparam realtime Tolerance = 0.01;
   localparam int PrintedFailures = 30;
 
