@@ -54,16 +54,21 @@ between 0.646 and 0.70 V at ss_hot and between 0.632 and 0.778 V at ss_cold for 
 The error amplifier is a symmetric OTA: the sense node s (two 300 kohm rhigh, 6 fF across each) and vcm
 drive an NMOS pair whose PMOS diode loads are mirrored 1:2, one side through an NMOS mirror, onto one
 high-impedance output y (near 1 Mohm, L = 2 um devices). y drives the gates of the NMOS correction
-devices MCP and MCN on the node pair, whose PMOS sources from pbias feed the node. A series RZ (28 kohm of
-rhigh) and CC (28 um square MIM, about 1.2 pF) from y to vss form a lag-lead load: CC with the output
-resistance puts the dominant pole near 100 kHz, and the RZ-CC zero near 4 MHz cancels the node's own pole,
-so the loop crosses over between 3 and 20 MHz with a one-pole slope. The DC loop gain is the OTA's gain
-times the correction devices' transconductance over the node's CM conductance, at least 30 dB at every
-corner, so the node CM stays within 10 mV of vcm.
+devices MCP and MCN on the node pair, whose PMOS sources from pbias feed the node. A series RZ (about
+55 kohm of rhigh) and CC (20 um square MIM, about 0.6 pF) from y to vss form a lag-lead load: CC with the
+output resistance puts the dominant pole near 250 kHz, and the RZ-CC zero near 5 MHz cancels most of the
+node's own pole, so the loop crosses over between 3 and 18 MHz. The cold corners bind the phase margin
+(55 degrees at ss_cold), and the hot ones are the slowest (3.3 MHz at ss_hot). The DC loop gain is the
+OTA's gain times the correction devices' transconductance over the node's CM conductance, at least 30 dB
+at every corner, so the node CM stays within 10 mV of vcm. A crossover of 30 MHz with the node as the
+dominant pole would need a node CM conductance near 4 uS per side, about a tenth of the 40 uS that two cells' outputs
+give today (gout of the model card).
 
-CC would take about 600 ns to slew after enable from the OTA's 2.5 uA, so while hold is high a
+CC would take about 300 ns to slew after enable from the OTA's 2.5 uA, so while hold is high a
 transmission gate charges it to the gate voltage of a replica of the correction branch (4 times MSP into a
-diode like MCP). The replica draws current only while en and hold are both high. With en low, every node of
+diode MNR at 7.6 times MCP). The cells sink 27 to 49 % of MSP's current from each node side, so MCP
+carries about half of it, and the replica is sized for that half. Sized for the whole of MSP's current
+(5.5 times MCP), the replica left the enable figure at 199.9 ns at ss_hot, against 159.5 ns now. The replica draws current only while en and hold are both high. With en low, every node of
 the OTA is pulled to a rail, the tail to avdd so that the input pair is cut off, and the node pair to vss.
 
 hold comes from the sequencer at dvdd level, and avdd may be up to 0.24 V higher. jamgm_cmfb and
@@ -84,30 +89,27 @@ reference). The en buffer, nbias and pbias lines are unchanged, and vcm no longe
 
 ready tells the ADC that the output is valid, so it must not rise before the output has settled (output CM
 within 10 mV and differential output within 1 % of final). hold drops 140 to 150 ns after en, and the output
-settled 26 to 87 ns after that in the enable bench before this change (212.7 ns from en at tt, 236.8 ns at
-ss_hot and 175.7 to 189.8 ns at the other corners), so a ready that follows hold straight away would be early at every corner.
-The sequencer has no view of the analog nodes, so ready is a fixed count set by the slowest corner.
+settles 9 to 23 ns after that in the enable bench (159.5 to 172.8 ns from en over the five corners, the
+latest at ff_cold). The sequencer has no view of the analog nodes, so ready is a fixed count set by the
+slowest corner.
 
 The sequencer therefore keeps counting after done. en low still resets every flop and stops clk at the kit
 nand2 whose other input is en. With it the flops act on the falling edge of clk, so the rise of en never
 clocks them itself. After en rises, two flops synchronise it, and a saturating counter counts the
 gated clock. done is set on the edge after the count reaches at least HOLD_CYCLES (12), and hold is not done,
 as before. A second flop, late, is loaded on every gated edge with done and a count of at least
-READY_CYCLES (23), so ready rises 11 clock periods (110 ns) after hold falls, 250 to 260 ns after en. ready
-is done and late together, and the clock stops once ready is high. The counter is 5 bits wide, set by
-READY_CYCLES. The count is still compared with at-least and late is reloaded on every edge, so a late flop
-that powers up set with done clear shows no ready and clears on the next edge.
+READY_CYCLES (16), so ready rises 4 clock periods (40 ns) after hold falls, about 190 ns after en, and 17.7 ns
+after the settled output at ff_cold. ready is done and late together, and the clock stops once ready is
+high. The counter is 5 bits wide, set by READY_CYCLES. The count is still compared with at-least and late
+is reloaded on every edge, so a late flop that powers up set with done clear shows no ready and clears on
+the next edge.
 
 hold falls 140 to 150 ns after en, depending on the phase of en against clk, and the enable bench raises en
-100 ps before clk falls, the phase that gives the latest release. We first expected part of the output CM
-settling to run from en rather than from hold, which would have left 22 counts with under 4 ns of margin in
-the earliest phase. At ss_hot the enable bench shows the settling following hold instead: with en 500 ps
-before clk falls, so that the fall is caught, hold and ready come 9.6 ns sooner, the output settles 237.9 ns
-after en against 247.3 ns, and ready follows it by 13.4 ns against 13.6 ns (signoff sim of the enable
-bench at ss_hot, at both values of ten). The enable bench prints the time from the settled output to
-ready, which must never be negative. ready then misses the 200 ns from en that the enable row asks of the
-output, by the same cause as that open row: the output does not settle in 200 ns, and a ready before it
-would be false.
+100 ps before clk falls, the phase that gives the latest release. The settling follows hold rather than
+en: at ss_hot, with en 500 ps before clk falls, hold and ready came 9.6 ns sooner and the output settled
+9.4 ns sooner (signoff sim of the enable bench at ss_hot at both phases, before the CM loop change). So
+ready keeps its margin over the settled output in every phase, and the latest phase gives the latest
+ready. The enable bench prints the time from the settled output to ready, which must never be negative.
 
 Only en low resets the sequencer. If the supplies ramp with en high, done and late can power up set with
 the clock stopped, and ready is then high with an unsettled output until en next falls. en must be low while

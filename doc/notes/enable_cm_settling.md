@@ -71,3 +71,44 @@ about 10 ns later in that phase, and the settling figures moved with it: 222.4 n
 ss_hot, 203.3 ns at ss_cold, 186.1 ns at ff_cold and 188.6 ns at ff_hot (signoff run of jamgm.toml by
 `.ci/run`), where the earlier phase gave 212.7, 236.8, 189.8, 175.7 and 178.0 ns.
 
+
+## A faster lag-lead and a replica that counts the cells' sink
+
+The CM loop crossed over at 1.4 MHz at ss_hot with the 28 um CC, and the output CM closed on hold's release
+with a time constant near 100 ns. We traded some of the loop's 90 to 109 degrees of phase margin for
+speed, then found that most of what was left came from the precharge, not the loop. Each row is the cmfb
+bench at the five corners (`signoff sim signoff/jamgm.toml cmfb --corner CORNER --samples 0`) and the
+enable bench where it was run, with jamgm_gm and both generators extracted.
+
+| CC, RZ | Crossover over the corners | Least phase margin | Enable (ns) |
+|---|---|---|---|
+| 28 um, 10.3 um rhigh (before) | 1.4 (ss_hot) to 8.9 MHz | 90.5 deg | 222.4 tt, 247.3 ss_hot, 203.3 ss_cold |
+| 14 um, 41.2 um rhigh | 9.1 to 20.6 MHz (tt, ss_hot, ff_hot) | 42.7 deg (tt) | |
+| 10 um, 80 um rhigh | 14.9 to 26.7 MHz (tt, ss_hot, ff_hot) | 7.8 deg (tt) | |
+| 17 um, 28 um rhigh | 5.4 to 24.3 MHz | 37.9 deg (ff_cold) | |
+| 20 um, 24 um rhigh | 3.9 to 22.1 MHz | 46.8 deg (ss_cold) | |
+| 22 um, 20 um rhigh | 2.8 to 19.3 MHz | 57.0 deg (ss_cold) | |
+| 20 um, 105 um rppd | 2.9 to 16.6 MHz | 62.6 deg (ff_cold) | |
+| 18 um, 130 um rppd | 3.8 to 19.6 MHz | 50.9 deg (ff_cold) | 196.9 ss_hot |
+| 16 um, 150 um rppd, and 17 um, 160 um rppd | 4.8 to 22.5 MHz | 40.7 to 42.0 deg (ff_cold) | |
+| 20 um, 20.2 um rhigh (kept) | 3.3 to 17.8 MHz | 55.5 deg (ss_cold) | 189.6 tt, 199.9 ss_hot, 184.6 ss_cold |
+
+The cold corners bind the phase margin and the hot ones are the slowest, about five times apart. rppd
+for RZ takes out rhigh's -2300 ppm/K but not that spread, so rhigh was kept.
+
+With the loop at its limit ss_hot still settled 50 ns after hold. The precharge replica sets y during hold
+for an MCP that carries all of MSP's current, while the cells sink 27 to 49 % of it (cm_op bench, note on
+the CM correction range), so the loop starts each release far from its final y and closes on its own
+time constant. Sizing the replica's diode MNR for MCP at about half of MSP's current did most of the work:
+
+| MNR (MCP is 0.5u/2u) | Enable (ns) |
+|---|---|
+| 2.75u/2u, 5.5 times | 199.9 ss_hot |
+| 3.3u/2u, 6.6 times | 180.9 ss_hot |
+| 3.8u/2u, 7.6 times (kept) | 159.9 tt, 159.5 ss_hot, 159.7 ss_cold, 172.8 ff_cold, 163.1 ff_hot |
+
+The enable row is now met at every corner, 9 to 23 ns after hold falls. ff_cold is the latest, where the
+cells sink the least share of MSP's current after ff_hot and the replica overshoots the other way. The
+sequencer's READY_CYCLES then came down from 23 to 16, so ready rises 40 ns after hold, about 190 ns after
+en, and 17.7 ns after the settled output at ff_cold. The CMFB compensation fault moved with CC to a
+2.0 um width (one decimal place lost), which takes the phase margin to 9 deg at tt and -8 deg at ff_cold.
