@@ -107,8 +107,7 @@ time constant. Sizing the replica's diode MNR for MCP at about half of MSP's cur
 | 3.3u/2u, 6.6 times | 180.9 ss_hot |
 | 3.8u/2u, 7.6 times (kept) | 159.9 tt, 159.5 ss_hot, 159.7 ss_cold, 172.8 ff_cold, 163.1 ff_hot |
 
-The enable row is now met at every corner, 9 to 23 ns after hold falls. ff_cold is the latest, where the
-cells sink the least share of MSP's current after ff_hot and the replica overshoots the other way. The
+The enable row is now met at every corner, 9 to 23 ns after hold falls. ff_cold is the latest at 172.8 ns. The
 sequencer's READY_CYCLES then came down from 23 to 16, so ready rises 40 ns after hold, about 190 ns after
 en, and 17.7 ns after the settled output at ff_cold. The CMFB compensation fault moved with CC to a
 2.0 um width (one decimal place lost), which takes the phase margin to 9 deg at tt and -8 deg at ff_cold.
