@@ -13,7 +13,7 @@ from a review of the tail line that both generators now drive, by one reviewer w
 specification and the changed plan, and who worked by hand and with ngspice runs of its own. R7.1 to
 R7.3 come from a review of the later ready (Jamgm plan after the corner work, Sequencer), by one
 reviewer who had only the specification and the changed plan and worked by hand. R7.4 was found by the
-logic bench. R8.1, R8.2, R8.5, R9.1 and R10.2 come from the measured review of the corners and layout,
+logic bench. R8.1 to R8.3, R8.5, R8.6, R9.1 and R10.2 come from the measured review of the corners and layout,
 of the second cutoff's plan and of the landed netlists (Design review of the Jamgm plan, sections of the
 same names); they are listed here with the runs made on them so far.
 
@@ -405,6 +405,18 @@ Findings
      - 40-sample ac run at tt outside CI (``signoff sim signoff/jamgm.toml ac --corner tt --samples 40``):
        106.8 to 173.9 MHz, mean 147.9, sigma 15.2 MHz, 5 of 40 outside. ``python -m sizing mismatch``:
        tied line sigma 4.21 mV. Open, cutoff_mismatch.
+   * - R8.3
+     - The CMFB's dominant pole is its 1.2 pF CC, so the CM loop crosses near 1.4 MHz at ss_hot and the
+       output CM closes on hold's release with a time constant near 100 ns; the enable row read 222.4 to
+       247.3 ns at tt and ss_hot.
+     - serious
+     - CC 0.6 pF and RZ about 55 kohm put the crossover at 3.3 to 17.8 MHz with 55.5 degrees at worst,
+       and the precharge replica's diode MNR is sized for the half of MSP's current that MCP carries once
+       the cells sink theirs. The plan's 30 MHz with the node as the dominant pole is not built: it needs
+       a node CM conductance near 4 uS per side, about a tenth of today's.
+     - cmfb bench at the five corners, and the enable bench: 159.9 ns at tt, 159.5 ss_hot, 159.7 ss_cold,
+       172.8 ff_cold, 163.1 ff_hot (met), ready 190.4 to 190.9 ns (met). Note on output CM settling after
+       enable.
    * - R8.5
      - ``python -m sizing check`` gives Gm from -16.5 to +14.9 % of 400 uS over the grid, with ss at
        -8.0 to -9.7 % and ff at +6.6 to +9.0 % at 1.2 V, so the generators carry about half of the NMOS
@@ -417,6 +429,14 @@ Findings
        and ff 1.32 V. A process term that R2B's VBE gate does not tie to temperature is needed (note on
        Gm and cutoff over process, supply and temperature).
      - ``python -m sizing report`` (placement table) and the ac bench at five corners. Open, cutoff.
+   * - R8.6
+     - hold comes from the sequencer on dvdd and drives four inverters on avdd; at ff_hot with avdd 1.32 V
+       and dvdd 1.08 V the power-down current is 2.956 uA.
+     - moderate
+     - jamgm_hold and jamgm_cmfb rebuild hold on avdd through a NOR with enb_a, whose PMOS is in series
+       with the one on hold and off while en is low. With en high it inverts hold as before.
+     - Row powerdown_mixed (ours, at most 2 uA at ff_hot with dvdd 1.08 V): 1.509 uA, met; equal
+       supplies 1.555 uA. Note on power-down current with dvdd below avdd.
    * - R9.1
      - The corner budget's earlier lines summed to +-7.5 % against the +-5.9 % that the node C spread
        leaves, and one vt slope against avdd leaves about +-1.8 % because the cell's slope moves from 3 to
