@@ -48,24 +48,25 @@ timing, the interfaces and the curves.
 |---|---|---|---|---|---|---|---|
 | cutoff (MHz) | 127 to 173 | 148.2 | 112.1 | 115.5 | 190.1 | 177.4 | open |
 | cutoff_supply (%, change over 1.08 to 1.32 V) | at most 1 | 7.03 | 6.66 | 9.49 | 8.13 | 5.66 | open |
-| thd (dB) | at most -40 | -54.8 | -53.2 | -47.8 | -51.1 | -56.8 | met |
+| thd (dB) | at most -40 | -53.7 | -52.5 | -46.6 | -50.0 | -56.2 | met |
 | noise (nV/rtHz, 10 MHz) | at most 80 | 49.3 | 59.0 | 44.4 | 40.0 | 54.0 | met |
-| supply_current (mA) | at most 2, tt | 0.968 | | | | | met |
-| powerdown_current (uA) | at most 2, ff_hot | | | | | 1.563 | met |
-| enable_settling (ns) | at most 200 | 222.4 | 247.3 | 203.3 | 186.1 | 188.6 | open |
+| supply_current (mA) | at most 2, tt | 0.969 | | | | | met |
+| powerdown_current (uA) | at most 2, ff_hot | | | | | 1.559 | met |
+| powerdown_mixed (uA, dvdd 1.08 V) | at most 2, ff_hot | | | | | 1.510 | met |
+| enable_settling (ns) | at most 200 | 159.9 | 159.5 | 159.8 | 172.8 | 163.1 | met |
 | output_cm (V) | 0.2 to 0.5 | 0.317 | 0.315 | 0.304 | 0.301 | 0.316 | met |
-| ready_valid (ns, settled output to ready) | at least 0 | 38.2 | 13.6 | 57.6 | 74.4 | 71.9 | met |
-| ready_time (ns) | at most 200 | 260.6 | 260.9 | 260.9 | 260.4 | 260.4 | open |
-| bias_startup (ns) | at most 200 | 84.4 | 137.0 | 111.1 | 83.1 | 121.1 | met |
-| function, function_tt (dB) | -3 to 1 | -1.62 | -1.92 | -1.64 | -1.42 | -1.74 | met |
+| ready_valid (ns, settled output to ready) | at least 0 | 30.7 | 31.4 | 31.1 | 17.7 | 27.3 | met |
+| ready_time (ns) | at most 200 | 190.6 | 190.9 | 190.9 | 190.4 | 190.4 | met |
+| bias_startup (ns) | at most 200 | 83.5 | 136.9 | 111.5 | 83.4 | 121.0 | met |
+| function, function_tt (dB) | -3 to 1 | -1.64 | -1.96 | -1.67 | -1.43 | -1.75 | met |
 | headroom (mV) | at least 50 | 123.5 | 64.4 | 51.8 | 145.4 | 37.9 | open |
-| cmfb_phase_margin (deg) | at least 45 | 90.5 to 108.9 over both loops and all five corners | | | | | met |
+| cmfb_phase_margin (deg) | at least 45 | 55.5 to 113.1 over both loops and all five corners | | | | | met |
 | model_agreement (%, model against transistors) | at most 5 | 0.07 | 0.16 | 0.03 | 0.14 | 0.35 | met |
-| cutoff_mismatch (MHz) | 127 to 173, 10 samples at tt | 106.8 to 166.2, 2 outside | | | | | open |
-| thd_mismatch (dB) | at most -40, 10 samples at tt | -54.5 to -45.3 | | | | | met |
-| output_offset (mV) | reported, 3 sigma of 20 samples at tt | -44.4 to +33.9 | | | | | reported |
+| cutoff_mismatch (MHz) | 127 to 173, 10 samples at tt | 106.9 to 166.2, 2 outside | | | | | open |
+| thd_mismatch (dB) | at most -40, 10 samples at tt | -53.9 to -45.7 | | | | | met |
+| output_offset (mV) | reported, 3 sigma of 20 samples at tt | -45.1 to +32.8 | | | | | reported |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | | | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 1.683 ns, 0.098 ns | | | | | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 1.690 ns, 0.101 ns | | | | | met |
 
 The same run prints the stretch rows: THD at most -46 dB is met at every corner, and the cutoff within 138
 to 162 MHz is not. The drawn cells are signed off on their own by `signoff run signoff/jamgm_gm.toml` (Gm of the
@@ -73,8 +74,8 @@ extracted cell with its tail gates forced, 399.6 to 400.0 uS) and `signoff/jamgm
 extracted generator within 13 uV of its schematic), each with zero DRC errors and an LVS match; `make
 layout-rules` measures LU.b and the space beside wide metal on every drawn cell with our own script.
 
-The three flow rows are met at this revision by `signoff sim signoff/jamgm.toml flow --corner tt`, run on its
-own: 0 routing and antenna violations, and a worst slack of 1.683 ns (setup) and 0.098 ns (hold) over the slow
+The three flow rows are met at this revision by the flow bench of `signoff run signoff/jamgm.toml`: 0 routing
+and antenna violations, and a worst slack of 1.690 ns (setup) and 0.101 ns (hold) over the slow
 and fast corners with a 5 % derate. clk drives u_clk_enable alone. The floorplan, constraints and figures are
 in Sequencer place and route (doc folder).
 
@@ -101,7 +102,7 @@ The drawn cells' sizes, as `make layout` prints them:
 | outp, outn | out | to the ADC, 250 fF per side, CM 0.2 to 0.5 V |
 | en | in | high to run, asynchronous to clk |
 | clk | in | 100 MHz |
-| ready | out | high once the output has settled, 250 to 260 ns after en |
+| ready | out | high once the output has settled, about 190 ns after en |
 
 en must be held low until avdd and dvdd are both valid. The sequencer has no power-on reset, and en low is
 its only reset: with en high while the supplies rise, the done and late flops can power up set, which leaves
@@ -129,13 +130,14 @@ sim`, and ends with one table of the typical figures against their limits, taken
 each bench. A missed row is listed as missed and does not stop the run. The target fails only where a bench
 could not run (a crash, or a figure that a row needs and did not get). The offset bench's only row takes 20
 mismatch samples, so at tt alone it is listed as run with no row. The logs and the table are left in
-build/characterise. One run on this machine took 22 minutes, with all 14 benches run and two rows missed
-(enable_settling and ready_time).
+build/characterise. One run on this machine, before the CM loop change, took 22 minutes, with all 14
+benches run and two rows missed (enable_settling and ready_time, both met since).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list, and `SIGNOFF FAIL` fails CI. `.ci/run` installs what it uses, runs
-`make test` and prints `signoff/pending`. On this machine (8 cores) it took 29.4 and 30.6 minutes on two runs, most of it in the
-15 THD runs and the five 1 us enable records.
+`make test` and prints `signoff/pending`. On this machine (8 cores) its last run took 17.9 minutes on a
+clean clone with an empty HOME (a run of the previous revision took 21.3 minutes, and two runs of an
+earlier one 29.4 and 30.6), most of it in the 15 THD runs and the five 1 us enable records.
 
 `make layout` draws the three cells into build/gds (KLayout with the kit's PCells), and `make plots`
 remakes the committed layout pictures. `make flow` places and routes the sequencer, and `make

@@ -68,7 +68,7 @@ Each figure is the least, the typical (tt) and the greatest over the five corner
 (1.20 V, 27 C), ss_hot and ss_cold (ss MOS, wcs MIM and resistors, 1.08 V, 85 and -40 C), and ff_cold and
 ff_hot (ff MOS, bcs passives, 1.32 V, -40 and 85 C). The source column gives where a figure comes from:
 
-- T: transistors, from `signoff run signoff/jamgm.toml` as `.ci/run` made it at revision f477764, with
+- T: transistors, from `signoff run signoff/jamgm.toml` as `.ci/run` made it on a clean clone of this revision, with
   jamgm_gm and both bias generators extracted from their layouts and jamgm_cmfb, jamgm_ref, jamgm_buf,
   jamgm_hold and the sequencer's cells as schematics (junction areas and estimated wire loads).
   signoff labels such mixed runs "on the schematic".
@@ -82,34 +82,36 @@ Benches drive the filter from a 200 Ω differential source whose CM follows vcm,
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | -3 dB cutoff | | 112.1 | 148.2 | 190.1 | MHz | 127 to 173 | T |
-| -3 dB cutoff over mismatch | tt, 10 fixed-seed samples | 106.8 | | 166.2 | MHz | 127 to 173 | T |
+| -3 dB cutoff over mismatch | tt, 10 fixed-seed samples | 106.9 | | 166.2 | MHz | 127 to 173 | T |
 | Cutoff change over 1.08 to 1.32 V, against 1.20 V | each corner's process and temperature | 5.66 | 7.03 | 9.49 | % | at most 1 | T |
 | Peaking | | 0.04 | 0.19 | 0.58 | dB | | T |
 | DC gain, source to ADC input | | -1.90 | -1.58 | -1.31 | dB | | T |
-| Gain at 10 MHz, whole macro with sequencer | | -1.92 | -1.62 | -1.42 | dB | -3 to 1 | T |
-| Attenuation at 450 MHz, against 10 MHz | | -31.1 | -26.2 | -22.5 | dB | | T |
-| THD | 10 MHz, 200 mVpp differential | -56.8 | -54.8 | -47.8 | dB | at most -40 (-46 stretch) | T |
-| THD over mismatch | tt, 10 samples | -54.5 | | -45.3 | dB | at most -40 | T |
+| Gain at 10 MHz, whole macro with sequencer | | -1.96 | -1.64 | -1.43 | dB | -3 to 1 | T |
+| Attenuation at 450 MHz, against 10 MHz | | -31.0 | -26.2 | -22.5 | dB | | T |
+| THD | 10 MHz, 200 mVpp differential | -56.2 | -53.7 | -46.6 | dB | at most -40 (-46 stretch) | T |
+| THD over mismatch | tt, 10 samples | -53.9 | | -45.7 | dB | at most -40 | T |
 | THD | 10 MHz, 400 mVpp differential | -44.4 | -37.8 | -27.0 | dB | | M |
 | IM3 | two tones at 140 and 145 MHz, 100 mVpp each | -48.2 | -46.9 | -39.4 | dBc | | M |
 | Input-referred noise | 10 MHz, source excluded | 40.0 | 49.3 | 59.0 | nV/rtHz | at most 80 | T |
-| Output offset, untrimmed | tt, 3 sigma of 20 samples | -44.4 | | +33.9 | mV | reported | T |
-| Supply current, avdd | tt, after ready | | 0.968 | | mA | | T |
+| Output offset, untrimmed | tt, 3 sigma of 20 samples | -45.1 | | +32.8 | mV | reported | T |
+| Supply current, avdd | tt, after ready | | 0.969 | | mA | | T |
 | Supply current, dvdd | tt, clock running after ready | | 0.75 | | uA | | T |
-| Supply current, total | tt | | 0.968 | | mA | at most 2 | T |
-| Power-down current, total | ff_hot, en low, clock running | | | 1.563 | uA | at most 2 | T |
-| Power-down current, avdd and dvdd | ff_hot | | | 1.299 and 0.264 | uA | | T |
-| Enable to settled output | 100 mV DC input, CM within 10 mV, differential within 1 % | 186.1 | 222.4 | 247.3 | ns | at most 200 | T |
-| Enable to ready | | 260.4 | 260.6 | 260.9 | ns | 200 (open) | T |
-| Settled output to ready | | 13.6 | 38.2 | 74.4 | ns | at least 0 | T |
-| Bias start-up, tail line within 1 % | | 83.1 | 84.4 | 137.0 | ns | at most 200 | T |
+| Supply current, total | tt | | 0.969 | | mA | at most 2 | T |
+| Power-down current, total | ff_hot, en low, clock running | | | 1.559 | uA | at most 2 | T |
+| Power-down current, avdd and dvdd | ff_hot | | | 1.293 and 0.265 | uA | | T |
+| Power-down current, total | ff_hot, avdd 1.32 V, dvdd 1.08 V | | | 1.510 | uA | at most 2 | T |
+| Enable to settled output | 100 mV DC input, CM within 10 mV, differential within 1 % | 159.5 | 159.9 | 172.8 | ns | at most 200 | T |
+| Enable to ready | | 190.4 | 190.6 | 190.9 | ns | at most 200 | T |
+| Settled output to ready | | 17.7 | 30.7 | 31.4 | ns | at least 0 | T |
+| Bias start-up, tail line within 1 % | | 83.4 | 83.5 | 136.9 | ns | at most 200 | T |
 | Output CM, settled | | 0.301 | 0.317 | 0.317 | V | 0.2 to 0.5 | T |
-| CMFB phase margin | both loops | 90.5 | 100.9, 108.9 | 108.9 | deg | at least 45 | T |
-| CMFB DC loop gain | both loops | 30.5 | 34.2 | 38.5 | dB | | T |
+| CMFB phase margin | both loops | 55.5 | 90.9, 90.4 | 113.1 | deg | at least 45 | T |
+| CMFB crossover | both loops | 3.3 | 7.1, 10.7 | 19.5 | MHz | | T |
+| CMFB DC loop gain | both loops | 30.7 | 34.3, 34.4 | 38.6 | dB | | T |
 | Headroom, least VDS - Vdsat | input CM at vcm and vcm ± 50 mV | 37.9 | 123.5 | 145.4 | mV | at least 50 | T |
 | Model cutoff against transistors | | 0.03 | 0.07 | 0.35 | % | at most 5 | M, T |
 | Sequencer bench failures, unknown outputs after reset | | | 0 and 0 | | | 0 | L |
-| Sequencer flow: violations, setup and hold slack | slow and fast, 5 % derate | | 0, 1.683 and 0.098 | | -, ns, ns | 0, at least 0 | L |
+| Sequencer flow: violations, setup and hold slack | slow and fast, 5 % derate | | 0, 1.690 and 0.101 | | -, ns, ns | 0, at least 0 | L |
 
 Where the typical corner is itself the least or the greatest (output CM), the same figure stands twice. THD at 400 mVpp and IM3 are outside the specification's
 conditions and come from the model only, because records that long are too slow for CI.
@@ -123,20 +125,21 @@ other input), so the rise of en never clocks it by itself.
 
 After en rises, two flops synchronise it and a counter counts the gated clock. hold shorts both integrator
 node pairs while the bias starts and the CM loops precharge. It falls on the edge after the count reaches
-12, which is 140 to 150 ns after en depending on the phase of en against clk. ready rises 110 ns later,
-on the edge after the count reaches 23, so 250 to 260 ns after en, and then the clock stops. ready is a
+12, which is 140 to 150 ns after en depending on the phase of en against clk. ready rises 40 ns later,
+on the edge after the count reaches 16, so about 190 ns after en, and then the clock stops. ready is a
 fixed count, set so that it never comes before the settled output at the slowest corner.
 
 | Event | Time after en |
 |---|---|
-| tail line within 1 % (bias start-up) | 83.1 to 137.0 ns |
+| tail line within 1 % (bias start-up) | 83.4 to 136.9 ns |
 | hold falls | 140 to 150 ns |
-| output settled (CM within 10 mV, differential within 1 %) | 186.1 to 247.3 ns |
-| ready rises | 250 to 261 ns, 13.6 ns or more after the settled output |
+| output settled (CM within 10 mV, differential within 1 %) | 159.5 to 172.8 ns |
+| ready rises | 190.4 to 190.9 ns, 17.7 ns or more after the settled output |
 
-The enable bench raises en 100 ps before clk falls, the phase that releases hold last, and the settled
-output and ready move together with the phase (at ss_hot, 500 ps before clk falls gives 237.9 and 251.3 ns
-against 247.3 and 260.9 ns). The ADC must sample only while ready is high.
+The enable bench raises en 100 ps before clk falls, the phase that releases hold last. The settled output
+follows hold, so it and ready move together with the phase of en (at ss_hot, en 500 ps before clk falls
+brought both about 10 ns sooner, in a run before the last CM loop change). The ADC must sample only while
+ready is high.
 
 ![Enable at tt with hold and ready](datasheet_enable.png)
 
@@ -201,7 +204,7 @@ model-records`). At 200 mVpp the model gives -55.4 to -47.7 dB against the trans
 
 ## Unmet rows
 
-These rows of the specification, and the project's own cutoff_supply, ready_time and headroom rows, are not met. Each
+These rows of the specification, and the project's own cutoff_supply and headroom rows, are not met. Each
 stands in signoff/pending with its attempts, which are kept in doc/notes.
 
 | Row | Limit | Best figure | Reason |
@@ -209,10 +212,8 @@ stands in signoff/pending with its attempts, which are kept in doc/notes.
 | cutoff | 127 to 173 MHz at every corner | 112.1 (ss_hot) to 190.1 MHz (ff_cold), 148.2 at tt | The transconductor's Gm moves 3 to 6 % per 100 mV of avdd, and the corners pair 1.08 V with wcs MIM and 1.32 V with bcs MIM, so supply and capacitance add to the process spread that the generators leave. |
 | cutoff_supply | 1 % at every corner | 5.66 (ff_hot) to 9.49 % (ss_cold), 7.03 at tt | The PMOS copies' VSD and the input drains follow avdd. Cascoded loads took the cell's term to 0.7 to 3.3 % but did not fit the output stack at 1.08 V. |
 | cutoff_stretch | 138 to 162 MHz | as above | The MIM spread alone is wider than this window. |
-| cutoff_mismatch | 127 to 173 MHz over 10 samples | 106.8 to 166.2 MHz, 2 outside | The tied tail line's sigma is 4.21 mV against the 1.1 mV at 3 sigma that the cutoff budget allows, and larger core devices slowed the bias start-up too much. |
-| enable_settling | 200 ns | 186.1 to 247.3 ns (222.4 at tt) | The drawn generators settle more slowly than their schematic, hold must wait for them, and the output CM settles 36 to 96 ns after hold. |
-| ready_time | 200 ns | 260.4 to 260.9 ns | ready must not precede the settled output, which itself misses 200 ns. |
+| cutoff_mismatch | 127 to 173 MHz over 10 samples | 106.9 to 166.2 MHz, 2 outside | The tied tail line's sigma is 4.21 mV against the 1.1 mV at 3 sigma that the cutoff budget allows, and larger core devices slowed the bias start-up too much. |
 | headroom | 50 mV | 37.9 mV at ff_hot | MN2 of the generators' error amplifier; the fix moved VT and slowed start-up. |
 
-The output offset (-44.4 to +33.9 mV at 3 sigma) is over the project's aim of 20 mV, and the generators'
+The output offset (-45.1 to +32.8 mV at 3 sigma) is over the project's aim of 20 mV, and the generators'
 mean VT misses the cutoff budget's mismatch line, as above. Both stand in signoff/pending as well.
