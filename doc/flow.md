@@ -54,26 +54,25 @@ it, so only the cells move between corners.
 
 ## Results
 
-All figures are from `signoff sim signoff/jamgm.toml flow --corner tt --samples 0`, run on the sequencer
-with the later ready and the nand2 clock gate. The bench ignores the corner.
+All figures are from the flow bench of `signoff run signoff/jamgm.toml` (by `.ci/run`), run on the
+sequencer with READY_CYCLES at 16 and the nand2 clock gate. The bench ignores the corner.
 
 | Figure | slow | fast |
 |---|---|---|
-| Worst setup slack (ns) | 1.683 | 2.405 |
-| Worst hold slack (ns) | 0.388 | 0.098 |
+| Worst setup slack (ns) | 1.690 | 2.408 |
+| Worst hold slack (ns) | 0.397 | 0.101 |
 
 | Figure | Value |
 |---|---|
 | Die | 140 x 140 um |
-| Cells, fill excluded | 48 (9 flops, 3 clock buffers, 1 dummy load, 7 buffers added by repair) |
-| Fill cells | 641 |
+| Cells, fill excluded | 44 |
 | Violations | 0 (router 0, final rule check 0, antenna nets 0) |
 | Cells on clk | 1: u_clk_enable (sg13g2_nand2_1), pin B |
 
-All three flow rows are met: `flow_violations` (0), `flow_setup_slack` (1.683 ns) and `flow_hold_slack`
-(0.098 ns).
+All three flow rows are met: `flow_violations` (0), `flow_setup_slack` (1.690 ns) and `flow_hold_slack`
+(0.101 ns).
 
-The worst setup path runs from done to the ready port. The flops take the falling edge of clk through the
+In the run with READY_CYCLES at 23 (48 cells) the worst setup path ran from done to the ready port. The flops take the falling edge of clk through the
 nand2, so ready has half a period less the 2 ns output delay. The worst hold path is count[4] to late at the
 fast corner, which the flow repaired to its 0.1 ns margin.
 
