@@ -13,7 +13,7 @@ from a review of the tail line that both generators now drive, by one reviewer w
 specification and the changed plan, and who worked by hand and with ngspice runs of its own. R7.1 to
 R7.3 come from a review of the later ready (Jamgm plan after the corner work, Sequencer), by one
 reviewer who had only the specification and the changed plan and worked by hand. R7.4 was found by the
-logic bench. R8.1 to R8.3, R8.5, R8.6, R9.1 and R10.2 come from the measured review of the corners and layout,
+logic bench. R8.1 to R8.3, R8.5, R8.6, R9.1, R9.4, R10.1 and R10.2 come from the measured review of the corners and layout,
 of the second cutoff's plan and of the landed netlists (Design review of the Jamgm plan, sections of the
 same names); they are listed here with the runs made on them so far.
 
@@ -446,6 +446,23 @@ Findings
        above show that the cell can reach 0.7 to 1.5 % with an ideal cascode bias; a vt trim is left for
        the input drains' part.
      - cutoff_supply at every corner, as R8.1. Open.
+   * - R9.4
+     - With the 75 MHz banks in, the CM loop's crossover halves and its settling after hold doubles, so a
+       count set in the 150 MHz mode can raise ready before the settled output.
+     - moderate
+     - Not built yet: the second cutoff and its banks are later work. READY_CYCLES (now 16) must then be
+       taken from the slower mode.
+     - Enable bench with fsel high, when the mode exists.
+   * - R10.1
+     - The generators' core loop is compensated only by 24 fF through 82 kohm at the amplifier output, so
+       it is barely stable: vt overshoots by 41 to 88 % about 15 ns after en and rings before it settles.
+     - serious
+     - Not fixed. With the loop broken at the gate of MNO its DC gain is only 20 to 23 dB, and with the
+       extracted wiring it crosses at 18 to 22 MHz with 23 to 33 degrees (scratch decks of the tied pair,
+       note Extracted bias generator settles later than its schematic, Loop margin). A larger CC with a small RZ reached about 62 degrees but settled in
+       104 to 148 ns, so the loop needs more gain and a dominant pole before the offset and MN2's headroom
+       can be fixed.
+     - startup bench (bias_startup, 83.4 to 136.9 ns, met); no phase margin row yet.
    * - R10.2
      - The cells' NMOS output mirrors sink a few uA more than their PMOS copies source, and the CMFB can
        only sink through MCP and MCN against a fixed PMOS source, so a mismatch sample can cut the
