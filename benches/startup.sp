@@ -14,10 +14,9 @@ set wr_vecnames
 save xdut.xafe.xcore.vt en
 tran 100p 400n 0 100p
 
-* Both generators drive the one line vt, so the post's vt2 and vt3 columns both carry it
-let vt2 = v(xdut.xafe.xcore.vt)
-let vt3 = v(xdut.xafe.xcore.vt)
+* Both generators drive this one line
+let vt = v(xdut.xafe.xcore.vt)
 let en = v(en)
-wrdata startup.txt vt2 vt3 en
+wrdata startup.txt vt en
 .endc
 .end

@@ -58,7 +58,7 @@ def post_enable(record, options):
 
 def post_startup(record, options):
     return settle.startup_figures(
-        record.scale, record.real("vt2"), record.real("vt3"), record.real("en"), final=options.final)
+        record.scale, record.real("vt"), record.real("en"), final=options.final)
 
 
 BENCHES = {

@@ -149,20 +149,13 @@ def enable_figures(time, outp, outn, en, final=20e-9, cm_band=0.01, dm_share=0.0
     return figures
 
 
-def startup_figures(time, vt2, vt3, en, final=20e-9, share=0.01):
-    time, (vt2, vt3, en) = _check_record(time, vt2, vt3, en)
+def startup_figures(time, vt, en, final=20e-9, share=0.01):
+    time, (vt, en) = _check_record(time, vt, en)
     since = window_start(time, final)
     t0 = enable_time(time, en, since)
 
-    figures = {}
-    for name, values in (("vt2", vt2), ("vt3", vt3)):
-        settled = window_mean(time, values, since)
-        check_still(time, values, share * abs(settled), name)
-        crossing = exit_time(time, values, settled, share * abs(settled), since, name)
-        figures[f"{name}_settle_ns"] = _after_enable(crossing, t0, name)
-        figures[f"{name}_v"] = settled
-
-    return {
-        "settle_ns": max(figures["vt2_settle_ns"], figures["vt3_settle_ns"]),
-        **figures,
-    }
+    settled = window_mean(time, vt, since)
+    band = share * abs(settled)
+    check_still(time, vt, band, "vt")
+    settle_ns = _after_enable(exit_time(time, vt, settled, band, since, "vt"), t0, "vt")
+    return {"settle_ns": settle_ns, "vt_settle_ns": settle_ns, "vt_v": settled}

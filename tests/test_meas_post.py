@@ -145,11 +145,18 @@ def test_enable(tmp_path):
 
 
 def test_startup(tmp_path):
-    time, vt2, vt3, en = startup_case(12e-9, 6e-9)
-    write_wrdata(tmp_path / "startup.txt", "time", time, {"vt2": vt2, "vt3": vt3, "en": en})
+    time, vt, en = startup_case(12e-9)
+    write_wrdata(tmp_path / "startup.txt", "time", time, {"vt": vt, "en": en})
     values = figures(post(tmp_path, "startup"))
-    assert values["settle_ns"] == pytest.approx(12 * np.log(100), abs=0.01)
-    assert values["vt2_v"] == pytest.approx(0.55, abs=1e-5)
+    assert list(values) == ["settle_ns", "vt_settle_ns", "vt_v"]
+    assert values["settle_ns"] == pytest.approx(12 * np.log(0.28 / 0.0048), abs=0.01)
+    assert values["vt_v"] == pytest.approx(0.48, abs=1e-5)
+
+
+def test_startup_missing_column_fails(tmp_path):
+    time, vt, en = startup_case(12e-9)
+    write_wrdata(tmp_path / "startup.txt", "time", time, {"vt2": vt, "vt3": vt, "en": en})
+    assert_fails(post(tmp_path, "startup"), "no column vt")
 
 
 def test_missing_file_fails(tmp_path):

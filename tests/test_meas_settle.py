@@ -119,36 +119,39 @@ def test_enable_final_window_too_long_fails():
         enable_figures(*enable_case(8e-9, 8e-9), final=1e-6)
 
 
-def startup_case(tau_vt2, tau_vt3, seed=2):
+def startup_case(tau, start=0.2, seed=2):
     time = grid(seed=seed, knots=[EDGE, EDGE + RISE, T0])
-    # vt3 starts part way up, so its band must come from its own final value
-    return time, approach(time, 0.0, 0.55, tau_vt2), approach(time, 0.2, 0.48, tau_vt3), enable_ramp(time)
+    # vt starts part way up, so its band must come from its final value, not its swing
+    return time, approach(time, start, 0.48, tau), enable_ramp(time)
 
 
-@pytest.mark.parametrize("tau_vt2, tau_vt3", [(12e-9, 6e-9), (6e-9, 12e-9)])
-def test_startup_latest_of_vt2_and_vt3(tau_vt2, tau_vt3):
-    figures = startup_figures(*startup_case(tau_vt2, tau_vt3))
-    vt2_ns = tau_vt2 * np.log(0.55 / 0.0055) * 1e9
-    vt3_ns = tau_vt3 * np.log(0.28 / 0.0048) * 1e9
-    assert figures["vt2_settle_ns"] == pytest.approx(vt2_ns, abs=0.01)
-    assert figures["vt3_settle_ns"] == pytest.approx(vt3_ns, abs=0.01)
-    assert figures["settle_ns"] == pytest.approx(max(vt2_ns, vt3_ns), abs=0.01)
-    assert figures["vt2_v"] == pytest.approx(0.55, abs=1e-6)
-    assert figures["vt3_v"] == pytest.approx(0.48, abs=1e-6)
+@pytest.mark.parametrize("tau", [6e-9, 12e-9])
+def test_startup_known_settling(tau):
+    figures = startup_figures(*startup_case(tau))
+    vt_ns = tau * np.log(0.28 / 0.0048) * 1e9
+    assert figures["vt_settle_ns"] == pytest.approx(vt_ns, abs=0.01)
+    assert figures["settle_ns"] == figures["vt_settle_ns"]
+    assert figures["vt_v"] == pytest.approx(0.48, abs=1e-6)
+    assert set(figures) == {"settle_ns", "vt_settle_ns", "vt_v"}
 
 
-def test_startup_stuck_generator_fails():
-    time, vt2, _, en = startup_case(6e-9, 6e-9)
-    with pytest.raises(MeasureError, match="vt3"):
-        startup_figures(time, vt2, np.zeros_like(time), en)
+def test_startup_from_above():
+    figures = startup_figures(*startup_case(10e-9, start=0.9))
+    assert figures["settle_ns"] == pytest.approx(10 * np.log(0.42 / 0.0048), abs=0.01)
+
+
+def test_startup_stuck_line_fails():
+    time, _, en = startup_case(6e-9)
+    with pytest.raises(MeasureError, match="vt"):
+        startup_figures(time, np.zeros_like(time), en)
 
 
 def test_startup_slow_tail_fails():
-    time, vt2, vt3, en = startup_case(6e-9, 6e-9)
-    # 2 % of vt3 left to a 200 ns tail: 0.3 mV over the last 100 ns against a tenth of its 4.8 mV band
-    vt3 = vt3 + approach(time, 0.0, -0.0096, 200e-9) + 0.0096
-    with pytest.raises(MeasureError, match="vt3 still moves"):
-        startup_figures(time, vt2, vt3, en)
+    time, vt, en = startup_case(6e-9)
+    # 2 % of vt left to a 200 ns tail: 0.3 mV over the last 100 ns against a tenth of its 4.8 mV band
+    vt = vt + approach(time, 0.0, -0.0096, 200e-9) + 0.0096
+    with pytest.raises(MeasureError, match="vt still moves"):
+        startup_figures(time, vt, en)
 
 
 def ready_step(time, at, level=1.2):

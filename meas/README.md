@@ -16,7 +16,7 @@ the decks.
 | thd | `time`, `vod` | `--f0` (10e6), `--start` (required) | `thd_db` |
 | function | `time`, `vod`, `vid` | `--f1` (10e6), `--f2` (450e6), `--start` (required) | `gain_db`, `atten_f2_db` |
 | enable | `time`, `outp`, `outn`, `en` | `--final` (20e-9) | `settle_ns`, `cm_settle_ns`, `dm_settle_ns`, `ocm_v`, `odm_mv` |
-| startup | `time`, `vt2`, `vt3`, `en` | `--final` (20e-9) | `settle_ns`, `vt2_settle_ns`, `vt3_settle_ns`, `vt2_v`, `vt3_v` |
+| startup | `time`, `vt`, `en` | `--final` (20e-9) | `settle_ns`, `vt_settle_ns`, `vt_v` |
 | cmfb | `frequency`, `v1`, `i1`, `v2`, `i2` (all complex) | | `pm_deg`, `ugf_mhz`, `t_dc_db` |
 | noise | `frequency`, `inoise` (V/rtHz, real) | `--at` (10e6) | `vn_nv` |
 
@@ -40,7 +40,7 @@ or a record that is still settling.
 For enable and startup, t0 is where en crosses half of its final value, and every final value is the
 time-weighted mean over the last `--final` seconds. A settling time is the last moment the signal is
 outside its band, interpolated to the band edge, minus t0. The bands are 10 mV for CM, 1 % of the final
-value for DM, vt2 and vt3. A signal still outside its band when the final window starts fails, and so does
+value for DM and vt. A signal still outside its band when the final window starts fails, and so does
 one that is already inside before en rises. A record whose last 100 ns still move by more than a tenth of
 the band (peak to peak) fails too, because its final value is not final yet; the decks run to 1 us for it.
 
