@@ -53,7 +53,7 @@ def post_function(record, options):
 def post_enable(record, options):
     return settle.enable_figures(
         record.scale, record.real("outp"), record.real("outn"), record.real("en"), final=options.final,
-        ready=record.real("ready"))
+        ready=record.real("ready"), vcm=record.real("vcm"), hold=record.real("hold"))
 
 
 def post_startup(record, options):

@@ -115,10 +115,46 @@ def ready_time(time, ready, t0, since):
     return crossing
 
 
-def enable_figures(time, outp, outn, en, final=20e-9, cm_band=0.01, dm_share=0.01, ready=None):
-    signals = (outp, outn, en) if ready is None else (outp, outn, en, ready)
-    time, signals = _check_record(time, *signals)
+def hold_release(time, hold, t0, since):
+    """Time of the single fall of hold after en rises at t0, through half its swing."""
+    high = float(np.interp(t0, time, hold))
+    low = window_mean(time, hold, since)
+    if not (high > 0 and high - low > high / 2):
+        raise MeasureError(f"hold does not fall (from {high:.3g} V when en rises to {low:.3g} V at the end)")
+    level = (high + low) / 2
+    after = np.nonzero(time >= t0)[0]
+    above = hold[after] > level
+    edges = np.nonzero(np.diff(above.astype(int)))[0]
+    if edges.size != 1:
+        raise MeasureError(f"hold crosses half its swing {edges.size} times after en, expected one fall")
+    index = after[edges[0]]
+    first, second = hold[index], hold[index + 1]
+    crossing = float(time[index] + (first - level) / (first - second) * (time[index + 1] - time[index]))
+    if crossing >= since:
+        raise MeasureError("hold falls inside the final window")
+    return crossing
+
+
+def vcm_at_hold(time, vcm, hold, t0, since, band):
+    """vcm when hold falls, less its final value."""
+    check_still(time, vcm, band, "vcm")
+    release = hold_release(time, hold, t0, since)
+    settled = window_mean(time, vcm, since)
+    return {
+        "hold_ns": (release - t0) * 1e9,
+        "vcm_v": settled,
+        "vcm_hold_mv": (float(np.interp(release, time, vcm)) - settled) * 1e3,
+    }
+
+
+def enable_figures(time, outp, outn, en, final=20e-9, cm_band=0.01, dm_share=0.01, ready=None, vcm=None,
+                   hold=None):
+    if (vcm is None) != (hold is None):
+        raise MeasureError("vcm and hold go together")
+    extra = {name: signal for name, signal in (("ready", ready), ("vcm", vcm), ("hold", hold)) if signal is not None}
+    time, signals = _check_record(time, outp, outn, en, *extra.values())
     outp, outn, en = signals[:3]
+    extra = dict(zip(extra, signals[3:]))
     since = window_start(time, final)
     t0 = enable_time(time, en, since)
 
@@ -142,10 +178,14 @@ def enable_figures(time, outp, outn, en, final=20e-9, cm_band=0.01, dm_share=0.0
     }
 
     # ready must not rise before the output has settled
-    if ready is not None:
-        ready_ns = (ready_time(time, signals[3], t0, since) - t0) * 1e9
+    if "ready" in extra:
+        ready_ns = (ready_time(time, extra["ready"], t0, since) - t0) * 1e9
         figures["ready_ns"] = ready_ns
         figures["ready_after_settle_ns"] = ready_ns - figures["settle_ns"]
+
+    # The CM loops follow vcm, so vcm still moving when hold falls shows in the output CM (Design review, R8.4)
+    if "vcm" in extra:
+        figures.update(vcm_at_hold(time, extra["vcm"], extra["hold"], t0, since, cm_band))
     return figures
 
 

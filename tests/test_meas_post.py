@@ -8,7 +8,7 @@ import pytest
 
 from meas.wrdata import write_wrdata
 from test_meas_loop import FREQUENCIES, analytic_margin, cmfb_loop, tian_runs
-from test_meas_settle import T0, enable_case, ready_step, startup_case
+from test_meas_settle import T0, ready_step, startup_case, vcm_case
 from test_meas_tone import AMPLITUDES, PHASES, distorted, expected_db, two_tone, uneven_grid
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -133,15 +133,38 @@ def test_function(tmp_path):
     assert values["atten_f2_db"] == pytest.approx(-19, abs=0.01)
 
 
+def enable_record(folder, leave_out=()):
+    time, outp, outn, en, vcm, hold = vcm_case(step=0.03, at=150e-9)
+    columns = {"outp": outp, "outn": outn, "en": en, "ready": ready_step(time, 190e-9), "hold": hold, "vcm": vcm}
+    write_wrdata(folder / "enable.txt", "time", time,
+                 {name: signal for name, signal in columns.items() if name not in leave_out})
+
+
 def test_enable(tmp_path):
-    time, outp, outn, en = enable_case(8e-9, 15e-9)
-    ready = ready_step(time, 100e-9)
-    write_wrdata(tmp_path / "enable.txt", "time", time, {"outp": outp, "outn": outn, "en": en, "ready": ready})
+    enable_record(tmp_path)
     values = figures(post(tmp_path, "enable", "--final", "20e-9"))
-    assert values["settle_ns"] == pytest.approx(15 * np.log(100), abs=0.01)
-    assert values["ready_ns"] == pytest.approx(100e-9 * 1e9 - T0 * 1e9, abs=0.01)
+    assert list(values) == ["settle_ns", "cm_settle_ns", "dm_settle_ns", "ocm_v", "odm_mv", "ready_ns",
+                            "ready_after_settle_ns", "hold_ns", "vcm_v", "vcm_hold_mv"]
+    assert values["settle_ns"] == pytest.approx(15 * np.log(33), abs=0.01)
+    assert values["ready_ns"] == pytest.approx(190 - T0 * 1e9, abs=0.01)
     assert values["ocm_v"] == pytest.approx(0.33, abs=1e-5)
     assert values["odm_mv"] == pytest.approx(100, abs=1e-2)
+    assert values["hold_ns"] == pytest.approx(150 - T0 * 1e9, abs=0.01)
+    assert values["vcm_hold_mv"] == pytest.approx(30 * np.exp(-(150e-9 - T0) / 60e-9), abs=0.1)
+
+
+@pytest.mark.parametrize("column", ["outn", "ready", "hold", "vcm"])
+def test_enable_missing_column_fails(tmp_path, column):
+    enable_record(tmp_path, leave_out=[column])
+    assert_fails(post(tmp_path, "enable"), f"no column {column}")
+
+
+def test_enable_hold_never_falling_fails(tmp_path):
+    time, outp, outn, en, vcm, _ = vcm_case()
+    write_wrdata(tmp_path / "enable.txt", "time", time, {
+        "outp": outp, "outn": outn, "en": en, "ready": ready_step(time, 190e-9), "hold": np.full_like(time, 1.2),
+        "vcm": vcm})
+    assert_fails(post(tmp_path, "enable"), "hold does not fall")
 
 
 def test_startup(tmp_path):
@@ -168,12 +191,6 @@ def test_missing_signoff_dir_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "meas.post", "noise"], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     assert_fails(result, "SIGNOFF_DIR")
-
-
-def test_missing_column_fails(tmp_path):
-    time, outp, outn, en = enable_case(8e-9, 15e-9)
-    write_wrdata(tmp_path / "enable.txt", "time", time, {"outp": outp, "en": en})
-    assert_fails(post(tmp_path, "enable"), "no column outn")
 
 
 def test_garbled_row_fails(tmp_path):

@@ -192,3 +192,77 @@ def test_ready_rising_twice_fails():
     ready = ready_step(time, 100e-9) - ready_step(time, 120e-9) + ready_step(time, 150e-9)
     with pytest.raises(MeasureError, match="2 times|3 times"):
         enable_figures(time, outp, outn, en, ready=ready)
+
+
+HOLD_FALL = 150e-9
+
+
+def hold_step(time, at=HOLD_FALL, level=1.2):
+    """hold high from the start, falling through its half level at the time given, 100 ps edge."""
+    return level * np.clip((at - time) / 100e-12 + 0.5, 0, 1)
+
+
+def vcm_case(step=-0.02, tau=60e-9, final=0.65, at=HOLD_FALL):
+    """vcm from final + step at en towards final, hold falling at the time given."""
+    time, outp, outn, en = enable_case(15e-9, 8e-9)
+    time_knots = np.unique(np.concatenate((time, [at])))
+    outp, outn, en = (np.interp(time_knots, time, signal) for signal in (outp, outn, en))
+    vcm = approach(time_knots, final + step, final, tau)
+    return time_knots, outp, outn, en, vcm, hold_step(time_knots, at)
+
+
+@pytest.mark.parametrize("step", [-0.02, 0.03])
+@pytest.mark.parametrize("at", [120e-9, 165e-9])
+def test_vcm_at_hold_known_answer(step, at):
+    time, outp, outn, en, vcm, hold = vcm_case(step=step, at=at)
+    figures = enable_figures(time, outp, outn, en, vcm=vcm, hold=hold)
+    # the final value is the mean over the last 20 ns, where 1e-3 of the step is still left at 30 mV
+    window = 60e-9 / 20e-9 * (np.exp(-(STOP - 20e-9 - T0) / 60e-9) - np.exp(-(STOP - T0) / 60e-9))
+    expected = step * (np.exp(-(at - T0) / 60e-9) - window) * 1e3
+    assert figures["vcm_hold_mv"] == pytest.approx(expected, abs=1e-3)
+    assert figures["hold_ns"] == pytest.approx((at - T0) * 1e9, abs=0.01)
+    assert figures["vcm_v"] == pytest.approx(0.65 + step * window, abs=1e-6)
+
+
+def test_vcm_at_hold_leaves_other_figures():
+    time, outp, outn, en, vcm, hold = vcm_case()
+    ready = ready_step(time, 190e-9)
+    before = enable_figures(time, outp, outn, en, ready=ready)
+    after = enable_figures(time, outp, outn, en, ready=ready, vcm=vcm, hold=hold)
+    assert {name: after[name] for name in before} == before
+    assert set(after) - set(before) == {"hold_ns", "vcm_v", "vcm_hold_mv"}
+
+
+def test_hold_never_falling_fails():
+    time, outp, outn, en, vcm, _ = vcm_case()
+    with pytest.raises(MeasureError, match="hold does not fall"):
+        enable_figures(time, outp, outn, en, vcm=vcm, hold=np.full_like(time, 1.2))
+    with pytest.raises(MeasureError, match="hold does not fall"):
+        enable_figures(time, outp, outn, en, vcm=vcm, hold=np.zeros_like(time))
+
+
+def test_hold_falling_twice_fails():
+    time, outp, outn, en, vcm, hold = vcm_case()
+    hold = hold - hold_step(time, 110e-9) + hold_step(time, 100e-9)
+    with pytest.raises(MeasureError, match="3 times"):
+        enable_figures(time, outp, outn, en, vcm=vcm, hold=hold)
+
+
+def test_hold_falling_in_final_window_fails():
+    time, outp, outn, en, vcm, hold = vcm_case(at=STOP - 10e-9)
+    with pytest.raises(MeasureError, match="hold falls inside the final window"):
+        enable_figures(time, outp, outn, en, vcm=vcm, hold=hold)
+
+
+def test_vcm_still_moving_fails():
+    time, outp, outn, en, vcm, hold = vcm_case(step=-0.05, tau=200e-9)
+    with pytest.raises(MeasureError, match="vcm still moves"):
+        enable_figures(time, outp, outn, en, vcm=vcm, hold=hold)
+
+
+def test_vcm_without_hold_fails():
+    time, outp, outn, en, vcm, hold = vcm_case()
+    with pytest.raises(MeasureError, match="together"):
+        enable_figures(time, outp, outn, en, vcm=vcm)
+    with pytest.raises(MeasureError, match="differ in length"):
+        enable_figures(time, outp, outn, en, vcm=vcm[:-1], hold=hold[:-1])

@@ -15,7 +15,7 @@ the decks.
 | ac | `frequency`, `h` (complex), in `ac.txt` and in `ac_108.txt`, `ac_120.txt`, `ac_132.txt` | | `f3db_mhz`, `peak_db`, `gain_dc_db`, `f3db_108_mhz`, `f3db_120_mhz`, `f3db_132_mhz`, `supply_pct` |
 | thd | `time`, `vod` | `--f0` (10e6), `--start` (required) | `thd_db` |
 | function | `time`, `vod`, `vid` | `--f1` (10e6), `--f2` (450e6), `--start` (required) | `gain_db`, `atten_f2_db` |
-| enable | `time`, `outp`, `outn`, `en` | `--final` (20e-9) | `settle_ns`, `cm_settle_ns`, `dm_settle_ns`, `ocm_v`, `odm_mv` |
+| enable | `time`, `outp`, `outn`, `en`, `ready`, `hold`, `vcm` | `--final` (20e-9) | `settle_ns`, `cm_settle_ns`, `dm_settle_ns`, `ocm_v`, `odm_mv`, `ready_ns`, `ready_after_settle_ns`, `hold_ns`, `vcm_v`, `vcm_hold_mv` |
 | startup | `time`, `vt`, `en` | `--final` (20e-9) | `settle_ns`, `vt_settle_ns`, `vt_v` |
 | cmfb | `frequency`, `v1`, `i1`, `v2`, `i2` (all complex) | | `pm_deg`, `ugf_mhz`, `t_dc_db` |
 | noise | `frequency`, `inoise` (V/rtHz, real) | `--at` (10e6) | `vn_nv` |
@@ -43,6 +43,12 @@ outside its band, interpolated to the band edge, minus t0. The bands are 10 mV f
 value for DM and vt. A signal still outside its band when the final window starts fails, and so does
 one that is already inside before en rises. A record whose last 100 ns still move by more than a tenth of
 the band (peak to peak) fails too, because its final value is not final yet; the decks run to 1 us for it.
+
+`ready_ns` is the single rise of ready through half its final value after t0. `hold_ns` is the single fall of hold
+after t0 through the middle of its swing, from its value at t0 to its final value. `vcm_hold_mv` is vcm at
+that moment less vcm's final value (`vcm_v`), signed, so a negative figure means vcm was still below where
+it ends. vcm must move less than 1 mV over the last 100 ns, as the output CM must. A hold that never falls,
+or falls more than once, fails the post.
 
 ## CMFB loop probe
 
