@@ -53,12 +53,12 @@ def post_function(record, options):
 def post_enable(record, options):
     return settle.enable_figures(
         record.scale, record.real("outp"), record.real("outn"), record.real("en"), final=options.final,
-        ready=record.real("ready"))
+        ready=record.real("ready"), vcm=record.real("vcm"), hold=record.real("hold"))
 
 
 def post_startup(record, options):
     return settle.startup_figures(
-        record.scale, record.real("vt2"), record.real("vt3"), record.real("en"), final=options.final)
+        record.scale, record.real("vt"), record.real("en"), final=options.final)
 
 
 BENCHES = {
