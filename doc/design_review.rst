@@ -13,7 +13,7 @@ from a review of the tail line that both generators now drive, by one reviewer w
 specification and the changed plan, and who worked by hand and with ngspice runs of its own. R7.1 to
 R7.3 come from a review of the later ready (Jamgm plan after the corner work, Sequencer), by one
 reviewer who had only the specification and the changed plan and worked by hand. R7.4 was found by the
-logic bench. R8.1 to R8.3, R8.5, R8.6, R9.1, R9.4, R10.1 and R10.2 come from the measured review of the corners and layout,
+logic bench. R8.1 to R8.6, R9.1, R9.4, R10.1 and R10.2 come from the measured review of the corners and layout,
 of the second cutoff's plan and of the landed netlists (Design review of the Jamgm plan, sections of the
 same names); they are listed here with the runs made on them so far.
 
@@ -417,6 +417,17 @@ Findings
      - cmfb bench at the five corners, and the enable bench: 159.9 ns at tt, 159.5 ss_hot, 159.7 ss_cold,
        172.8 ff_cold, 163.1 ff_hot (met), ready 190.4 to 190.9 ns (met). Note on output CM settling after
        enable.
+   * - R8.4
+     - vcm is made from a copy of the generators' current, so it moves while they settle, and the CM loops
+       follow it.
+     - moderate
+     - Not fixed: vcm still takes its current from nbias. The enable bench now prints vcm's distance from
+       its final value when hold falls (vcm_hold_mv). It also dips 10 to 16 mV below its final value 10 to
+       17 ns after hold falls, when the CM loops draw on the nodes, which a vcm that settles with the en
+       buffer would remove.
+     - Enable bench at the five corners: vcm_hold_mv +0.16 (tt), +2.18 (ss_hot), -2.44 (ss_cold), -0.31
+       (ff_cold), +1.11 mV (ff_hot), against the plan's 2 mV. The dip was read from the same records by
+       hand; no figure prints it.
    * - R8.5
      - ``python -m sizing check`` gives Gm from -16.5 to +14.9 % of 400 uS over the grid, with ss at
        -8.0 to -9.7 % and ff at +6.6 to +9.0 % at 1.2 V, so the generators carry about half of the NMOS

@@ -132,7 +132,7 @@ fixed count, set so that it never comes before the settled output at the slowest
 | Event | Time after en |
 |---|---|
 | tail line within 1 % (bias start-up) | 83.4 to 136.9 ns |
-| hold falls | 140 to 150 ns |
+| hold falls | 140 to 151 ns, 150.4 to 150.9 ns in the latest phase of en |
 | output settled (CM within 10 mV, differential within 1 %) | 159.5 to 172.8 ns |
 | ready rises | 190.4 to 190.9 ns, 17.7 ns or more after the settled output |
 
