@@ -423,8 +423,7 @@ Findings
      - moderate
      - Not fixed: vcm still takes its current from nbias. The enable bench now prints vcm's distance from
        its final value when hold falls (vcm_hold_mv). It also dips 10 to 16 mV below its final value 10 to
-       17 ns after hold falls, when the CM loops draw on the nodes, which a vcm that settles with the en
-       buffer would remove.
+       17 ns after hold falls. A vcm that settles with the en buffer is not built.
      - Enable bench at the five corners: vcm_hold_mv +0.16 (tt), +2.18 (ss_hot), -2.44 (ss_cold), -0.31
        (ff_cold), +1.11 mV (ff_hot), against the plan's 2 mV. The dip was read from the same records by
        hand; no figure prints it.
