@@ -20,10 +20,13 @@ review-dr1: all | $(REVIEW)
 	$(SIM) powerdown --corner ff_hot > $(REVIEW)/dr1.log 2>&1; true
 
 # VDS - Vdsat of every transconductor and CMFB device, source CM at vcm and vcm +- 50 mV
+# The deck names the cells' devices, which extraction renames, so it runs on the schematics; a margin line
+# without its value fails the target.
 review-dr2: all | $(REVIEW)
 	for corner in $(FIVE); do \
-		$(SIM) dr2 --corner $$corner --samples 0; \
+		$(SIM) dr2 --corner $$corner --samples 0 --schematic; \
 		grep '^margin ' build/signoff/jamgm.sim.dr2/spec/dr2/$$corner/run.log > $(REVIEW)/dr2_$$corner.txt || exit 1; \
+		awk 'NF < 4 || $$NF !~ /^-?[0-9.]+(e-?[0-9]+)?$$/ { bad = 1 } END { exit bad }' $(REVIEW)/dr2_$$corner.txt || exit 1; \
 	done > $(REVIEW)/dr2.log 2>&1
 
 # Gm over temperature at ss, tt and ff against the sizing script
