@@ -472,7 +472,9 @@ Findings
        note Extracted bias generator settles later than its schematic, Loop margin). A larger CC with a small RZ reached about 62 degrees but settled in
        104 to 148 ns, so the loop needs more gain and a dominant pole before the offset and MN2's headroom
        can be fixed.
-     - startup bench (bias_startup, 83.4 to 136.9 ns, met); no phase margin row yet.
+     - startup bench (bias_startup, 83.4 to 136.9 ns, met), which now also prints vt's overshoot past its
+       final value: 58.9 % at tt, 41.1 ss_hot, 47.7 ss_cold, 73.3 ff_cold, 87.6 ff_hot (``signoff sim
+       signoff/jamgm.toml startup --corner CORNER --samples 0``). No phase margin or overshoot row yet.
    * - R10.2
      - The cells' NMOS output mirrors sink a few uA more than their PMOS copies source, and the CMFB can
        only sink through MCP and MCN against a fixed PMOS source, so a mismatch sample can cut the

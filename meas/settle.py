@@ -198,4 +198,8 @@ def startup_figures(time, vt, en, final=20e-9, share=0.01):
     band = share * abs(settled)
     check_still(time, vt, band, "vt")
     settle_ns = _after_enable(exit_time(time, vt, settled, band, since, "vt"), t0, "vt")
-    return {"settle_ns": settle_ns, "vt_settle_ns": settle_ns, "vt_v": settled}
+
+    # largest excursion past the final value after en, as a share of it
+    peak = np.max(vt[time >= t0]) - settled
+    overshoot_pct = 100 * max(peak, 0.0) / abs(settled)
+    return {"settle_ns": settle_ns, "vt_settle_ns": settle_ns, "vt_v": settled, "overshoot_pct": overshoot_pct}

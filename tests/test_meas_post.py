@@ -171,7 +171,8 @@ def test_startup(tmp_path):
     time, vt, en = startup_case(12e-9)
     write_wrdata(tmp_path / "startup.txt", "time", time, {"vt": vt, "en": en})
     values = figures(post(tmp_path, "startup"))
-    assert list(values) == ["settle_ns", "vt_settle_ns", "vt_v"]
+    assert list(values) == ["settle_ns", "vt_settle_ns", "vt_v", "overshoot_pct"]
+    assert values["overshoot_pct"] == pytest.approx(0, abs=1e-6)
     assert values["settle_ns"] == pytest.approx(12 * np.log(0.28 / 0.0048), abs=0.01)
     assert values["vt_v"] == pytest.approx(0.48, abs=1e-5)
 

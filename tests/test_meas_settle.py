@@ -132,12 +132,27 @@ def test_startup_known_settling(tau):
     assert figures["vt_settle_ns"] == pytest.approx(vt_ns, abs=0.01)
     assert figures["settle_ns"] == figures["vt_settle_ns"]
     assert figures["vt_v"] == pytest.approx(0.48, abs=1e-6)
-    assert set(figures) == {"settle_ns", "vt_settle_ns", "vt_v"}
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-9)
+    assert set(figures) == {"settle_ns", "vt_settle_ns", "vt_v", "overshoot_pct"}
 
 
 def test_startup_from_above():
     figures = startup_figures(*startup_case(10e-9, start=0.9))
     assert figures["settle_ns"] == pytest.approx(10 * np.log(0.42 / 0.0048), abs=0.01)
+
+
+@pytest.mark.parametrize("peak_at", [70e-9, 150e-9])
+def test_startup_overshoot(peak_at):
+    time, vt, en = startup_case(6e-9)
+    # a 0.12 V bump on top of the settled 0.48 V, gone long before the final window
+    vt = vt + 0.12 * np.exp(-((time - peak_at) / 5e-9) ** 2)
+    figures = startup_figures(time, vt, en)
+    assert figures["overshoot_pct"] == pytest.approx(25.0, abs=0.5)
+
+
+def test_startup_overshoot_from_above():
+    figures = startup_figures(*startup_case(10e-9, start=0.9))
+    assert figures["overshoot_pct"] == pytest.approx(100 * 0.42 / 0.48, abs=0.5)
 
 
 def test_startup_stuck_line_fails():

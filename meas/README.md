@@ -16,7 +16,7 @@ the decks.
 | thd | `time`, `vod` | `--f0` (10e6), `--start` (required) | `thd_db` |
 | function | `time`, `vod`, `vid` | `--f1` (10e6), `--f2` (450e6), `--start` (required) | `gain_db`, `atten_f2_db` |
 | enable | `time`, `outp`, `outn`, `en`, `ready`, `hold`, `vcm` | `--final` (20e-9) | `settle_ns`, `cm_settle_ns`, `dm_settle_ns`, `ocm_v`, `odm_mv`, `ready_ns`, `ready_after_settle_ns`, `hold_ns`, `vcm_v`, `vcm_hold_mv` |
-| startup | `time`, `vt`, `en` | `--final` (20e-9) | `settle_ns`, `vt_settle_ns`, `vt_v` |
+| startup | `time`, `vt`, `en` | `--final` (20e-9) | `settle_ns`, `vt_settle_ns`, `vt_v`, `overshoot_pct` |
 | cmfb | `frequency`, `v1`, `i1`, `v2`, `i2` (all complex) | | `pm_deg`, `ugf_mhz`, `t_dc_db` |
 | noise | `frequency`, `inoise` (V/rtHz, real) | `--at` (10e6) | `vn_nv` |
 
