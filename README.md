@@ -135,9 +135,9 @@ benches run and two rows missed (enable_settling and ready_time, both met since)
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list, and `SIGNOFF FAIL` fails CI. `.ci/run` installs what it uses, runs
-`make test` and prints `signoff/pending`. On this machine (8 cores) its last run took 17.9 minutes on a
-clean clone with an empty HOME (a run of the previous revision took 21.3 minutes, and two runs of an
-earlier one 29.4 and 30.6), most of it in the 15 THD runs and the five 1 us enable records.
+`make test` and prints `signoff/pending`. On this machine (8 cores) three runs of the last revisions took
+15.0, 17.2 and 17.9 minutes on a clean clone with an empty HOME (two runs of an earlier revision took 29.4
+and 30.6), most of it in the 15 THD runs and the five 1 us enable records.
 
 `make layout` draws the three cells into build/gds (KLayout with the kit's PCells), and `make plots`
 remakes the committed layout pictures. `make flow` places and routes the sequencer, and `make
