@@ -41,17 +41,23 @@ def enable_time(time, en, since):
     level = window_mean(time, en, since) / 2
     if not level > 0:
         raise MeasureError("en does not end high")
-    above = en > level
-    if above[0]:
+    if en[0] > level:
         raise MeasureError("en is already above half its final value at the start")
+    return single_crossing(time, en, level, 0, since, "en", "half its final value", "", "rise")
+
+
+def single_crossing(time, values, level, start, since, name, description, where, direction):
+    """Time of the one crossing of level from sample start on, interpolated; direction is rise or fall."""
+    above = values[start:] > level
     edges = np.nonzero(np.diff(above.astype(int)))[0]
     if edges.size != 1:
-        raise MeasureError(f"en crosses half its final value {edges.size} times, expected one rise")
-    index = edges[0]
-    t0 = float(np.interp(level, en[index:index + 2], time[index:index + 2]))
-    if t0 >= since:
-        raise MeasureError("en rises inside the final window")
-    return t0
+        raise MeasureError(f"{name} crosses {description} {edges.size} times{where}, expected one {direction}")
+    index = start + edges[0]
+    first, second = values[index], values[index + 1]
+    crossing = float(time[index] + (level - first) / (second - first) * (time[index + 1] - time[index]))
+    if crossing >= since:
+        raise MeasureError(f"{name} {direction}s inside the final window")
+    return crossing
 
 
 def check_still(time, values, tolerance, name, span=100e-9):
@@ -101,18 +107,10 @@ def ready_time(time, ready, t0, since):
     level = window_mean(time, ready, since) / 2
     if not level > 0:
         raise MeasureError("ready does not end high")
-    above = ready > level
-    if above[np.searchsorted(time, t0)]:
+    start = int(np.searchsorted(time, t0))
+    if ready[start] > level:
         raise MeasureError("ready is already high when en rises")
-    after = time >= t0
-    edges = np.nonzero(np.diff(above[after].astype(int)))[0]
-    if edges.size != 1:
-        raise MeasureError(f"ready crosses half its final value {edges.size} times after en, expected one rise")
-    index = np.nonzero(after)[0][0] + edges[0]
-    crossing = float(np.interp(level, ready[index:index + 2], time[index:index + 2]))
-    if crossing >= since:
-        raise MeasureError("ready rises inside the final window")
-    return crossing
+    return single_crossing(time, ready, level, start, since, "ready", "half its final value", " after en", "rise")
 
 
 def hold_release(time, hold, t0, since):
@@ -121,18 +119,8 @@ def hold_release(time, hold, t0, since):
     low = window_mean(time, hold, since)
     if not (high > 0 and high - low > high / 2):
         raise MeasureError(f"hold does not fall (from {high:.3g} V when en rises to {low:.3g} V at the end)")
-    level = (high + low) / 2
-    after = np.nonzero(time >= t0)[0]
-    above = hold[after] > level
-    edges = np.nonzero(np.diff(above.astype(int)))[0]
-    if edges.size != 1:
-        raise MeasureError(f"hold crosses half its swing {edges.size} times after en, expected one fall")
-    index = after[edges[0]]
-    first, second = hold[index], hold[index + 1]
-    crossing = float(time[index] + (first - level) / (first - second) * (time[index + 1] - time[index]))
-    if crossing >= since:
-        raise MeasureError("hold falls inside the final window")
-    return crossing
+    start = int(np.searchsorted(time, t0))
+    return single_crossing(time, hold, (high + low) / 2, start, since, "hold", "half its swing", " after en", "fall")
 
 
 def vcm_at_hold(time, vcm, hold, t0, since, band):
