@@ -34,10 +34,20 @@ def figures(result):
     return values
 
 
+# The die area that the bench reads from the final DEF, written here rather than kept as a layout file
+DEF_TEXT = """VERSION 5.8 ;
+DESIGN jamgm_seq ;
+UNITS DISTANCE MICRONS 2000 ;
+DIEAREA ( 0 0 ) ( 300000 250000 ) ;
+END DESIGN
+"""
+
+
 @pytest.fixture
 def case(tmp_path):
     folder = tmp_path / "flow"
     shutil.copytree(CASE, folder)
+    (folder / "results/6_final.def").write_text(DEF_TEXT)
     return folder
 
 
@@ -49,8 +59,8 @@ def assert_fails(result, reason):
 
 # Known answers
 
-def test_case_figures():
-    result = run(CASE)
+def test_case_figures(case):
+    result = run(case)
     assert result.returncode == 0, result.stderr
     values = figures(result)
     assert values["setup_slack_ns"] == -0.25
