@@ -241,8 +241,8 @@ Findings
      - gm_hd3 and gm_thd benches at five corners (note on the transconductor cell), and the thd row
        (R3.5). The hand model's square-law THD did not match the simulated cell.
    * - R4.2
-     - The series rppd, from sheet resistance alone, leads only about 4 degrees against the cells' 10 to
-       12, and its +-20 % spread moves the lead by +-3 degrees.
+     - The series rppd, from sheet resistance alone, advances the phase by only about 4 degrees against the cells' 10 to
+       12, and its +-20 % spread moves that phase advance by +-3 degrees.
      - serious
      - The rppd lengths were set from AC runs of the extracted cell in the filter, for the narrowest
        cutoff spread over the corners rather than full cancellation.
