@@ -485,8 +485,9 @@ Findings
        current MCP and MCN cut off. The fix is correction range on both sides (note on the CM correction
        range).
      - cm_op bench at tt (``signoff sim signoff/jamgm.toml cm_op --corner tt --samples 10``, and 40
-       outside CI): loop 2 opens in seed 4 of 10 (node CM 56.8 mV below vcm) and in seeds 4 and 32 of
-       40; seven more of the 40 close with the node CM 10.1 to 17.9 mV from vcm. At the five corners
+       outside CI), before the CM loop change: loop 2 opens in seed 4 of 10 (node CM 56.8 mV below vcm)
+       and in seeds 4 and 32 of 40; seven more of the 40 close with the node CM 10.1 to 17.9 mV from vcm.
+       The 10 samples at this revision: loop 2 still opens in seed 4, 52.3 mV below vcm. At the five corners
        without mismatch the node CM is 1.8 to 4.4 mV above vcm. Open, cm_correction_range.
 
 The reviewer of the tail line also worked these cases and found no fault, all on its own ngspice decks
