@@ -402,7 +402,7 @@ Findings
        twelve sizings were tried. Only the core and amplifier scaled six times reached 2.22 mV, at 335 ns
        of start-up at ss_hot, so none was kept until the core loop has more margin (note on VT offset
        from mismatch).
-     - 40-sample ac run at tt outside CI (``signoff sim signoff/jamgm.toml ac --corner tt --samples 40``):
+     - 40-sample ac run at tt outside CI, before the CM loop change (``signoff sim signoff/jamgm.toml ac --corner tt --samples 40``):
        106.8 to 173.9 MHz, mean 147.9, sigma 15.2 MHz, 5 of 40 outside. ``python -m sizing mismatch``:
        tied line sigma 4.21 mV. Open, cutoff_mismatch.
    * - R8.3
