@@ -9,7 +9,8 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.01 [all_outputs]
 
-# hold and ready are used a cycle or more later, by the hold switch drivers and the chip's logic
+# precharge, hold and ready are used a cycle or more later, by the CMFB and hold switch drivers and the
+# chip's logic
 set_output_delay -max 2.0 -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 

@@ -2,16 +2,19 @@
 //
 // en low resets every flop and stops clk at one kit gate, so the block draws only leakage. After en rises,
 // two flops synchronise it and a saturating counter counts the gated clock, which the flops take on the
-// falling edge of clk. done drops hold on the edge after the count reaches HOLD_CYCLES, late raises ready
-// on the edge after it reaches READY_CYCLES, and the clock stops while ready is high. en low is the only
-// reset, so en must be held low while avdd and dvdd ramp.
+// falling edge of clk. charged ends the CMFB precharge on the edge after the count reaches
+// PRECHARGE_CYCLES, done drops hold on the edge after it reaches HOLD_CYCLES, late raises ready on the edge
+// after it reaches READY_CYCLES, and the clock stops while ready is high. en low is the only reset, so en
+// must be held low while avdd and dvdd ramp.
 
 module jamgm_seq #(
-    parameter int HOLD_CYCLES  = 12,
-    parameter int READY_CYCLES = 16
+    parameter int PRECHARGE_CYCLES = 7,
+    parameter int HOLD_CYCLES      = 12,
+    parameter int READY_CYCLES     = 16
 ) (
     input  logic clk,
     input  logic en,
+    output logic precharge,
     output logic hold,
     output logic ready
 );
@@ -25,6 +28,7 @@ module jamgm_seq #(
   logic                  sync_second;
   logic [CountWidth-1:0] count;
   logic [CountWidth-1:0] count_next;
+  logic                  charged;
   logic                  done;
   logic                  late;
 
@@ -69,20 +73,23 @@ module jamgm_seq #(
     end
   end
 
-  // Hold and ready flags
+  // Precharge, hold and ready flags
   // Raising ready ends the high phase of gated_clk early. The flops have already taken that edge, and
   // none of them is clocked again until en falls.
   always_ff @(posedge gated_clk or negedge en) begin
     if (!en) begin
-      done <= 1'b0;
-      late <= 1'b0;
+      charged <= 1'b0;
+      done    <= 1'b0;
+      late    <= 1'b0;
     end else begin
+      if (count >= PRECHARGE_CYCLES) charged <= 1'b1;
       if (count >= HOLD_CYCLES) done <= 1'b1;
       late <= done && count >= READY_CYCLES;
     end
   end
 
-  assign hold  = ~done;
-  assign ready = done & late;
+  assign precharge = ~charged;
+  assign hold      = ~done;
+  assign ready     = done & late;
 
 endmodule

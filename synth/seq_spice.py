@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 MODULE = "jamgm_seq"
-PORTS = ["clk", "en", "hold", "ready"]
+PORTS = ["clk", "en", "precharge", "hold", "ready"]
 SUPPLY = "dvdd"
 GROUND = "vss"
 

@@ -10,8 +10,11 @@ NETLIST = ROOT / "build" / "synth" / "jamgm_seq.spice"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_SPICE = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-PORTS = ["clk", "en", "hold", "ready", "dvdd", "vss"]
+PORTS = ["clk", "en", "precharge", "hold", "ready", "dvdd", "vss"]
+OUTPUTS = ["precharge", "hold", "ready"]
 CLOCK_GATES = {"sg13g2_and2_1", "sg13g2_nand2_1"}
+# output pins of the kit cells
+CELL_OUTPUTS = {"X", "Y", "Z", "Q", "Q_N", "GCLK", "L_HI", "L_LO"}
 
 
 def read_lines(path):
@@ -87,3 +90,15 @@ def test_clock_has_one_static_gate_with_en(netlist, kit_pins):
     assert nets.count("clk") == 1
     assert sorted(nets[1:-2]) == ["clk", "en"], f"{name} inputs are {nets[1:-2]}"
 
+
+@pytest.mark.parametrize("port", OUTPUTS)
+def test_output_port_has_one_driver(netlist, kit_pins, port):
+    drivers = [name for name, nets, cell in netlist["instances"]
+               if any(net == port and pin in CELL_OUTPUTS for pin, net in zip(kit_pins[cell], nets))]
+    assert len(drivers) == 1, f"{port} is driven by {drivers}"
+
+
+def test_input_ports_have_no_driver(netlist, kit_pins):
+    for name, nets, cell in netlist["instances"]:
+        for pin, net in zip(kit_pins[cell], nets):
+            assert not (pin in CELL_OUTPUTS and net in {"clk", "en"}), f"{name} drives {net} from {pin}"

@@ -20,7 +20,7 @@ BENCHES = {
     "reset": ("jamgm_seq_reset_tb", ROOT / "tests" / "logic" / "jamgm_seq_reset_tb.sv"),
 }
 VIEWS = ("rtl", "netlist")
-STATE = ("sync_first", "sync_second", "count", "done", "late")
+STATE = ("sync_first", "sync_second", "count", "charged", "done", "late")
 FIGURES = ("checks", "unknown_outputs", "failures")
 
 INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\\?\S+)\s*\((.*?)\);", re.M | re.S)
@@ -120,7 +120,7 @@ def simulate(bench, view, work, cell_dir):
     print(f"{bench} on the {view}: {values['checks']} checks, {values['failures']} failures, "
           f"{values['unknown_outputs']} unknown outputs ({log_path})")
     for line in log.splitlines():
-        if line.startswith("ready high at power-up"):
+        if line.startswith(("ready high at power-up", "precharge high with ready at power-up")):
             print(f"  {line.split(' (')[0]}, listed in the log")
     return values
 

@@ -8,12 +8,13 @@ module jamgm_seq_reset_tb;
   localparam int SequenceLimit = 40;
   localparam int StoppedPeriods = 10;
   localparam int CountWidth = 5;
-  localparam int States = 2 ** (CountWidth + 4);
+  localparam int States = 2 ** (CountWidth + 5);
   localparam int PrintedFailures = 30;
 
   logic clk = 1'bx;
   logic clock_running = 1'b0;
   logic en = 1'bx;
+  wire  precharge;
   wire  hold;
   wire  ready;
 
@@ -22,10 +23,11 @@ module jamgm_seq_reset_tb;
   int unknown_outputs = 0;
 
   jamgm_seq dut (
-      .clk  (clk),
-      .en   (en),
-      .hold (hold),
-      .ready(ready)
+      .clk      (clk),
+      .en       (en),
+      .precharge(precharge),
+      .hold     (hold),
+      .ready    (ready)
   );
 
   always #(ClockPeriod / 2) if (clock_running) clk = ~clk;
@@ -45,17 +47,19 @@ module jamgm_seq_reset_tb;
 
   task automatic check_known(input string when);
     checks++;
-    if (!known(hold) || !known(ready)) begin
+    if (!known(precharge) || !known(hold) || !known(ready)) begin
       unknown_outputs++;
       failures++;
       if (failures <= PrintedFailures)
-        $display("FAIL at %0.3f ns: %s: hold=%b ready=%b", $realtime, when, hold, ready);
+        $display("FAIL at %0.3f ns: %s: precharge=%b hold=%b ready=%b", $realtime, when, precharge, hold,
+                 ready);
     end
   endtask
 
   task automatic check_reset(input string when);
     check_known(when);
-    check(hold === 1'b1 && ready === 1'b0, $sformatf("%s: hold=%b ready=%b", when, hold, ready));
+    check(precharge === 1'b1 && hold === 1'b1 && ready === 1'b0,
+          $sformatf("%s: precharge=%b hold=%b ready=%b", when, precharge, hold, ready));
   endtask
 
   // Gated clock edges while ready is settled high
@@ -72,6 +76,7 @@ module jamgm_seq_reset_tb;
   logic                  load_sync_first;
   logic                  load_sync_second;
   logic [CountWidth-1:0] load_count;
+  logic                  load_charged;
   logic                  load_done;
   logic                  load_late;
 
@@ -91,12 +96,14 @@ module jamgm_seq_reset_tb;
     force dut.sync_first = load_sync_first;
     force dut.sync_second = load_sync_second;
     force dut.count = load_count;
+    force dut.charged = load_charged;
     force dut.done = load_done;
     force dut.late = load_late;
     #0.1;
     release dut.sync_first;
     release dut.sync_second;
     release dut.count;
+    release dut.charged;
     release dut.done;
     release dut.late;
 `endif
@@ -104,24 +111,25 @@ module jamgm_seq_reset_tb;
   endtask
 
   function automatic string state_name();
-    return $sformatf("sync %b%b count %0d done %b late %b", load_sync_first, load_sync_second, load_count,
-                     load_done, load_late);
+    return $sformatf("sync %b%b count %0d charged %b done %b late %b", load_sync_first, load_sync_second,
+                     load_count, load_charged, load_done, load_late);
   endfunction
 
   task automatic check_loaded();
-    check({dut.sync_first, dut.sync_second, dut.count, dut.done, dut.late} ===
-          {load_sync_first, load_sync_second, load_count, load_done, load_late},
+    check({dut.sync_first, dut.sync_second, dut.count, dut.charged, dut.done, dut.late} ===
+          {load_sync_first, load_sync_second, load_count, load_charged, load_done, load_late},
           $sformatf("state not loaded: %s", state_name()));
   endtask
 
-  // Watchdog
+  // Watchdog, about twice the run
   initial begin
-    #400_000;
+    #800_000;
     $fatal(1, "bench still running at %0.0f ns", $realtime);
   end
 
   initial begin
     static int ready_at_power_up = 0;
+    static int precharge_at_power_up = 0;
     static string power_up_list = "";
 
     // Unknown start: every flop, en and clk unknown
@@ -140,14 +148,15 @@ module jamgm_seq_reset_tb;
     en = 1'b1;
     for (int state = 0; state < States; state++) begin
       @(posedge clk) #1.0;
-      {load_sync_first, load_sync_second, load_count, load_done, load_late} = state;
+      {load_sync_first, load_sync_second, load_count, load_charged, load_done, load_late} = state;
       load_state();
       check_loaded();
       check_known("after loading the state");
       if (load_done && load_late) begin
         ready_at_power_up++;
-        power_up_list = {power_up_list, $sformatf(" %0d%0d:%0d", load_sync_first, load_sync_second,
-                                                  load_count)};
+        if (!load_charged) precharge_at_power_up++;
+        power_up_list = {power_up_list, $sformatf(" %0d%0d:%0d:%0d", load_sync_first, load_sync_second,
+                                                  load_count, load_charged)};
       end
 
       repeat (2 * (SequenceLimit - StoppedPeriods)) begin
@@ -162,12 +171,17 @@ module jamgm_seq_reset_tb;
       check(hold === 1'b0 && ready === 1'b1 && ready_settled && stopped_edges == 0,
             $sformatf("from %s: hold=%b ready=%b and %0d gated edges after %0d clock periods", state_name(),
                       hold, ready, stopped_edges, SequenceLimit));
+      // A state that powers up with ready high stops the clock at once, so charged keeps its power-up
+      // value; every other state runs until charged is set.
+      check(precharge === (load_done && load_late ? !load_charged : 1'b0),
+            $sformatf("from %s: precharge=%b after %0d clock periods", state_name(), precharge,
+                      SequenceLimit));
     end
 
     // en falling from every phase with unknown flops
     for (int step = 0; step < 8; step++) begin
       @(posedge clk) #1.0;
-      {load_sync_first, load_sync_second, load_count, load_done, load_late} = 'x;
+      {load_sync_first, load_sync_second, load_count, load_charged, load_done, load_late} = 'x;
       load_state();
       #(0.25 + 1.25 * step);
       en = 1'b0;
@@ -181,8 +195,10 @@ module jamgm_seq_reset_tb;
     end
     en = 1'b0;
 
-    $display("ready high at power-up in %0d states with done and late set (sync:count):%s",
+    $display("ready high at power-up in %0d states with done and late set (sync:count:charged):%s",
              ready_at_power_up, power_up_list);
+    $display("precharge high with ready at power-up in %0d states with charged clear (charged 0 above)",
+             precharge_at_power_up);
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("failures = %0d", failures);
