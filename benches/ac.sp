@@ -4,7 +4,7 @@
 
 Vsp sp cmsrc dc 0 ac 0.5
 Vsn sn cmsrc dc 0 ac -0.5
-Xdut avdd 0 en hold inp inn vcm outp outn jamgm_afe
+Xdut avdd 0 en precharge hold inp inn vcm outp outn jamgm_afe
 
 .control
 set wr_singlescale

@@ -4,7 +4,7 @@
 
 Vsp sp cmsrc 0
 Vsn sn cmsrc 0
-Xdut avdd 0 en hold inp inn vcm outp outn n1p n1n n2p n2n s1p s1n s2p s2n jamgm_core
+Xdut avdd 0 en precharge hold inp inn vcm outp outn n1p n1n n2p n2n s1p s1n s2p s2n jamgm_core
 
 * Each loop is cut in both sense wires at once, so the probe sees the CM half-circuit: equal voltage
 * injections in series, and the unit current injection split between the two wires. One loop is

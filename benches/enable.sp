@@ -11,11 +11,12 @@ Vsn sn cmsrc -50m
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn en ready xdut.hold vcm
+save outp outn en ready xdut.precharge xdut.hold vcm
 tran 100p 1u 0 100p
 let en = v(en)
 let ready = v(ready)
+let precharge = v(xdut.precharge)
 let hold = v(xdut.hold)
-wrdata enable.txt outp outn en ready hold vcm
+wrdata enable.txt outp outn en ready precharge hold vcm
 .endc
 .end

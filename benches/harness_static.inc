@@ -1,9 +1,11 @@
-* Static harness for AC, noise and DC benches: en held high through 500 ohm, hold low, 200 ohm
+* Static harness for AC, noise and DC benches: en held high through 500 ohm, precharge and hold low, 200 ohm
 * differential source whose CM follows vcm, 250 fF ADC input per side.
 
 Vavdd avdd 0 {vdd}
 Vens ens 0 {dvdd}
 Ren ens en 500
+Vprecharges precharges 0 0
+Rprecharge precharges precharge 500
 Vholds holds 0 0
 Rhold holds hold 500
 

@@ -23,5 +23,5 @@ Xdut avdd dvdd 0 en clk inp inn vcm outp outn ready jamgm
 
 * Sequencer in reset at the operating point
 * In reset the gated clock sits high, and without this nodeset ngspice's operating point fails at ss_hot.
-.nodeset v(xdut.hold)={dvdd} v(ready)=0
+.nodeset v(xdut.precharge)={dvdd} v(xdut.hold)={dvdd} v(ready)=0
 .option method=gear reltol=1e-4

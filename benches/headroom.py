@@ -44,9 +44,12 @@ NOT_SATURATED = {
         "xmpru": "power-down switch",
         "xmi1p": "hold gate", "xmi1n": "hold gate", "xmi1pe": "hold gate", "xmi1ne": "hold gate",
         "xmi2p": "hold inverter", "xmi2n": "hold inverter",
-        "xmsr": "precharge replica, on only while hold is high", "xmnr": "precharge replica",
+        "xmsr": "precharge replica, on only while precharge is high", "xmnr": "precharge replica",
         "xmprd": "precharge replica", "xmnrb": "precharge replica", "xmnrs": "precharge replica switch",
         "xmgn": "precharge switch", "xmgp": "precharge switch",
+        "xmc1p": "precharge gate", "xmc1n": "precharge gate", "xmc1pe": "precharge gate",
+        "xmc1ne": "precharge gate", "xmc2p": "precharge inverter", "xmc2n": "precharge inverter",
+        "xmzn": "RZ short, on only while hold is high", "xmzp": "RZ short, on only while hold is high",
     },
     "jamgm_ref": {
         "xmi1p": "en inverter", "xmi1n": "en inverter", "xmi2p": "en inverter", "xmi2n": "en inverter",
@@ -63,7 +66,7 @@ DECK = """* Jamgm headroom: operating point at source CM vcm and vcm +- 50 mV
 
 Vsp sp cmsrc 0
 Vsn sn cmsrc 0
-Xdut avdd 0 en hold inp inn vcm outp outn jamgm_afe
+Xdut avdd 0 en precharge hold inp inn vcm outp outn jamgm_afe
 
 .control
 {body}

@@ -50,6 +50,7 @@ BLOCKS = """* Jamgm model: block characterisation
 Vavdd avdd 0 {{vdd}}
 Ven en 0 {{dvdd}}
 Vhold hold 0 0
+Vprecharge precharge 0 0
 Xref avdd 0 en en_a enb_a vcm nbias pbias jamgm_ref
 Xgen2 avdd 0 en_a vt nbias jamgm_ptcbvg_a
 Xgen3 avdd 0 en_a vt nbias jamgm_ptcbvg_b
@@ -89,7 +90,7 @@ Izn 0 zon dc 0 ac -0.5
 Vnp np nm dc 0 ac 0.5
 Vnn nn nm dc 0 ac -0.5
 Rnm nm cm 1g
-Xcmfb avdd 0 np nn np nn vcm nbias pbias enb_a hold en_a jamgm_cmfb
+Xcmfb avdd 0 np nn np nn vcm nbias pbias enb_a hold en_a precharge jamgm_cmfb
 
 * hold switch off
 Vhp hp cm dc 0 ac 0.5

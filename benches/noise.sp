@@ -6,7 +6,7 @@
 Vin vin 0 dc 0 ac 1
 Esp sp cmsrc vin 0 0.5
 Esn sn cmsrc vin 0 -0.5
-Xdut avdd 0 en hold inp inn vcm outp outn jamgm_afe
+Xdut avdd 0 en precharge hold inp inn vcm outp outn jamgm_afe
 
 .control
 set wr_singlescale

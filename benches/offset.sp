@@ -4,7 +4,7 @@
 
 Vsp sp cmsrc 0
 Vsn sn cmsrc 0
-Xdut avdd 0 en hold inp inn vcm outp outn jamgm_afe
+Xdut avdd 0 en precharge hold inp inn vcm outp outn jamgm_afe
 
 .control
 op

@@ -2,7 +2,7 @@
 
 * jamgm_core holds the whole analog circuit with the CMFB sense inputs brought out, so that a bench can
 * open the CM loops; jamgm_afe closes them.
-.subckt jamgm_core avdd vss en hold inp inn vcm outp outn n1p n1n n2p n2n s1p s1n s2p s2n
+.subckt jamgm_core avdd vss en precharge hold inp inn vcm outp outn n1p n1n n2p n2n s1p s1n s2p s2n
 
 * enable buffer, bias lines, vcm
 Xref avdd vss en en_a enb_a vcm nbias pbias jamgm_ref
@@ -30,8 +30,8 @@ XR2P n2p t2p vss rppd w=2e-6 l=1.6e-6 m=1 b=0
 XR2N n2n t2n vss rppd w=2e-6 l=1.6e-6 m=1 b=0
 
 * common mode
-Xcmfb1 avdd vss s1p s1n n1p n1n vcm nbias pbias enb_a hold en_a jamgm_cmfb
-Xcmfb2 avdd vss s2p s2n n2p n2n vcm nbias pbias enb_a hold en_a jamgm_cmfb
+Xcmfb1 avdd vss s1p s1n n1p n1n vcm nbias pbias enb_a hold en_a precharge jamgm_cmfb
+Xcmfb2 avdd vss s2p s2n n2p n2n vcm nbias pbias enb_a hold en_a precharge jamgm_cmfb
 
 * state reset while the bias settles
 Xhold1 avdd vss hold n1p n1n enb_a jamgm_hold
@@ -51,6 +51,6 @@ XW8 pbias vss cparasitic C=8f
 XW9 vcm vss cparasitic C=15f
 .ends jamgm_core
 
-.subckt jamgm_afe avdd vss en hold inp inn vcm outp outn
-Xcore avdd vss en hold inp inn vcm outp outn n1p n1n n2p n2n n1p n1n n2p n2n jamgm_core
+.subckt jamgm_afe avdd vss en precharge hold inp inn vcm outp outn
+Xcore avdd vss en precharge hold inp inn vcm outp outn n1p n1n n2p n2n n1p n1n n2p n2n jamgm_core
 .ends jamgm_afe

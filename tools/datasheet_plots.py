@@ -114,7 +114,7 @@ def plot_model_thd(csv_path, out, run):
     save(figure, out / "datasheet_thd_model.png", run)
 
 
-# Enable, hold and ready
+# Enable, precharge, hold and ready
 def plot_enable(record_path, out, run):
     record = read_wrdata(record_path, scale="time")
     time = record.scale * 1e9
@@ -126,10 +126,11 @@ def plot_enable(record_path, out, run):
     top.set(ylabel="V")
     top.grid(True, lw=0.3)
     top.legend(fontsize=7)
-    for offset, name in enumerate(("en", "hold", "ready")):
+    names = ("en", "precharge", "hold", "ready")
+    for offset, name in enumerate(names):
         values = record.real(name)
         bottom.plot(time, values / max(np.max(values), 1e-3) + 1.5 * offset, label=name)
-    bottom.set(xlabel="time (ns)", yticks=[0.5, 2.0, 3.5], yticklabels=["en", "hold", "ready"])
+    bottom.set(xlabel="time (ns)", yticks=[0.5 + 1.5 * offset for offset in range(len(names))], yticklabels=names)
 
     # settled output and ready, as the enable post finds them
     figures = enable_figures(record.scale, outp, outn, record.real("en"), ready=record.real("ready"))

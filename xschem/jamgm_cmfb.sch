@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 800 -270 0 1 {name=l46 lab=yc}
 C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -330 0 1 {name=l47 lab=yc}
 C {devices/lab_pin.sym} 1000 -270 0 1 {name=l48 lab=vss}
-T {lag-lead load: about 55 kohm and 0.6 pF put the crossover at 3 to 18 MHz with at least 55 degrees at the cold corners, which bind the phase margin. The 28 um CC of before crossed at 1.4 MHz at ss_hot and left a 100 ns tail after hold.} 800 -240 0 0 0.2 0.2 {}
+T {lag-lead load: about 55 kohm and 0.6 pF put the crossover at 3 to 18 MHz with about 55 degrees at the cold corners, which bind the phase margin. The 28 um CC of before crossed at 1.4 MHz at ss_hot and left a 100 ns tail after hold.} 800 -240 0 0 0.2 0.2 {}
 T {correction} 800 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MCP l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -126,8 +126,8 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l62 lab=pbias}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l63 lab=cn}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l64 lab=vdd}
 T {2:1 with the pbias diode, about 10 uA; W/L 4 keeps VSD - Vdsat above 50 mV at ss_hot} 1200 50 0 0 0.2 0.2 {}
-T {precharge of CC during hold} 800 200 0 0 0.3 0.3 {}
-T {A replica of the correction branch sets r to the y that balances the node. While hold is high it charges CC, which the amplifier's 2.5 uA alone would take about 300 ns to slew.} 800 230 0 0 0.2 0.2 {}
+T {precharge of CC} 800 200 0 0 0.3 0.3 {}
+T {A replica of the correction branch sets r near the y that balances the node. While precharge is high it charges CC, which the amplifier's 2.5 uA alone would take about 300 ns to slew. The loop settles the rest itself in the 50 ns between the fall of precharge and the fall of hold, because the cells' sink, vcm and mismatch move the final y by 100 mV and more.} 800 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MSR l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 820 470 0 1 {name=l69 lab=vdd}
@@ -140,18 +140,18 @@ C {devices/lab_pin.sym} 820 590 0 1 {name=l73 lab=r}
 C {devices/lab_pin.sym} 780 620 0 0 {name=l74 lab=r}
 C {devices/lab_pin.sym} 820 650 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 820 620 0 1 {name=l76 lab=vss}
-T {MNR at 7.6 times MCP for 4 times the current, because the cells sink 27 to 49 percent of MSP's current and MCP carries about half of it. At 5.5 times the enable bench gave 199.9 ns at ss_hot, at 7.6 times 159.5 ns.} 900 680 0 0 0.2 0.2 {}
-T {4x the correction branch, on only while hold and en are high. The replica has its own PMOS diode MPRD, because its gates on pbias would slow pbias by about 100 ns. Wide devices are split into 4 um fingers: one 48 um finger carried a seventh of the current in PSP.} 900 560 0 0 0.2 0.2 {}
+T {MNR at 7.6 times MCP for 4 times the current, because the cells sink 27 to 49 percent of MSP's current and MCP carries about half of it.} 900 680 0 0 0.2 0.2 {}
+T {4x the correction branch, on only while precharge and en are high. The replica has its own PMOS diode MPRD, because its gates on pbias would slow pbias by about 100 ns. Wide devices are split into 4 um fingers: one 48 um finger carried a seventh of the current in PSP.} 900 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=MGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1120 470 0 1 {name=l77 lab=yc}
-C {devices/lab_pin.sym} 1080 500 0 0 {name=l78 lab=holda}
+C {devices/lab_pin.sym} 1080 500 0 0 {name=l78 lab=chargea}
 C {devices/lab_pin.sym} 1120 530 0 1 {name=l79 lab=r}
 C {devices/lab_pin.sym} 1120 500 0 1 {name=l80 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 500 0 0 {name=MGP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1320 470 0 1 {name=l81 lab=r}
-C {devices/lab_pin.sym} 1280 500 0 0 {name=l82 lab=holdb}
+C {devices/lab_pin.sym} 1280 500 0 0 {name=l82 lab=chargeb}
 C {devices/lab_pin.sym} 1320 530 0 1 {name=l83 lab=yc}
 C {devices/lab_pin.sym} 1320 500 0 1 {name=l84 lab=vdd}
 T {transmission gate: r sits near 0.6 V, where one NMOS from 1.08 V barely conducts} 1100 560 0 0 0.2 0.2 {}
@@ -257,14 +257,14 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l124 lab=en}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l125 lab=pr}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l126 lab=vdd}
-T {hold is high in power-down too, so pr is pulled to vdd while en is low. Otherwise MSR leaked 0.3 uA per CMFB at ff_hot.} 850 280 0 0 0.2 0.2 {}
+T {precharge is high in power-down too, so pr is pulled to vdd while en is low. Otherwise MSR leaked 0.3 uA per CMFB at ff_hot.} 850 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 560 0 0 {name=MNRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l127 lab=pr}
-C {devices/lab_pin.sym} 380 560 0 0 {name=l128 lab=holda}
+C {devices/lab_pin.sym} 380 560 0 0 {name=l128 lab=chargea}
 C {devices/lab_pin.sym} 420 590 0 1 {name=l129 lab=nr}
 C {devices/lab_pin.sym} 420 560 0 1 {name=l130 lab=vss}
-T {replica on while hold is high} 300 620 0 0 0.2 0.2 {}
+T {replica on while precharge is high} 300 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MDR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2020 170 0 1 {name=l131 lab=r}
@@ -283,3 +283,55 @@ C {devices/lab_pin.sym} 2420 170 0 1 {name=l139 lab=z}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=l140 lab=enb}
 C {devices/lab_pin.sym} 2420 230 0 1 {name=l141 lab=vss}
 C {devices/lab_pin.sym} 2420 200 0 1 {name=l142 lab=vss}
+C {devices/ipin.sym} -400 -280 0 0 {name=p13 lab=precharge}
+T {precharge from the sequencer, rebuilt on avdd as hold is} 1500 660 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 720 0 0 {name=MC1PE l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1520 690 0 1 {name=l221 lab=vdd}
+C {devices/lab_pin.sym} 1480 720 0 0 {name=l222 lab=enb}
+C {devices/lab_pin.sym} 1520 750 0 1 {name=l223 lab=stackc}
+C {devices/lab_pin.sym} 1520 720 0 1 {name=l224 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 820 0 0 {name=MC1P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1520 790 0 1 {name=l225 lab=stackc}
+C {devices/lab_pin.sym} 1480 820 0 0 {name=l226 lab=precharge}
+C {devices/lab_pin.sym} 1520 850 0 1 {name=l227 lab=chargeb}
+C {devices/lab_pin.sym} 1520 820 0 1 {name=l228 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 820 0 0 {name=MC1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1720 790 0 1 {name=l229 lab=chargeb}
+C {devices/lab_pin.sym} 1680 820 0 0 {name=l230 lab=precharge}
+C {devices/lab_pin.sym} 1720 850 0 1 {name=l231 lab=vss}
+C {devices/lab_pin.sym} 1720 820 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 820 0 0 {name=MC1NE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1920 790 0 1 {name=l233 lab=chargeb}
+C {devices/lab_pin.sym} 1880 820 0 0 {name=l234 lab=enb}
+C {devices/lab_pin.sym} 1920 850 0 1 {name=l235 lab=vss}
+C {devices/lab_pin.sym} 1920 820 0 1 {name=l236 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 720 0 0 {name=MC2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2120 690 0 1 {name=l237 lab=vdd}
+C {devices/lab_pin.sym} 2080 720 0 0 {name=l238 lab=chargeb}
+C {devices/lab_pin.sym} 2120 750 0 1 {name=l239 lab=chargea}
+C {devices/lab_pin.sym} 2120 720 0 1 {name=l240 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 820 0 0 {name=MC2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2120 790 0 1 {name=l241 lab=chargea}
+C {devices/lab_pin.sym} 2080 820 0 0 {name=l242 lab=chargeb}
+C {devices/lab_pin.sym} 2120 850 0 1 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 2120 820 0 1 {name=l244 lab=vss}
+T {RZ shorted while hold is high} 800 760 0 0 0.3 0.3 {}
+T {CC then sits on y, so the loop settles with no lag-lead tail once precharge falls, and no current flows in RZ when hold falls.} 800 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 820 0 0 {name=MZN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 820 790 0 1 {name=l245 lab=y}
+C {devices/lab_pin.sym} 780 820 0 0 {name=l246 lab=holda}
+C {devices/lab_pin.sym} 820 850 0 1 {name=l247 lab=yc}
+C {devices/lab_pin.sym} 820 820 0 1 {name=l248 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 820 0 0 {name=MZP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1020 790 0 1 {name=l249 lab=yc}
+C {devices/lab_pin.sym} 980 820 0 0 {name=l250 lab=holdb}
+C {devices/lab_pin.sym} 1020 850 0 1 {name=l251 lab=y}
+C {devices/lab_pin.sym} 1020 820 0 1 {name=l252 lab=vdd}

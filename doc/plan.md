@@ -5,7 +5,7 @@ corners (Design review, Review of the first circuit). This chapter gives the cir
 transconductor's sizing, the common-mode path and the bias generators, with the equations that the
 corners rest on. What it does not change (the two-integrator loop, the hold switches and the output buffer's topology)
 stays as the architecture states it. The sequencer keeps its clock gate and its hold count, and gains a
-later ready (last section).
+later ready and a precharge output that ends the CM loops' precharge before hold (last section).
 
 ## Transconductor (jamgm_gm)
 
@@ -64,18 +64,26 @@ at every corner, so the node CM stays within 10 mV of vcm. A crossover of 30 MHz
 dominant pole would need a node CM conductance near 4 uS per side, about a tenth of the 40 uS that two cells' outputs
 give today (gout of the model card).
 
-CC would take about 300 ns to slew after enable from the OTA's 2.5 uA, so while hold is high a
-transmission gate charges it to the gate voltage of a replica of the correction branch (4 times MSP into a
-diode MNR at 7.6 times MCP). The cells sink 27 to 49 % of MSP's current from each node side, so MCP
-carries about half of it, and the replica is sized for that half. Sized for the whole of MSP's current
-(5.5 times MCP), the replica left the enable figure at 199.9 ns at ss_hot, against 159.5 ns now. The replica draws current only while en and hold are both high. With en low, every node of
+CC would take about 300 ns to slew after enable from the OTA's 2.5 uA, so it is brought up in two
+steps while hold shorts the states. While precharge is high (the first 90 to 100 ns after en), a
+transmission gate charges CC to the gate voltage of a replica of the correction branch (4 times MSP
+into a diode MNR at 7.6 times MCP), which follows the bias as it starts. The replica only gets CC near
+its final voltage: y must settle wherever the cells' sink and vcm put it, and that moves from corner to
+corner, with the passives against the MOS, and with every mismatch sample. With the 85 C, 1.08 V, ss
+MOS and bcs resistor case, for example, y settles at 758 mV against the replica's 663 mV. So precharge
+falls 50 ns before hold, and in that time the loop itself settles y and CC with the states still
+shorted. While hold is high a second transmission gate shorts RZ, so CC sits directly on y and the
+loop has no lag-lead doublet, whose slow tail closes a CC error with a time constant near RZ CC (1 + 1/L),
+about 50 ns. With CC alone the loop crosses over near the node's own CM pole and settles in tens of
+nanoseconds, slewing at about 2 mV/ns where y is far off. When hold falls the short opens with no current in RZ, so the
+compensation returns with CC already at y. The replica draws current only while en and precharge are both high. With en low, every node of
 the OTA is pulled to a rail, the tail to avdd so that the input pair is cut off, and the node pair to vss.
 
-hold comes from the sequencer at dvdd level, and avdd may be up to 0.24 V higher. jamgm_cmfb and
-jamgm_hold therefore rebuild it on avdd through a NOR with enb_a rather than an inverter, so the PMOS on
-hold sits in series with one on enb_a that is off while en is low. While en is high the NOR inverts hold,
-and while en is low it gives the state hold high gives, with the switches on across nodes held at vss
-(note on power-down current with dvdd below avdd).
+hold and precharge come from the sequencer at dvdd level, and avdd may be up to 0.24 V higher. jamgm_cmfb
+and jamgm_hold therefore rebuild each on avdd through a NOR with enb_a rather than an inverter, so the PMOS
+on the dvdd signal sits in series with one on enb_a that is off while en is low. While en is high the NOR
+inverts its signal, and while en is low it gives the state that the signal high gives, with the switches
+on across nodes held at vss (note on power-down current with dvdd below avdd).
 
 ## Reference (jamgm_ref)
 
@@ -96,8 +104,9 @@ slowest corner.
 The sequencer therefore keeps counting after done. en low still resets every flop and stops clk at the kit
 nand2 whose other input is en. With it the flops act on the falling edge of clk, so the rise of en never
 clocks them itself. After en rises, two flops synchronise it, and a saturating counter counts the
-gated clock. done is set on the edge after the count reaches at least HOLD_CYCLES (12), and hold is not done,
-as before. A second flop, late, is loaded on every gated edge with done and a count of at least
+gated clock. charged is set on the edge after the count reaches at least PRECHARGE_CYCLES (7), and
+precharge is not charged, so precharge falls 90 to 100 ns after en, exactly 50 ns before hold. done is set
+on the edge after the count reaches at least HOLD_CYCLES (12), and hold is not done, as before. A second flop, late, is loaded on every gated edge with done and a count of at least
 READY_CYCLES (16), so ready rises 4 clock periods (40 ns) after hold falls, about 190 ns after en, and 17.7 ns
 after the settled output at ff_cold. ready is done and late together, and the clock stops once ready is
 high. The counter is 5 bits wide, set by READY_CYCLES. The count is still compared with at-least and late
@@ -112,7 +121,8 @@ ready keeps its margin over the settled output in every phase, and the latest ph
 ready. The enable bench prints the time from the settled output to ready, which must never be negative.
 
 Only en low resets the sequencer. If the supplies ramp with en high, done and late can power up set with
-the clock stopped, and ready is then high with an unsettled output until en next falls. en must be low while
+the clock stopped, and ready is then high with an unsettled output until en next falls. If charged powers
+up clear in such a state, precharge stays high with it and the replica holds CC. en must be low while
 avdd and dvdd ramp, and ready means a valid output only after a rising edge of en. Adding the count to
 ready would not cure this, because a combinational term on the count glitches as the count steps and
 would give the clock-stop gate a spurious edge.
