@@ -88,7 +88,9 @@ module jamgm_seq #(
     end
   end
 
-  assign precharge = ~charged;
+  // done clears precharge too, so a power-up state with done set and charged clear, which stops the clock
+  // at once, cannot leave the replica holding the CM loops.
+  assign precharge = ~(charged | done);
   assign hold      = ~done;
   assign ready     = done & late;
 

@@ -27,7 +27,6 @@ def netlist(*bits):
 STATE_BITS = ["sync_first", "sync_second", "count[0]", "count[1]", "charged", "done", "late"]
 
 LOG = """ready high at power-up in 256 states with done and late set (sync:count:charged): 00:0:0
-precharge high with ready at power-up in 128 states with charged clear (charged 0 above)
 checks = 7482
 unknown_outputs = 2
 failures = 5

@@ -120,7 +120,7 @@ def simulate(bench, view, work, cell_dir):
     print(f"{bench} on the {view}: {values['checks']} checks, {values['failures']} failures, "
           f"{values['unknown_outputs']} unknown outputs ({log_path})")
     for line in log.splitlines():
-        if line.startswith(("ready high at power-up", "precharge high with ready at power-up")):
+        if line.startswith("ready high at power-up"):
             print(f"  {line.split(' (')[0]}, listed in the log")
     return values
 

@@ -129,7 +129,6 @@ module jamgm_seq_reset_tb;
 
   initial begin
     static int ready_at_power_up = 0;
-    static int precharge_at_power_up = 0;
     static string power_up_list = "";
 
     // Unknown start: every flop, en and clk unknown
@@ -154,7 +153,6 @@ module jamgm_seq_reset_tb;
       check_known("after loading the state");
       if (load_done && load_late) begin
         ready_at_power_up++;
-        if (!load_charged) precharge_at_power_up++;
         power_up_list = {power_up_list, $sformatf(" %0d%0d:%0d:%0d", load_sync_first, load_sync_second,
                                                   load_count, load_charged)};
       end
@@ -171,9 +169,7 @@ module jamgm_seq_reset_tb;
       check(hold === 1'b0 && ready === 1'b1 && ready_settled && stopped_edges == 0,
             $sformatf("from %s: hold=%b ready=%b and %0d gated edges after %0d clock periods", state_name(),
                       hold, ready, stopped_edges, SequenceLimit));
-      // A state that powers up with ready high stops the clock at once, so charged keeps its power-up
-      // value; every other state runs until charged is set.
-      check(precharge === (load_done && load_late ? !load_charged : 1'b0),
+      check(precharge === 1'b0,
             $sformatf("from %s: precharge=%b after %0d clock periods", state_name(), precharge,
                       SequenceLimit));
     end
@@ -197,8 +193,6 @@ module jamgm_seq_reset_tb;
 
     $display("ready high at power-up in %0d states with done and late set (sync:count:charged):%s",
              ready_at_power_up, power_up_list);
-    $display("precharge high with ready at power-up in %0d states with charged clear (charged 0 above)",
-             precharge_at_power_up);
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("failures = %0d", failures);

@@ -71,7 +71,7 @@ module jamgm_seq_tb;
   bit model_charged;
   bit model_done;
   bit model_late;
-  wire model_precharge = !model_charged;
+  wire model_precharge = !(model_charged || model_done);
   wire model_hold = !model_done;
   wire model_ready = model_done && model_late;
 
