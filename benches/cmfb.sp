@@ -22,36 +22,51 @@ Iprobe2n 0 n2n dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
-* loop 1, voltage then current injection
-alter Vprobe1p acmag = 1
-alter Vprobe1n acmag = 1
-ac dec 40 1e4 3e9
-alter Vprobe1p acmag = 0
-alter Vprobe1n acmag = 0
-alter Iprobe1p acmag = 0.5
-alter Iprobe1n acmag = 0.5
-ac dec 40 1e4 3e9
-alter Iprobe1p acmag = 0
-alter Iprobe1n acmag = 0
-let v1 = (ac1.v(n1p) + ac1.v(n1n)) / 2
-let i1 = ac1.i(Vprobe1p) + ac1.i(Vprobe1n)
-let v2 = (v(n1p) + v(n1n)) / 2
-let i2 = i(Vprobe1p) + i(Vprobe1n)
-wrdata cmfb1.txt v1 i1 v2 i2
+* Each loop is measured running (hold low) and in the last 50 ns of hold, with the states shorted and
+* RZB bypassed. hold is driven at the en source's level.
+let hold_level = @Vens[dc]
+set suffix = ""
+foreach held 0 1
+  if $held = 1
+    alter Vholds dc = hold_level
+    set suffix = "_hold"
+  end
 
-* loop 2
-alter Vprobe2p acmag = 1
-alter Vprobe2n acmag = 1
-ac dec 40 1e4 3e9
-alter Vprobe2p acmag = 0
-alter Vprobe2n acmag = 0
-alter Iprobe2p acmag = 0.5
-alter Iprobe2n acmag = 0.5
-ac dec 40 1e4 3e9
-let v1 = (ac3.v(n2p) + ac3.v(n2n)) / 2
-let i1 = ac3.i(Vprobe2p) + ac3.i(Vprobe2n)
-let v2 = (v(n2p) + v(n2n)) / 2
-let i2 = i(Vprobe2p) + i(Vprobe2n)
-wrdata cmfb2.txt v1 i1 v2 i2
+  * loop 1, voltage then current injection
+  alter Vprobe1p acmag = 1
+  alter Vprobe1n acmag = 1
+  ac dec 40 1e4 3e9
+  set voltage_plot = $curplot
+  alter Vprobe1p acmag = 0
+  alter Vprobe1n acmag = 0
+  alter Iprobe1p acmag = 0.5
+  alter Iprobe1n acmag = 0.5
+  ac dec 40 1e4 3e9
+  alter Iprobe1p acmag = 0
+  alter Iprobe1n acmag = 0
+  let v1 = ({$voltage_plot}.v(n1p) + {$voltage_plot}.v(n1n)) / 2
+  let i1 = {$voltage_plot}.i(Vprobe1p) + {$voltage_plot}.i(Vprobe1n)
+  let v2 = (v(n1p) + v(n1n)) / 2
+  let i2 = i(Vprobe1p) + i(Vprobe1n)
+  wrdata cmfb1{$suffix}.txt v1 i1 v2 i2
+
+  * loop 2
+  alter Vprobe2p acmag = 1
+  alter Vprobe2n acmag = 1
+  ac dec 40 1e4 3e9
+  set voltage_plot = $curplot
+  alter Vprobe2p acmag = 0
+  alter Vprobe2n acmag = 0
+  alter Iprobe2p acmag = 0.5
+  alter Iprobe2n acmag = 0.5
+  ac dec 40 1e4 3e9
+  alter Iprobe2p acmag = 0
+  alter Iprobe2n acmag = 0
+  let v1 = ({$voltage_plot}.v(n2p) + {$voltage_plot}.v(n2n)) / 2
+  let i1 = {$voltage_plot}.i(Vprobe2p) + {$voltage_plot}.i(Vprobe2n)
+  let v2 = (v(n2p) + v(n2n)) / 2
+  let i2 = i(Vprobe2p) + i(Vprobe2n)
+  wrdata cmfb2{$suffix}.txt v1 i1 v2 i2
+end
 .endc
 .end

@@ -49,7 +49,7 @@ NOT_SATURATED = {
         "xmgn": "precharge switch", "xmgp": "precharge switch",
         "xmc1p": "precharge gate", "xmc1n": "precharge gate", "xmc1pe": "precharge gate",
         "xmc1ne": "precharge gate", "xmc2p": "precharge inverter", "xmc2n": "precharge inverter",
-        "xmzn": "RZ short, on only while hold is high", "xmzp": "RZ short, on only while hold is high",
+        "xmzn": "RZB short, on only while hold is high", "xmzp": "RZB short, on only while hold is high",
     },
     "jamgm_ref": {
         "xmi1p": "en inverter", "xmi1n": "en inverter", "xmi2p": "en inverter", "xmi2n": "en inverter",

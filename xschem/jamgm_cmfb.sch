@@ -92,9 +92,12 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l42 lab=z}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l44 lab=vss}
 T {L = 2u on both output devices: about 1 Mohm at y, 36 dB of loop gain at the worst corner} 400 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 -300 0 0 {name=RZ w=0.5e-6 l=20.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 -300 0 0 {name=RZA w=0.5e-6 l=10.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -330 0 1 {name=l45 lab=y}
-C {devices/lab_pin.sym} 800 -270 0 1 {name=l46 lab=yc}
+C {devices/lab_pin.sym} 800 -270 0 1 {name=l46 lab=yz}
+C {sg13g2_pr/rhigh.sym} 900 -300 0 0 {name=RZB w=0.5e-6 l=10.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 -330 0 1 {name=l253 lab=yz}
+C {devices/lab_pin.sym} 900 -270 0 1 {name=l254 lab=yc}
 C {sg13g2_pr/cap_cmim.sym} 1000 -300 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -330 0 1 {name=l47 lab=yc}
 C {devices/lab_pin.sym} 1000 -270 0 1 {name=l48 lab=vss}
@@ -321,11 +324,11 @@ C {devices/lab_pin.sym} 2120 790 0 1 {name=l241 lab=chargea}
 C {devices/lab_pin.sym} 2080 820 0 0 {name=l242 lab=chargeb}
 C {devices/lab_pin.sym} 2120 850 0 1 {name=l243 lab=vss}
 C {devices/lab_pin.sym} 2120 820 0 1 {name=l244 lab=vss}
-T {RZ shorted while hold is high} 800 760 0 0 0.3 0.3 {}
-T {CC then sits on y, so the loop settles with no lag-lead tail once precharge falls, and no current flows in RZ when hold falls.} 800 900 0 0 0.2 0.2 {}
+T {half of RZ shorted while hold is high} 800 760 0 0 0.3 0.3 {}
+T {With RZB shorted the zero moves up and the lag-lead tail is shorter, so the loop settles y and CC once precharge falls. RZA keeps the margin: with all of RZ shorted the loop had 37.9 degrees at ff_cold while hold is high.} 800 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 820 0 0 {name=MZN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 820 790 0 1 {name=l245 lab=y}
+C {devices/lab_pin.sym} 820 790 0 1 {name=l245 lab=yz}
 C {devices/lab_pin.sym} 780 820 0 0 {name=l246 lab=holda}
 C {devices/lab_pin.sym} 820 850 0 1 {name=l247 lab=yc}
 C {devices/lab_pin.sym} 820 820 0 1 {name=l248 lab=vss}
@@ -333,5 +336,5 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1000 820 0 0 {name=MZP l=0.13u w=2u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1020 790 0 1 {name=l249 lab=yc}
 C {devices/lab_pin.sym} 980 820 0 0 {name=l250 lab=holdb}
-C {devices/lab_pin.sym} 1020 850 0 1 {name=l251 lab=y}
+C {devices/lab_pin.sym} 1020 850 0 1 {name=l251 lab=yz}
 C {devices/lab_pin.sym} 1020 820 0 1 {name=l252 lab=vdd}
