@@ -15,7 +15,10 @@ R7.3 come from a review of the later ready (Jamgm plan after the corner work, Se
 reviewer who had only the specification and the changed plan and worked by hand. R7.4 was found by the
 logic bench. R8.1 to R8.6, R9.1, R9.4, R10.1 and R10.2 come from the measured review of the corners and layout,
 of the second cutoff's plan and of the landed netlists (Design review of the Jamgm plan, sections of the
-same names); they are listed here with the runs made on them so far.
+same names); they are listed here with the runs made on them so far. R11.1 was found by an enable run at a
+crossing of the MOS and passive corners. Its fix was given to one reviewer with the specification and the
+changed plan, and the three faults found there were mended before it landed (note on enable settling
+with bcs resistors against ss or tt MOS).
 
 The figures of DR1 to R2.5 are those of the first circuit, on its schematic netlists, where the row says
 so; the figures of R3.1 onwards, and the DR7 to DR10 runs, are from this revision, with jamgm_gm and both
@@ -108,8 +111,9 @@ Findings
        ready rises at 392.5 ns, 140 ns after the first clock edge, and the record ends with the tail
        line at 290.9 mV, output CM 0.317 V and 83.0 mV of differential output, the same operating point
        as after an en edge. This run was made before ready waited for the settled output (R7.1). The
-       logic bench forces each of the 512 power-up states with en high, on the RTL and on the mapped
-       netlist, and every one ends with hold low, ready high and the clock stopped. See also R2.5.
+       logic bench forces each of the 1024 power-up states with en high, on the RTL and on the mapped
+       netlist, and every one ends with precharge and hold low, ready high and the clock stopped. See
+       also R2.5.
    * - DR9
      - A PMOS gated by a dvdd-level en passes 10 to 30 nA into the subthreshold core at avdd 1.32 V and
        dvdd 1.08 V.
@@ -178,7 +182,7 @@ Findings
      - en must be held low until avdd and dvdd are valid; the port table says so, and the claim that no
        power-up state can stick is limited to power-up with en low.
      - Stated in Jamgm, Ports (the en row). The logic bench's reset test gives no unknown output, and
-       its forced power-up states list the 128 that start with done and late set (R7.2).
+       its forced power-up states list the 256 that start with done and late set (R7.2).
    * - R3.1
      - The first generator's bias followed the supply: core current 2.06, 2.49 and 2.92 uA at 1.08, 1.20
        and 1.32 V at tt, vt2 104 mV/V, cutoff 125.2 to 179.9 MHz over supply at tt.
@@ -410,23 +414,24 @@ Findings
        output CM closes on hold's release with a time constant near 100 ns; the enable row read 222.4 to
        247.3 ns at tt and ss_hot.
      - serious
-     - CC 0.6 pF and RZ about 55 kohm put the crossover at 3.3 to 17.8 MHz with 55.5 degrees at worst,
+     - CC 0.6 pF and RZ about 55 kohm put the crossover at 3.3 to 17.8 MHz with 55.3 degrees at worst,
        and the precharge replica's diode MNR is sized for the half of MSP's current that MCP carries once
        the cells sink theirs. The plan's 30 MHz with the node as the dominant pole is not built: it needs
        a node CM conductance near 4 uS per side, about a tenth of today's.
-     - cmfb bench at the five corners, and the enable bench: 159.9 ns at tt, 159.5 ss_hot, 159.7 ss_cold,
-       172.8 ff_cold, 163.1 ff_hot (met), ready 190.4 to 190.9 ns (met). Note on output CM settling after
-       enable.
+     - cmfb bench at the five corners, and the enable bench. With the precharge ending before hold
+       (R11.1): 157.6 ns at tt, 159.8 ss_hot, 159.7 ss_cold, 159.9 ff_cold, 159.1 ff_hot (met), ready
+       190.4 to 190.9 ns (met). Note on output CM settling after enable.
    * - R8.4
      - vcm is made from a copy of the generators' current, so it moves while they settle, and the CM loops
        follow it.
      - moderate
-     - Not fixed: vcm still takes its current from nbias. The enable bench now prints vcm's distance from
-       its final value when hold falls (vcm_hold_mv). It also dips 10 to 16 mV below its final value 10 to
-       17 ns after hold falls. A vcm that settles with the en buffer is not built.
-     - Enable bench at the five corners: vcm_hold_mv +0.16 (tt), +2.18 (ss_hot), -2.44 (ss_cold), -0.31
-       (ff_cold), +1.11 mV (ff_hot), against the plan's 2 mV. The dip was read from the same records by
-       hand; no figure prints it.
+     - Not fixed: vcm still takes its current from nbias. The enable bench prints vcm's distance from
+       its final value when hold falls (vcm_hold_mv). vcm dips 11 to 21 mV below its final value 9 to 22
+       ns after precharge falls, while hold still shorts the states, and stays within 3.2 mV after hold
+       falls. A vcm that settles with the en buffer is not built.
+     - Enable bench at the five corners: vcm_hold_mv -0.65 (tt), +0.07 (ss_hot), -2.65 (ss_cold), -0.31
+       (ff_cold), -0.71 mV (ff_hot), against the plan's 2 mV. The dip was read from the same records of
+       the CI run with a short script outside the project; no figure prints it.
    * - R8.5
      - ``python -m sizing check`` gives Gm from -16.5 to +14.9 % of 400 uS over the grid, with ss at
        -8.0 to -9.7 % and ff at +6.6 to +9.0 % at 1.2 V, so the generators carry about half of the NMOS
@@ -472,7 +477,7 @@ Findings
        note Extracted bias generator settles later than its schematic, Loop margin). A larger CC with a small RZ reached about 62 degrees but settled in
        104 to 148 ns, so the loop needs more gain and a dominant pole before the offset and MN2's headroom
        can be fixed.
-     - startup bench (bias_startup, 83.4 to 136.9 ns, met), which now also prints vt's overshoot past its
+     - startup bench (bias_startup, 82.6 to 141.4 ns, met), which now also prints vt's overshoot past its
        final value: 58.9 % at tt, 41.1 ss_hot, 47.7 ss_cold, 73.3 ff_cold, 87.6 ff_hot (``signoff sim
        signoff/jamgm.toml startup --corner CORNER --samples 0``). No phase margin or overshoot row yet.
    * - R10.2
@@ -487,8 +492,14 @@ Findings
      - cm_op bench at tt (``signoff sim signoff/jamgm.toml cm_op --corner tt --samples 10``, and 40
        outside CI), before the CM loop change: loop 2 opens in seed 4 of 10 (node CM 56.8 mV below vcm)
        and in seeds 4 and 32 of 40; seven more of the 40 close with the node CM 10.1 to 17.9 mV from vcm.
-       The 10 samples at this revision: loop 2 still opens in seed 4, 52.3 mV below vcm. At the five corners
+       The 10 samples at this revision: loop 2 still opens in seed 4, 54.5 mV below vcm. At the five corners
        without mismatch the node CM is 1.8 to 4.4 mV above vcm. Open, cm_correction_range.
+   * - R11.1
+     - ss MOS with bcs passives at 1.08 V and 85 C: enable 219.2 ns, because the precharge replica fits
+       only the sign-off corners.
+     - minor
+     - Precharge ends 50 ns before hold, RZB shorted in hold.
+     - jamgm_crossings.toml: 159.0 and 158.5 ns.
 
 The reviewer of the tail line also worked these cases and found no fault, all on its own ngspice decks
 with the generators and one cell as schematics. About 0.7 uA flows between the two output stages
@@ -637,7 +648,9 @@ are the cmfb bench for the first and second loop.
 
 No block stops working at a crossing, and every figure that a row of the specification judges is inside
 its limit there: the cutoff within 127 to 173 MHz, the start-up within 200 ns, the output CM within 0.2
-to 0.5 V and both CM loops above 45 degrees and 30 dB. So no crossing was added as a row. Gm itself spans
+to 0.5 V and both CM loops above 45 degrees and 30 dB. The enable bench was not among these runs, and at
+ss_bcs_hot it missed the enable row (R11.1), so ss_bcs_hot and tt_bcs_hot are now corners of
+``signoff/jamgm.toml``, where every row is held. Gm itself spans
 334.7 to 452.2 uS (-16 % to +13 %) over the crossings, and the cutoff stays inside only because the MIM
 corner runs against it at these pairs. At the sign-off corners the two add, which is the open cutoff row
 (R6.1).

@@ -26,7 +26,8 @@ reference) and `doc/plan_ptcbvg.md` (the bias generators).
                     │        cmfb1              │
                     └────────── Gm2 ◄───────────┘  (node 2 into node 1, negative)
 
-  clk, en ──► jamgm_seq (dvdd, sg13g2_stdcell) ──► hold (both jamgm_hold), ready
+  clk, en ──► jamgm_seq (dvdd, sg13g2_stdcell) ──► precharge (both jamgm_cmfb),
+                                                   hold (both jamgm_hold and jamgm_cmfb), ready
 ```
 
 Node 1 integrates Gm1·vin − Gm2·v2 on C1 and node 2 integrates Gm3·v1 − Gm4·v2 on C2, so with four equal
@@ -48,34 +49,37 @@ timing, the interfaces and the curves.
 |---|---|---|---|---|---|---|---|
 | cutoff (MHz) | 127 to 173 | 148.2 | 112.1 | 115.5 | 190.1 | 177.4 | open |
 | cutoff_supply (%, change over 1.08 to 1.32 V) | at most 1 | 7.03 | 6.66 | 9.49 | 8.13 | 5.66 | open |
-| thd (dB) | at most -40 | -53.7 | -52.5 | -46.6 | -50.0 | -56.2 | met |
+| thd (dB) | at most -40 | -53.7 | -52.6 | -46.6 | -50.1 | -56.3 | met |
 | noise (nV/rtHz, 10 MHz) | at most 80 | 49.3 | 59.0 | 44.4 | 40.0 | 54.0 | met |
 | supply_current (mA) | at most 2, tt | 0.969 | | | | | met |
-| powerdown_current (uA) | at most 2, ff_hot | | | | | 1.559 | met |
-| powerdown_mixed (uA, dvdd 1.08 V) | at most 2, ff_hot | | | | | 1.510 | met |
-| enable_settling (ns) | at most 200 | 159.9 | 159.5 | 159.8 | 172.8 | 163.1 | met |
+| powerdown_current (uA) | at most 2, ff_hot | | | | | 1.613 | met |
+| powerdown_mixed (uA, dvdd 1.08 V) | at most 2, ff_hot | | | | | 1.562 | met |
+| enable_settling (ns) | at most 200 | 157.6 | 159.8 | 159.7 | 159.9 | 159.1 | met |
 | output_cm (V) | 0.2 to 0.5 | 0.317 | 0.315 | 0.304 | 0.301 | 0.316 | met |
-| ready_valid (ns, settled output to ready) | at least 0 | 30.7 | 31.4 | 31.1 | 17.7 | 27.3 | met |
+| ready_valid (ns, settled output to ready) | at least 0 | 33.0 | 31.1 | 31.2 | 30.6 | 31.4 | met |
 | ready_time (ns) | at most 200 | 190.6 | 190.9 | 190.9 | 190.4 | 190.4 | met |
-| bias_startup (ns) | at most 200 | 83.5 | 136.9 | 111.5 | 83.4 | 121.0 | met |
+| bias_startup (ns) | at most 200 | 84.2 | 137.6 | 111.0 | 82.6 | 141.4 | met |
 | function, function_tt (dB) | -3 to 1 | -1.64 | -1.96 | -1.67 | -1.43 | -1.75 | met |
 | headroom (mV) | at least 50 | 123.5 | 64.4 | 51.8 | 145.4 | 37.9 | open |
-| cmfb_phase_margin (deg) | at least 45 | 55.5 to 113.1 over both loops and all five corners | | | | | met |
+| cmfb_phase_margin (deg) | at least 45 | 55.3 to 113.3 over both loops, running and in hold, and all five corners | | | | | met |
 | model_agreement (%, model against transistors) | at most 5 | 0.07 | 0.16 | 0.03 | 0.14 | 0.35 | met |
 | cutoff_mismatch (MHz) | 127 to 173, 10 samples at tt | 106.9 to 166.2, 2 outside | | | | | open |
-| thd_mismatch (dB) | at most -40, 10 samples at tt | -53.9 to -45.7 | | | | | met |
-| output_offset (mV) | reported, 3 sigma of 20 samples at tt | -45.1 to +32.8 | | | | | reported |
+| thd_mismatch (dB) | at most -40, 10 samples at tt | -53.3 to -45.7 | | | | | met |
+| output_offset (mV) | reported, 3 sigma of 20 samples at tt | -43.4 to +31.4 | | | | | reported |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | | | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 1.690 ns, 0.101 ns | | | | | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 1.672 ns, 0.095 ns | | | | | met |
 
 The same run prints the stretch rows: THD at most -46 dB is met at every corner, and the cutoff within 138
-to 162 MHz is not. The drawn cells are signed off on their own by `signoff run signoff/jamgm_gm.toml` (Gm of the
+to 162 MHz is not. `signoff run signoff/jamgm_crossings.toml` holds the enable rows at two crossings of
+the MOS and passive corners, ss and tt MOS with bcs resistors, MIM and HBT at 1.08 V and 85 C: the output
+settles 159.0 and 158.5 ns after en and ready follows 31.9 and 32.2 ns later, with the output CM at
+0.272 and 0.279 V (SIGNOFF PASS). The drawn cells are signed off on their own by `signoff run signoff/jamgm_gm.toml` (Gm of the
 extracted cell with its tail gates forced, 399.6 to 400.0 uS) and `signoff/jamgm_ptcbvg.toml` (vt of each
 extracted generator within 13 uV of its schematic), each with zero DRC errors and an LVS match; `make
 layout-rules` measures LU.b and the space beside wide metal on every drawn cell with our own script.
 
 The three flow rows are met at this revision by the flow bench of `signoff run signoff/jamgm.toml`: 0 routing
-and antenna violations, and a worst slack of 1.690 ns (setup) and 0.101 ns (hold) over the slow
+and antenna violations, and a worst slack of 1.672 ns (setup) and 0.095 ns (hold) over the slow
 and fast corners with a 5 % derate. clk drives u_clk_enable alone. The floorplan, constraints and figures are
 in Sequencer place and route (doc folder).
 
@@ -135,9 +139,10 @@ benches run and two rows missed (enable_settling and ready_time, both met since)
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list, and `SIGNOFF FAIL` fails CI. `.ci/run` installs what it uses, runs
-`make test` and prints `signoff/pending`. On this machine (8 cores) three runs of the last revisions took
-15.0, 17.2 and 17.9 minutes on a clean clone with an empty HOME (two runs of an earlier revision took 29.4
-and 30.6), most of it in the 15 THD runs and the five 1 us enable records.
+`make test` and prints `signoff/pending`. On this machine (8 cores) the last run took 33.6 minutes on a
+clean clone with an empty HOME, against an aim of 30 (pending ci_time; runs of earlier revisions took 15.0 to 17.9
+minutes). Most of it is the 15 THD runs, the five 1 us enable records and the five function records,
+and the crossings add two enable records.
 
 `make layout` draws the three cells into build/gds (KLayout with the kit's PCells), and `make plots`
 remakes the committed layout pictures. `make flow` places and routes the sequencer, and `make

@@ -33,7 +33,8 @@ source-follower buffer drives the ADC.
                     │        cmfb1              │
                     └────────── Gm2 ◄───────────┘  (node 2 into node 1, negative)
 
-  clk, en ──► jamgm_seq (dvdd, sg13g2_stdcell) ──► hold (both jamgm_hold), ready
+  clk, en ──► jamgm_seq (dvdd, sg13g2_stdcell) ──► precharge (both jamgm_cmfb),
+                                                   hold (both jamgm_hold and jamgm_cmfb), ready
 ```
 
 ## Ports
@@ -88,32 +89,35 @@ Benches drive the filter from a 200 Ω differential source whose CM follows vcm,
 | DC gain, source to ADC input | | -1.90 | -1.58 | -1.31 | dB | | T |
 | Gain at 10 MHz, whole macro with sequencer | | -1.96 | -1.64 | -1.43 | dB | -3 to 1 | T |
 | Attenuation at 450 MHz, against 10 MHz | | -31.0 | -26.2 | -22.5 | dB | | T |
-| THD | 10 MHz, 200 mVpp differential | -56.2 | -53.7 | -46.6 | dB | at most -40 (-46 stretch) | T |
-| THD over mismatch | tt, 10 samples | -53.9 | | -45.7 | dB | at most -40 | T |
+| THD | 10 MHz, 200 mVpp differential | -56.3 | -53.7 | -46.6 | dB | at most -40 (-46 stretch) | T |
+| THD over mismatch | tt, 10 samples | -53.3 | | -45.7 | dB | at most -40 | T |
 | THD | 10 MHz, 400 mVpp differential | -44.4 | -37.8 | -27.0 | dB | | M |
 | IM3 | two tones at 140 and 145 MHz, 100 mVpp each | -48.2 | -46.9 | -39.4 | dBc | | M |
 | Input-referred noise | 10 MHz, source excluded | 40.0 | 49.3 | 59.0 | nV/rtHz | at most 80 | T |
-| Output offset, untrimmed | tt, 3 sigma of 20 samples | -45.1 | | +32.8 | mV | reported | T |
+| Output offset, untrimmed | tt, 3 sigma of 20 samples | -43.4 | | +31.4 | mV | reported | T |
 | Supply current, avdd | tt, after ready | | 0.969 | | mA | | T |
 | Supply current, dvdd | tt, clock running after ready | | 0.75 | | uA | | T |
 | Supply current, total | tt | | 0.969 | | mA | at most 2 | T |
-| Power-down current, total | ff_hot, en low, clock running | | | 1.559 | uA | at most 2 | T |
-| Power-down current, avdd and dvdd | ff_hot | | | 1.293 and 0.265 | uA | | T |
-| Power-down current, total | ff_hot, avdd 1.32 V, dvdd 1.08 V | | | 1.510 | uA | at most 2 | T |
-| Enable to settled output | 100 mV DC input, CM within 10 mV, differential within 1 % | 159.5 | 159.9 | 172.8 | ns | at most 200 | T |
+| Power-down current, total | ff_hot, en low, clock running | | | 1.613 | uA | at most 2 | T |
+| Power-down current, avdd and dvdd | ff_hot | | | 1.298 and 0.316 | uA | | T |
+| Power-down current, total | ff_hot, avdd 1.32 V, dvdd 1.08 V | | | 1.562 | uA | at most 2 | T |
+| Enable to settled output | 100 mV DC input, CM within 10 mV, differential within 1 % | 157.6 | 157.6 | 159.9 | ns | at most 200 | T |
 | Enable to ready | | 190.4 | 190.6 | 190.9 | ns | at most 200 | T |
-| Settled output to ready | | 17.7 | 30.7 | 31.4 | ns | at least 0 | T |
-| Bias start-up, tail line within 1 % | | 83.4 | 83.5 | 136.9 | ns | at most 200 | T |
+| Settled output to ready | | 30.6 | 33.0 | 33.0 | ns | at least 0 | T |
+| Bias start-up, tail line within 1 % | | 82.6 | 84.2 | 141.4 | ns | at most 200 | T |
 | Output CM, settled | | 0.301 | 0.317 | 0.317 | V | 0.2 to 0.5 | T |
-| CMFB phase margin | both loops | 55.5 | 90.9, 90.4 | 113.1 | deg | at least 45 | T |
-| CMFB crossover | both loops | 3.3 | 7.1, 10.7 | 19.5 | MHz | | T |
+| CMFB phase margin | both loops, running and in the last 50 ns of hold | 55.3 | 91.1, 90.4 | 113.3 | deg | at least 45 | T |
+| CMFB crossover | both loops, running | 3.3 | 7.1, 10.7 | 19.5 | MHz | | T |
 | CMFB DC loop gain | both loops | 30.7 | 34.3, 34.4 | 38.6 | dB | | T |
 | Headroom, least VDS - Vdsat | input CM at vcm and vcm ± 50 mV | 37.9 | 123.5 | 145.4 | mV | at least 50 | T |
 | Model cutoff against transistors | | 0.03 | 0.07 | 0.35 | % | at most 5 | M, T |
 | Sequencer bench failures, unknown outputs after reset | | | 0 and 0 | | | 0 | L |
-| Sequencer flow: violations, setup and hold slack | slow and fast, 5 % derate | | 0, 1.690 and 0.101 | | -, ns, ns | 0, at least 0 | L |
+| Sequencer flow: violations, setup and hold slack | slow and fast, 5 % derate | | 0, 1.672 and 0.095 | | -, ns, ns | 0, at least 0 | L |
 
-Where the typical corner is itself the least or the greatest (output CM), the same figure stands twice. THD at 400 mVpp and IM3 are outside the specification's
+Where the typical corner is itself the least or the greatest (output CM), the same figure stands twice.
+The enable rows also hold at two crossings of the MOS and passive corners, ss and tt MOS with bcs
+passives at 1.08 V and 85 C (`signoff run signoff/jamgm_crossings.toml`, T): the output settles 159.0 and
+158.5 ns after en, ready follows 31.9 and 32.2 ns later, and the output CM is 0.272 and 0.279 V. THD at 400 mVpp and IM3 are outside the specification's
 conditions and come from the model only, because records that long are too slow for CI.
 
 ## Enable timing
@@ -124,24 +128,29 @@ its first gate. The sequencer runs on the falling edge of clk through that gate 
 other input), so the rise of en never clocks it by itself.
 
 After en rises, two flops synchronise it and a counter counts the gated clock. hold shorts both integrator
-node pairs while the bias starts and the CM loops precharge. It falls on the edge after the count reaches
-12, which is 140 to 150 ns after en depending on the phase of en against clk. ready rises 40 ns later,
+node pairs while the bias starts and the CM loops settle. While precharge is high, for the first 90 to
+100 ns, a replica charges the compensation capacitor of each CMFB close to its working voltage. After
+precharge falls the CM loops settle on their own, with the states still shorted, so the output CM has
+settled before hold falls at every corner. hold falls on the edge after the count reaches 12, which is
+140 to 150 ns after en depending on the phase of en against clk. ready rises 40 ns later,
 on the edge after the count reaches 16, so about 190 ns after en, and then the clock stops. ready is a
 fixed count, set so that it never comes before the settled output at the slowest corner.
 
 | Event | Time after en |
 |---|---|
-| tail line within 1 % (bias start-up) | 83.4 to 136.9 ns |
+| tail line within 1 % (bias start-up) | 82.6 to 141.4 ns |
+| precharge falls | 90 to 100 ns |
 | hold falls | 140 to 151 ns, 150.4 to 150.9 ns in the latest phase of en |
-| output settled (CM within 10 mV, differential within 1 %) | 159.5 to 172.8 ns |
-| ready rises | 190.4 to 190.9 ns, 17.7 ns or more after the settled output |
+| output settled (CM within 10 mV, differential within 1 %) | 157.6 to 159.9 ns |
+| ready rises | 190.4 to 190.9 ns, 30.6 ns or more after the settled output |
 
 The enable bench raises en 100 ps before clk falls, the phase that releases hold last. The settled output
-follows hold, so it and ready move together with the phase of en (at ss_hot, en 500 ps before clk falls
-brought both about 10 ns sooner, in a run before the last CM loop change). The ADC must sample only while
-ready is high.
+follows hold, so it and ready move together with the phase of en (at ss_hot, en 400 ps earlier brought
+precharge, hold and the settled output 9.6 to 9.9 ns sooner, and ready stayed 31.4 ns after the settled
+output against 31.1, in scratch runs of the enable deck made for the design review of the precharge). The
+ADC must sample only while ready is high.
 
-![Enable at tt with hold and ready](datasheet_enable.png)
+![Enable at tt with precharge, hold and ready](datasheet_enable.png)
 
 en must be low while avdd and dvdd ramp. The sequencer has no power-on reset, so with en high during the
 ramp its flops can power up with ready already high. ready means a valid output only after a rising edge of
@@ -170,13 +179,13 @@ fixed.
 | jamgm_gm | 38.4 x 56.2 um | vdd, vss, inp, inn, outp, outn, vt2, vt3, en |
 | jamgm_ptcbvg_a | 89.3 x 130.0 um | vdd, vss, en, vt, ib |
 | jamgm_ptcbvg_b | 89.3 x 130.8 um | vdd, vss, en, vt, ib |
-| jamgm_seq | 140 x 140 um die, 100 x 100 um core | clk, en, hold, ready, dvdd, vss |
+| jamgm_seq | 140 x 140 um die, 100 x 100 um core | clk, en, precharge, hold, ready, dvdd, vss |
 
 ![Transconductor layout](jamgm_gm_layout.png)
 
 ![Bias generator layout](jamgm_ptcbvg_layout.png)
 
-The sequencer's die is set by the platform's power ring, which needs a core of 100 um. Its 48 cells
+The sequencer's die is set by the platform's power ring, which needs a core of 100 um. Its 51 cells
 take 9 % of the core (Sequencer place and route, Floorplan).
 
 ## Curves
@@ -215,5 +224,5 @@ stands in signoff/pending with its attempts, which are kept in doc/notes.
 | cutoff_mismatch | 127 to 173 MHz over 10 samples | 106.9 to 166.2 MHz, 2 outside | The tied tail line's sigma is 4.21 mV against the 1.1 mV at 3 sigma that the cutoff budget allows, and larger core devices slowed the bias start-up too much. |
 | headroom | 50 mV | 37.9 mV at ff_hot | MN2 of the generators' error amplifier; the fix moved VT and slowed start-up. |
 
-The output offset (-45.1 to +32.8 mV at 3 sigma) is over the project's aim of 20 mV, and the generators'
+The output offset (-43.4 to +31.4 mV at 3 sigma) is over the project's aim of 20 mV, and the generators'
 mean VT misses the cutoff budget's mismatch line, as above. Both stand in signoff/pending as well.

@@ -13,7 +13,7 @@ The picture is the final GDS as KLayout draws it with the platform's layer colou
 ## Floorplan
 
 The die is 140 x 140 um, with a 100 x 100 um core 20 um inside it, because the platform's power ring on
-TopMetal1 and TopMetal2 needs a core of at least 100 um. The logic itself takes 816 um², so the core is 9 %
+TopMetal1 and TopMetal2 needs a core of at least 100 um. The logic itself takes 896 um², so the core is 9 %
 used. We kept the platform's grid and changed only what the kit's cells need:
 
 | Setting | Value | Why |
@@ -44,7 +44,7 @@ another net.
 |---|---|
 | clk | 10 ns, 0.1 ns uncertainty, propagated after the tree |
 | en | asynchronous, through the two-flop synchroniser: at most 10 ns from the port (clock latency ignored), no hold check |
-| hold, ready | output delay 2 ns (max) and 0 ns (min) against clk, 10 fF load |
+| precharge, hold, ready | output delay 2 ns (max) and 0 ns (min) against clk, 10 fF load |
 | inputs | driven by sg13g2_buf_4 |
 | derate | 0.95 early and 1.05 late on every cell and net delay |
 
@@ -55,22 +55,23 @@ it, so only the cells move between corners.
 ## Results
 
 All figures are from the flow bench of `signoff run signoff/jamgm.toml` (by `.ci/run`), run on the
-sequencer with READY_CYCLES at 16 and the nand2 clock gate. The bench ignores the corner.
+sequencer with PRECHARGE_CYCLES at 7, READY_CYCLES at 16 and the nand2 clock gate. The bench ignores the
+corner.
 
 | Figure | slow | fast |
 |---|---|---|
-| Worst setup slack (ns) | 1.690 | 2.408 |
-| Worst hold slack (ns) | 0.397 | 0.101 |
+| Worst setup slack (ns) | 1.672 | 2.401 |
+| Worst hold slack (ns) | 0.377 | 0.095 |
 
 | Figure | Value |
 |---|---|
 | Die | 140 x 140 um |
-| Cells, fill excluded | 44 |
+| Cells, fill excluded | 51 |
 | Violations | 0 (router 0, final rule check 0, antenna nets 0) |
 | Cells on clk | 1: u_clk_enable (sg13g2_nand2_1), pin B |
 
-All three flow rows are met: `flow_violations` (0), `flow_setup_slack` (1.690 ns) and `flow_hold_slack`
-(0.101 ns).
+All three flow rows are met: `flow_violations` (0), `flow_setup_slack` (1.672 ns) and `flow_hold_slack`
+(0.095 ns).
 
 In the run with READY_CYCLES at 23 (48 cells) the worst setup path ran from done to the ready port. The flops take the falling edge of clk through the
 nand2, so ready has half a period less the 2 ns output delay. The worst hold path is count[4] to late at the

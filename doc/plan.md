@@ -72,11 +72,15 @@ its final voltage: y must settle wherever the cells' sink and vcm put it, and th
 corner, with the passives against the MOS, and with every mismatch sample. With the 85 C, 1.08 V, ss
 MOS and bcs resistor case, for example, y settles at 758 mV against the replica's 663 mV. So precharge
 falls 50 ns before hold, and in that time the loop itself settles y and CC with the states still
-shorted. While hold is high a second transmission gate shorts RZ, so CC sits directly on y and the
-loop has no lag-lead doublet, whose slow tail closes a CC error with a time constant near RZ CC (1 + 1/L),
-about 50 ns. With CC alone the loop crosses over near the node's own CM pole and settles in tens of
-nanoseconds, slewing at about 2 mV/ns where y is far off. When hold falls the short opens with no current in RZ, so the
-compensation returns with CC already at y. The replica draws current only while en and precharge are both high. With en low, every node of
+shorted. RZ is split into two halves, RZA on the y side and RZB on CC's side, and while hold is high a
+second transmission gate shorts RZB. The zero then moves up, and the lag-lead doublet, whose slow tail
+closes a CC error with a time constant near RZ CC (1 + 1/L), about 50 ns with the whole of RZ, is
+shorter. RZA keeps the loop's margin in this phase: with the whole of RZ shorted it read 37.9 degrees at
+ff_cold, with RZB alone 66.4 degrees or more at every corner (the cmfb bench measures both loops with hold
+high too, and the cmfb_phase_margin row judges them). y slews at about 2 mV/ns where it is far off. When
+hold falls, CC is 3 to 25 mV below its final voltage and the node CM within 12 mV of its own in the
+enable runs at the five corners and tt_bcs_hot (scratch copies of the enable deck), and the running
+loop closes the rest while the differential output settles. The replica draws current only while en and precharge are both high. With en low, every node of
 the OTA is pulled to a rail, the tail to avdd so that the input pair is cut off, and the node pair to vss.
 
 hold and precharge come from the sequencer at dvdd level, and avdd may be up to 0.24 V higher. jamgm_cmfb
@@ -97,7 +101,7 @@ reference). The en buffer, nbias and pbias lines are unchanged, and vcm no longe
 
 ready tells the ADC that the output is valid, so it must not rise before the output has settled (output CM
 within 10 mV and differential output within 1 % of final). hold drops 140 to 150 ns after en, and the output
-settles 9 to 23 ns after that in the enable bench (159.5 to 172.8 ns from en over the five corners, the
+settles 7.0 to 9.4 ns after that in the enable bench (157.6 to 159.9 ns from en over the five corners, the
 latest at ff_cold). The sequencer has no view of the analog nodes, so ready is a fixed count set by the
 slowest corner.
 
@@ -105,10 +109,11 @@ The sequencer therefore keeps counting after done. en low still resets every flo
 nand2 whose other input is en. With it the flops act on the falling edge of clk, so the rise of en never
 clocks them itself. After en rises, two flops synchronise it, and a saturating counter counts the
 gated clock. charged is set on the edge after the count reaches at least PRECHARGE_CYCLES (7), and
-precharge is not charged, so precharge falls 90 to 100 ns after en, exactly 50 ns before hold. done is set
-on the edge after the count reaches at least HOLD_CYCLES (12), and hold is not done, as before. A second flop, late, is loaded on every gated edge with done and a count of at least
-READY_CYCLES (16), so ready rises 4 clock periods (40 ns) after hold falls, about 190 ns after en, and 17.7 ns
-after the settled output at ff_cold. ready is done and late together, and the clock stops once ready is
+precharge is low once charged or done is set, so it falls 90 to 100 ns after en, 50 ns before hold. done is set
+on the edge after the count reaches at least HOLD_CYCLES (12), and hold is not done, as before. A second
+flop, late, is loaded on every gated edge with done and a count of at least
+READY_CYCLES (16), so ready rises 4 clock periods (40 ns) after hold falls, about 190 ns after en, and 30.6 ns
+after the settled output at ff_cold, the least margin of the five corners. ready is done and late together, and the clock stops once ready is
 high. The counter is 5 bits wide, set by READY_CYCLES. The count is still compared with at-least and late
 is reloaded on every edge, so a late flop that powers up set with done clear shows no ready and clears on
 the next edge.
@@ -121,8 +126,8 @@ ready keeps its margin over the settled output in every phase, and the latest ph
 ready. The enable bench prints the time from the settled output to ready, which must never be negative.
 
 Only en low resets the sequencer. If the supplies ramp with en high, done and late can power up set with
-the clock stopped, and ready is then high with an unsettled output until en next falls. If charged powers
-up clear in such a state, precharge stays high with it and the replica holds CC. en must be low while
+the clock stopped, and ready is then high with an unsettled output until en next falls. precharge is
+low whenever done is set, so such a state never leaves the replica holding CC with charged clear. en must be low while
 avdd and dvdd ramp, and ready means a valid output only after a rising edge of en. Adding the count to
 ready would not cure this, because a combinational term on the count glitches as the count steps and
 would give the clock-stop gate a spurious edge.

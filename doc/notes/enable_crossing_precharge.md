@@ -23,15 +23,17 @@ spread, nor the spread of the cells' sink over mismatch.
 
 The precharge now ends before hold. The sequencer's new output precharge falls 90 to 100 ns after en,
 50 ns before hold, and after it the replica is off and the CM loop settles y and CC itself while the
-integrator states are still shorted. A second transmission gate (MZN, MZP) shorts RZ while hold is high,
-so CC sits on y and the loop settles with no doublet tail. The short opens at hold's fall with no
-current in RZ. The replica still brings CC near its voltage while the bias starts, because the OTA alone
-slews y at about 2 mV/ns.
+integrator states are still shorted. RZ is split into two halves, and a second transmission gate (MZN,
+MZP) shorts the CC side, RZB, while hold is high, so the doublet's tail is shorter in that phase. The
+replica still brings CC near its voltage while the bias starts, because the OTA alone slews y at about
+2 mV/ns. precharge is also low once done is set, so a power-up state with en high cannot leave the
+replica holding CC.
 
 ## Attempts
 
-The first three rows are scratch copies of the enable deck in which ideal sources ended the precharge,
-with 600 ns records. The figure is the enable time from en.
+The three rows that give a precharge time are scratch copies of the enable deck in which ideal sources
+ended the precharge, with 600 ns records, and so are the figures marked scratch below. The figure is the
+enable time from en, with en in the latest phase.
 
 | Change | ss_bcs_hot | ss_hot | ff_cold |
 |---|---|---|---|
@@ -39,6 +41,8 @@ with 600 ns records. The figure is the enable time from en.
 | Precharge ends 63 ns after en, RZ kept | 213.9 ns | | |
 | Precharge ends 63 ns after en, RZ shorted while hold is high | 171.3 ns | 241.9 ns | 159.9 ns |
 | Precharge ends 93 ns after en, RZ shorted while hold is high | 158.3 ns | 160.0 ns | |
+| Sequencer's precharge, all of RZ shorted while hold is high (signoff sim at ss_bcs_hot, scratch copies elsewhere) | 158.3 ns | 159.8 ns | 160.0 ns |
+| Sequencer's precharge, RZB shorted while hold is high (kept; signoff sim at ss_bcs_hot, scratch copies elsewhere) | 159.0 ns | 159.8 ns | 159.9 ns |
 
 With RZ kept, the loop still closes on the doublet's tail. Ending the precharge 63 ns after en is too
 early at ss_hot, where the replica is still rising with the bias, and y must then slew about 150 mV
@@ -47,8 +51,26 @@ differential output sets the figure.
 
 ## Loop margin while hold is high
 
-With RZ shorted and the states held, the CM loops (the cmfb bench's deck with hold high, scratch runs at
-the seven corners) cross over at 2.4 to 8.3 MHz with 37.9 to 77.8 degrees, the least at ff_cold. This
-phase lasts 50 ns and gates nothing, and the enable records show no ringing that reaches the output. The
-cmfb_phase_margin row judges the running loop, which reads 54.8 degrees at worst (ss_cold), against 55.5
-before the short's junctions were added to y.
+With the whole of RZ shorted and the states held, the CM loops had 37.9 degrees at ff_cold (the cmfb
+bench's deck with hold high, scratch runs at seven corners), and in the first CI run with that circuit the
+function bench lost its operating point at ss_cold. With only RZB shorted they have 66.4 and 71.2 degrees
+at ff_cold in hold, and the running loop is as before (`signoff sim signoff/jamgm.toml cmfb --corner
+ff_cold`). The cmfb bench now measures both loops in hold as well, and the cmfb_phase_margin row judges
+those figures too.
+
+## Mismatch
+
+Ten mismatch samples at tt (`signoff sim signoff/jamgm.toml enable --corner tt --samples 10`, seeds 1
+to 10, 1 us records), run with the whole of RZ shorted in hold, before the split: the output settles 158.0
+to 172.0 ns after en, and ready comes 18.6 ns or more after the settled output in every sample. Seed 4,
+where CM loop 2 opens (note on the CM correction range), settles at 164.7 ns with the output CM at
+0.253 V.
+
+## Review of the fix
+
+One reviewer had the specification and the changed plan and worked cases on scratch decks of its own.
+It found three faults, each mended in the fix above. With the whole of RZ shorted the loops had too
+little margin in hold at ff_cold (now RZB alone). The plan said that CC is at y when hold falls, while
+runs leave it 3 to 25 mV short (the plan now gives that figure). And a power-up state with done and
+late set and charged clear kept precharge high, so the replica held CC with the output CM 35 mV off at
+ss_bcs_hot (now precharge is low once done is set).
