@@ -70,7 +70,8 @@ timing, the interfaces and the curves.
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 1.672 ns, 0.095 ns | | | | | met |
 
 The same run prints the stretch rows: THD at most -46 dB is met at every corner, and the cutoff within 138
-to 162 MHz is not. `signoff run signoff/jamgm_crossings.toml` holds the enable rows at two crossings of
+to 162 MHz is not. `signoff run signoff/jamgm_crossings.toml`, on the same netlists (jamgm_gm and both
+generators extracted, the other blocks as schematics), holds the enable rows at two crossings of
 the MOS and passive corners, ss and tt MOS with bcs resistors, MIM and HBT at 1.08 V and 85 C: the output
 settles 159.0 and 158.5 ns after en and ready follows 31.9 and 32.2 ns later, with the output CM at
 0.272 and 0.279 V (SIGNOFF PASS). The drawn cells are signed off on their own by `signoff run signoff/jamgm_gm.toml` (Gm of the
@@ -139,10 +140,11 @@ benches run and two rows missed (enable_settling and ready_time, both met since)
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list, and `SIGNOFF FAIL` fails CI. `.ci/run` installs what it uses, runs
-`make test` and prints `signoff/pending`. On this machine (8 cores) the last run took 33.6 minutes on a
-clean clone with an empty HOME, against an aim of 30 (pending ci_time; runs of earlier revisions took 15.0 to 17.9
-minutes). Most of it is the 15 THD runs, the five 1 us enable records and the five function records,
-and the crossings add two enable records.
+`make test` and prints `signoff/pending`. On this machine (8 cores) the last run took 44.2 minutes on a
+clean clone with an empty HOME, and one of the same benches a commit earlier 33.6, against an aim of 30
+(pending ci_time; runs of earlier revisions took 15.0 to 17.9 minutes). Most of it is the 15 THD runs,
+the five 1 us enable records and the five function records, and jamgm_crossings.toml adds 11 minutes
+for its two enable records, because the configurations run one after another.
 
 `make layout` draws the three cells into build/gds (KLayout with the kit's PCells), and `make plots`
 remakes the committed layout pictures. `make flow` places and routes the sequencer, and `make
