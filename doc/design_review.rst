@@ -18,7 +18,7 @@ of the second cutoff's plan and of the landed netlists (Design review of the Jam
 same names); they are listed here with the runs made on them so far. R11.1 was found by an enable run at a
 crossing of the MOS and passive corners. Its fix was given to one reviewer with the specification and the
 changed plan, and the three faults found there were mended before it landed (note on enable settling
-with bcs resistors against ss or tt MOS).
+with bcs resistors against ss or tt MOS). R11.2 was found by the enable bench over mismatch.
 
 The figures of DR1 to R2.5 are those of the first circuit, on its schematic netlists, where the row says
 so; the figures of R3.1 onwards, and the DR7 to DR10 runs, are from this revision, with jamgm_gm and both
@@ -500,6 +500,12 @@ Findings
      - minor
      - Precharge ends 50 ns before hold, RZB shorted in hold.
      - jamgm_crossings.toml: 159.0 and 158.5 ns.
+   * - R11.2
+     - Over mismatch the output CM settles after ready: 2 of 10 samples at tt, 3 of 4 at ss_hot, up to
+       327.2 ns.
+     - moderate
+     - Not fixed. ready is documented as a fixed count.
+     - Enable bench, 10 samples at tt, 4 at ss_hot. Pending ready_mismatch.
 
 The reviewer of the tail line also worked these cases and found no fault, all on its own ngspice decks
 with the generators and one cell as schematics. About 0.7 uA flows between the two output stages
@@ -649,8 +655,8 @@ are the cmfb bench for the first and second loop.
 No block stops working at a crossing, and every figure that a row of the specification judges is inside
 its limit there: the cutoff within 127 to 173 MHz, the start-up within 200 ns, the output CM within 0.2
 to 0.5 V and both CM loops above 45 degrees and 30 dB. The enable bench was not among these runs, and at
-ss_bcs_hot it missed the enable row (R11.1), so ss_bcs_hot and tt_bcs_hot are now corners of
-``signoff/jamgm.toml``, where every row is held. Gm itself spans
+ss_bcs_hot it missed the enable row (R11.1), so ss_bcs_hot and tt_bcs_hot are now the corners of
+``signoff/jamgm_crossings.toml``, which holds the enable rows there. Gm itself spans
 334.7 to 452.2 uS (-16 % to +13 %) over the crossings, and the cutoff stays inside only because the MIM
 corner runs against it at these pairs. At the sign-off corners the two add, which is the open cutoff row
 (R6.1).

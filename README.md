@@ -107,7 +107,7 @@ The drawn cells' sizes, as `make layout` prints them:
 | outp, outn | out | to the ADC, 250 fF per side, CM 0.2 to 0.5 V |
 | en | in | high to run, asynchronous to clk |
 | clk | in | 100 MHz |
-| ready | out | high once the output has settled, about 190 ns after en |
+| ready | out | high after a fixed count, about 190 ns after en, by which time the output has settled at the five corners without mismatch |
 
 en must be held low until avdd and dvdd are both valid. The sequencer has no power-on reset, and en low is
 its only reset: with en high while the supplies rise, the done and late flops can power up set, which leaves

@@ -5,7 +5,7 @@ between the transimpedance amplifier (TIA) and the ADC, takes the TIA's differen
 and drives the ADC's 250 fF input on each side. It is a hard macro on IHP SG13G2 (sg13_lv MOS, cap_cmim), for
 supplies of 1.08 to 1.32 V and -40 to 85 C, and it holds its cutoff without trim. Between bursts it powers
 down to leakage, and after enable a small sequencer holds the integrators shorted while the bias settles,
-then raises ready once the output is valid.
+then raises ready after a fixed count.
 
 ## How it works
 
@@ -49,7 +49,7 @@ source-follower buffer drives the ADC.
 | outp, outn | out | to the ADC, 250 fF per side, CM 0.2 to 0.5 V |
 | en | in | high to run, asynchronous to clk |
 | clk | in | 100 MHz |
-| ready | out | high once the output has settled |
+| ready | out | high after a fixed count, about 190 ns after en, by which time the output has settled at the five corners without mismatch |
 
 ## Operating conditions
 
@@ -92,7 +92,6 @@ Benches drive the filter from a 200 Ω differential source whose CM follows vcm,
 | THD | 10 MHz, 200 mVpp differential | -56.3 | -53.7 | -46.6 | dB | at most -40 (-46 stretch) | T |
 | THD over mismatch | tt, 10 samples | -53.3 | | -45.7 | dB | at most -40 | T |
 | THD | 10 MHz, 400 mVpp differential | -44.4 | -37.8 | -27.0 | dB | | M |
-| IM3 | two tones at 140 and 145 MHz, 100 mVpp each | -48.2 | -46.9 | -39.4 | dBc | | M |
 | Input-referred noise | 10 MHz, source excluded | 40.0 | 49.3 | 59.0 | nV/rtHz | at most 80 | T |
 | Output offset, untrimmed | tt, 3 sigma of 20 samples | -43.4 | | +31.4 | mV | reported | T |
 | Supply current, avdd | tt, after ready | | 0.969 | | mA | | T |
@@ -117,8 +116,9 @@ Benches drive the filter from a 200 Ω differential source whose CM follows vcm,
 Where the typical corner is itself the least or the greatest (output CM), the same figure stands twice.
 The enable rows also hold at two crossings of the MOS and passive corners, ss and tt MOS with bcs
 passives at 1.08 V and 85 C (`signoff run signoff/jamgm_crossings.toml`, T): the output settles 159.0 and
-158.5 ns after en, ready follows 31.9 and 32.2 ns later, and the output CM is 0.272 and 0.279 V. THD at 400 mVpp and IM3 are outside the specification's
-conditions and come from the model only, because records that long are too slow for CI.
+158.5 ns after en, ready follows 31.9 and 32.2 ns later, and the output CM is 0.272 and 0.279 V. THD at
+400 mVpp is outside the specification's conditions and comes from the model only. At 200 mVpp the model
+reads 0.9 to 1.7 dB lower than the transistors at each corner.
 
 ## Enable timing
 
@@ -131,10 +131,15 @@ After en rises, two flops synchronise it and a counter counts the gated clock. h
 node pairs while the bias starts and the CM loops settle. While precharge is high, for the first 90 to
 100 ns, a replica charges the compensation capacitor of each CMFB close to its working voltage. After
 precharge falls the CM loops settle on their own, with the states still shorted, so the output CM has
-settled before hold falls at every corner. hold falls on the edge after the count reaches 12, which is
-140 to 150 ns after en depending on the phase of en against clk. ready rises 40 ns later,
+settled before hold falls at every corner without mismatch. hold falls on the edge after the count
+reaches 12, which is 140 to 150 ns after en depending on the phase of en against clk. ready rises 40 ns later,
 on the edge after the count reaches 16, so about 190 ns after en, and then the clock stops. ready is a
-fixed count, set so that it never comes before the settled output at the slowest corner.
+fixed count set from the slowest corner without mismatch. With mismatch the output CM can still be
+settling when ready rises, and the enable time can then pass 200 ns. Of 10 mismatch samples at tt, 2
+settled after ready, 236.1 and 237.6 ns after en, and of 4 at ss_hot, 3 did, at 235.0 to 327.2 ns. In
+each the output CM was last, 14.4 to 24.1 mV from its final value when ready rose (`signoff sim
+signoff/jamgm.toml enable --corner tt --samples 10`, and ss_hot with 4 samples, at this revision). The
+other corners were not run with mismatch.
 
 | Event | Time after en |
 |---|---|
@@ -142,13 +147,14 @@ fixed count, set so that it never comes before the settled output at the slowest
 | precharge falls | 90 to 100 ns |
 | hold falls | 140 to 151 ns, 150.4 to 150.9 ns in the latest phase of en |
 | output settled (CM within 10 mV, differential within 1 %) | 157.6 to 159.9 ns |
-| ready rises | 190.4 to 190.9 ns, 30.6 ns or more after the settled output |
+| ready rises | 190.4 to 190.9 ns, 30.6 ns or more after the settled output at the five corners without mismatch |
 
 The enable bench raises en 100 ps before clk falls, the phase that releases hold last. The settled output
 follows hold, so it and ready move together with the phase of en (at ss_hot, en 400 ps earlier brought
 precharge, hold and the settled output 9.6 to 9.9 ns sooner, and ready stayed 31.4 ns after the settled
 output against 31.1, in scratch runs of the enable deck made for the design review of the precharge). The
-ADC must sample only while ready is high.
+ADC must not sample before ready is high, and over mismatch ready high does not by itself mean a settled
+output CM.
 
 ![Enable at tt with precharge, hold and ready](datasheet_enable.png)
 
@@ -164,7 +170,8 @@ ff_cold and 0.562 V at ff_hot (cm_op bench, schematic reference). The input CM m
 side of vcm, and the THD and headroom figures are quoted there too.
 
 The ADC sees the followers' output CM, 0.301 to 0.317 V over the corners, inside its input range of 0.2 to 0.5 V at every corner. Each
-output is a source follower that drives 250 fF, and the ADC should sample only while ready is high.
+output is a source follower that drives 250 fF. The ADC should not sample before ready is high, and with
+mismatch the output CM can still be settling then (Enable timing).
 
 ## Layout
 
@@ -209,7 +216,7 @@ window (the open cutoff row).
 ![THD against amplitude from the model](datasheet_thd_model.png)
 
 THD at 10 MHz against the differential input amplitude, from the model at each corner (`make
-model-records`). At 200 mVpp the model gives -55.4 to -47.7 dB against the transistors' -56.8 to -47.8 dB.
+model-records`). At 200 mVpp the model gives -57.4 to -47.7 dB against the transistors' -56.3 to -46.6 dB.
 
 ## Unmet rows
 

@@ -125,22 +125,22 @@ both taken with `meas/tone.py` over whole periods after 100 ns. Every point goes
 The curves are fitted out to 0.2 V differential, the peak of 400 mVpp, and the model extrapolates beyond
 it. Two tones of 200 mVpp each reach a peak of 0.2 V at the input, and node 1 carries up to 1.1 times the
 input near 140 MHz (ff_cold), so that IM3 row runs slightly past the fitted span. All 95 points of the last
-run came out ok.
+run, at this revision, came out ok.
 
 At 10 MHz and 200 mVpp the model gives -55.4, -53.8, -47.7, -51.0 and -57.4 dB at tt, ss_hot, ss_cold,
-ff_cold and ff_hot. The transistors' thd row, as the Results section of the README gives it, is -54.8,
--53.2, -47.7, -51.1 and -56.8 dB.
+ff_cold and ff_hot. The transistors' thd row, as the Results section of the README gives it, is -53.7,
+-52.6, -46.6, -50.1 and -56.3 dB, so the model's THD is 0.9 to 1.7 dB lower.
 
 THD against amplitude, 10 MHz (dB):
 
 | Vin (mVpp) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 50 | -81.5 | -78.2 | -75.0 | -79.6 | -81.8 |
+| 50 | -81.5 | -78.2 | -75.1 | -79.6 | -81.8 |
 | 100 | -69.0 | -66.1 | -62.3 | -66.5 | -69.7 |
 | 150 | -61.3 | -58.9 | -54.2 | -57.9 | -62.6 |
 | 200 | -55.4 | -53.8 | -47.7 | -51.0 | -57.4 |
 | 250 | -50.4 | -49.7 | -42.1 | -44.8 | -53.4 |
-| 300 | -45.9 | -46.2 | -36.8 | -39.1 | -50.0 |
+| 300 | -45.9 | -46.2 | -36.9 | -39.1 | -50.0 |
 | 350 | -41.7 | -43.2 | -31.8 | -33.5 | -47.0 |
 | 400 | -37.8 | -40.6 | -27.0 | -27.9 | -44.4 |
 
@@ -148,13 +148,13 @@ THD against frequency, 200 mVpp (dB):
 
 | f (MHz) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 1 | -58.3 | -57.1 | -51.6 | -53.4 | -59.5 |
+| 1 | -58.2 | -57.1 | -51.6 | -53.4 | -59.5 |
 | 2 | -58.1 | -56.9 | -51.4 | -53.3 | -59.4 |
-| 5 | -57.4 | -56.1 | -50.3 | -52.7 | -58.9 |
+| 5 | -57.4 | -56.0 | -50.3 | -52.7 | -58.9 |
 | 10 | -55.4 | -53.8 | -47.7 | -51.0 | -57.4 |
 | 20 | -51.0 | -49.3 | -42.9 | -46.9 | -53.8 |
-| 30 | -47.7 | -46.7 | -40.1 | -43.3 | -50.6 |
-| 40 | -45.7 | -45.9 | -39.3 | -40.6 | -48.2 |
+| 30 | -47.6 | -46.6 | -40.1 | -43.3 | -50.6 |
+| 40 | -45.7 | -45.9 | -39.3 | -40.5 | -48.2 |
 | 50 | -45.1 | -46.3 | -39.6 | -39.0 | -46.9 |
 
 Two-tone IM3 with tones at 140 and 145 MHz, products at 135 and 150 MHz (dBc):
@@ -164,6 +164,13 @@ Two-tone IM3 with tones at 140 and 145 MHz, products at 135 and 150 MHz (dBc):
 | 50 | -59.8 | -60.3 | -55.8 | -53.8 | -59.5 |
 | 100 | -46.9 | -48.2 | -42.5 | -39.4 | -47.5 |
 | 200 | -32.2 | -36.1 | -26.7 | -23.1 | -35.4 |
+
+Near the cutoff these IM3 figures are optimistic against the transistors, which read several dB worse.
+With two tones of 100 mVpp each, the same 200 ohm source and 250 fF loads, the whole macro on transistors
+read -42.4 dBc at tt, 4.5 dB worse than the model. That was one scratch run at this revision, made from the enable
+bench's deck for tt with en at 5 ns as in the thd bench, the two tones in place of the DC input, a 50 ps
+step and IM3 taken over 250 to 650 ns. No other corner was run. The table serves to compare the model's corners
+and amplitudes, and the Jamgm datasheet gives no IM3 figure.
 
 THD rises with frequency because Gm2 cancels the curvature of Gm1 less well as the loop's phase at the
 harmonics grows. At the cold corners the doublet's overdrive is lowest and its fifth-order term largest,

@@ -103,7 +103,9 @@ ready tells the ADC that the output is valid, so it must not rise before the out
 within 10 mV and differential output within 1 % of final). hold drops 140 to 150 ns after en, and the output
 settles 7.0 to 9.4 ns after that in the enable bench (157.6 to 159.9 ns from en over the five corners, the
 latest at ff_cold). The sequencer has no view of the analog nodes, so ready is a fixed count set by the
-slowest corner.
+slowest corner without mismatch. Over mismatch the output CM can still be settling when ready rises, in 2 of
+10 samples at tt and 3 of 4 at ss_hot (Jamgm datasheet, Enable timing), and no part of this plan
+removes that yet.
 
 The sequencer therefore keeps counting after done. en low still resets every flop and stops clk at the kit
 nand2 whose other input is en. With it the flops act on the falling edge of clk, so the rise of en never

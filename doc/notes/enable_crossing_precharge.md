@@ -66,6 +66,18 @@ to 172.0 ns after en, and ready comes 18.6 ns or more after the settled output i
 where CM loop 2 opens (note on the CM correction range), settles at 164.7 ns with the output CM at
 0.253 V.
 
+The same runs on the kept circuit, with only RZB shorted in hold, fail over mismatch. At tt 2 of the 10
+samples settle after ready, seeds 2 and 3 at 237.6 and 236.1 ns; the others take 156.3 to 165.8 ns.
+At ss_hot (`--corner ss_hot --samples 4`) seeds 2, 3 and 4 settle at 327.2, 312.6 and 235.0 ns, and
+seed 1 at 159.7 ns. In each late sample the output CM sets the figure. The differential output
+settles by ready in all but ss_hot seed 3 (193.7 ns, 2.8 ns after ready), while the output CM sits 14.4
+to 24.1 mV below its final value when ready rises and closes with a time
+constant of 125 to 163 ns (69 ns in ss_hot seed 4). The ss_hot records of seeds 2 and 3 still move
+0.26 and 0.20 mV over their last 100 ns, inside the bench's stillness bound of 1 mV. The split of RZ is
+the one change between the two circuits that acts after a rising en; whether it is the cause was not
+tested. Not fixed: pending ready_mismatch. The datasheet and the README give ready as a fixed count
+that over mismatch can come before the settled output.
+
 ## Review of the fix
 
 One reviewer had the specification and the changed plan and worked cases on scratch decks of its own.
