@@ -132,9 +132,9 @@ node pairs while the bias starts and the CM loops settle. While precharge is hig
 100 ns, a replica charges the compensation capacitor of each CMFB close to its working voltage. After
 precharge falls the CM loops settle on their own, with the states still shorted, so the output CM has
 settled before hold falls at every corner without mismatch. hold falls on the edge after the count
-reaches 12, which is 140 to 150 ns after en depending on the phase of en against clk. ready rises 40 ns later,
-on the edge after the count reaches 16, so about 190 ns after en, and then the clock stops. ready is a
-fixed count set from the slowest corner without mismatch. With mismatch the output CM can still be
+reaches 12, which is 140 to 150 ns after en depending on the phase of en against clk. ready rises 40 ns
+later, on the edge after the count reaches 16, so about 190 ns after en, and then the clock stops. ready
+is a fixed count set from the slowest corner without mismatch. With mismatch the output CM can still be
 settling when ready rises, and the enable time can then pass 200 ns. Of 10 mismatch samples at tt, 2
 settled after ready, 236.1 and 237.6 ns after en, and of 4 at ss_hot, 3 did, at 235.0 to 327.2 ns. In
 each the output CM was last, 14.4 to 24.1 mV from its final value when ready rose (`signoff sim
