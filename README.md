@@ -142,7 +142,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 that failed is on the pending list, and `SIGNOFF FAIL` fails CI. `.ci/run` installs what it uses, runs
 `make test` and prints `signoff/pending`. On this machine (8 cores) the last run took 24.4 minutes on a
 clean clone with an empty HOME, against an aim of 30. Two runs of the same benches on the revisions
-before it took 33.6 and 44.2 minutes, because the machine's speed varies between runs. Most of the time
+before it took 33.6 and 44.2 minutes, so the time varies widely between runs on this machine. Most of the time
 is the 15 THD runs, the five 1 us enable records and the five function records, and
 jamgm_crossings.toml adds 5.4 minutes for its two enable records, because the configurations run one
 after another.
