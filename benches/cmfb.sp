@@ -32,41 +32,25 @@ foreach held 0 1
     set suffix = "_hold"
   end
 
-  * loop 1, voltage then current injection
-  alter Vprobe1p acmag = 1
-  alter Vprobe1n acmag = 1
-  ac dec 40 1e4 3e9
-  set voltage_plot = $curplot
-  alter Vprobe1p acmag = 0
-  alter Vprobe1n acmag = 0
-  alter Iprobe1p acmag = 0.5
-  alter Iprobe1n acmag = 0.5
-  ac dec 40 1e4 3e9
-  alter Iprobe1p acmag = 0
-  alter Iprobe1n acmag = 0
-  let v1 = ({$voltage_plot}.v(n1p) + {$voltage_plot}.v(n1n)) / 2
-  let i1 = {$voltage_plot}.i(Vprobe1p) + {$voltage_plot}.i(Vprobe1n)
-  let v2 = (v(n1p) + v(n1n)) / 2
-  let i2 = i(Vprobe1p) + i(Vprobe1n)
-  wrdata cmfb1{$suffix}.txt v1 i1 v2 i2
-
-  * loop 2
-  alter Vprobe2p acmag = 1
-  alter Vprobe2n acmag = 1
-  ac dec 40 1e4 3e9
-  set voltage_plot = $curplot
-  alter Vprobe2p acmag = 0
-  alter Vprobe2n acmag = 0
-  alter Iprobe2p acmag = 0.5
-  alter Iprobe2n acmag = 0.5
-  ac dec 40 1e4 3e9
-  alter Iprobe2p acmag = 0
-  alter Iprobe2n acmag = 0
-  let v1 = ({$voltage_plot}.v(n2p) + {$voltage_plot}.v(n2n)) / 2
-  let i1 = {$voltage_plot}.i(Vprobe2p) + {$voltage_plot}.i(Vprobe2n)
-  let v2 = (v(n2p) + v(n2n)) / 2
-  let i2 = i(Vprobe2p) + i(Vprobe2n)
-  wrdata cmfb2{$suffix}.txt v1 i1 v2 i2
+  * voltage then current injection
+  foreach loop 1 2
+    alter Vprobe{$loop}p acmag = 1
+    alter Vprobe{$loop}n acmag = 1
+    ac dec 40 1e4 3e9
+    set voltage_plot = $curplot
+    alter Vprobe{$loop}p acmag = 0
+    alter Vprobe{$loop}n acmag = 0
+    alter Iprobe{$loop}p acmag = 0.5
+    alter Iprobe{$loop}n acmag = 0.5
+    ac dec 40 1e4 3e9
+    alter Iprobe{$loop}p acmag = 0
+    alter Iprobe{$loop}n acmag = 0
+    let v1 = ({$voltage_plot}.v(n{$loop}p) + {$voltage_plot}.v(n{$loop}n)) / 2
+    let i1 = {$voltage_plot}.i(Vprobe{$loop}p) + {$voltage_plot}.i(Vprobe{$loop}n)
+    let v2 = (v(n{$loop}p) + v(n{$loop}n)) / 2
+    let i2 = i(Vprobe{$loop}p) + i(Vprobe{$loop}n)
+    wrdata cmfb{$loop}{$suffix}.txt v1 i1 v2 i2
+  end
 end
 .endc
 .end
