@@ -140,11 +140,11 @@ benches run and two rows missed (enable_settling and ready_time, both met since)
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list, and `SIGNOFF FAIL` fails CI. `.ci/run` installs what it uses, runs
-`make test` and prints `signoff/pending`. On this machine (8 cores) the last run took 24.4 minutes on a
-clean clone with an empty HOME, against an aim of 30. Two runs of the same benches on the revisions
-before it took 33.6 and 44.2 minutes, so the time varies widely between runs on this machine. Most of the time
-is the 15 THD runs, the five 1 us enable records and the five function records, and
-jamgm_crossings.toml adds 5.4 minutes for its two enable records, because the configurations run one
+`make test` and prints `signoff/pending`. On this machine (8 cores) the last run took 25.1 minutes on a
+clean clone with an empty HOME, against an aim of 30. Earlier runs of the same benches took 24.4, 33.6
+and 44.2 minutes, so the time varies widely between runs on this machine. Most of the time is the 15 THD
+runs, the five 1 us enable records and the five function records, and
+jamgm_crossings.toml adds 6.0 minutes for its two enable records, because the configurations run one
 after another.
 
 `make layout` draws the three cells into build/gds (KLayout with the kit's PCells), and `make plots`
